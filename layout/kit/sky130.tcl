@@ -1,0 +1,72 @@
+# SKY130 layers and rules for the generators, in um, Magic tech sky130A.
+# The kit's models take W and L in um, so a SPICE size unit is 1 um.
+kit::define sky130 {
+    tech sky130A
+    unit 1.0
+    grid 0.005
+    devices {
+        sky130_fd_pr__nfet_01v8 {class mos type n}
+        sky130_fd_pr__pfet_01v8 {class mos type p}
+        sky130_fd_pr__res_high_po {class res}
+        sky130_fd_pr__cap_mim_m3_1 {class cap}
+    }
+    layers {
+        diff.n ndiff
+        diff.p pdiff
+        tap.p psubdiff
+        tap.n nsubdiff
+        cont.diff.n ndiffc
+        cont.diff.p pdiffc
+        cont.tap.p psubdiffcont
+        cont.tap.n nsubdiffcont
+        poly poly
+        cont.poly polycont
+        well.n nwell
+        li locali
+        cont.li viali
+        m1 metal1
+        m2 metal2
+        via1 via1
+    }
+    stacks {
+        contact {
+            {metal li side 0 end 0.085}
+            {cut cont.li metal m1 side 0.03 end 0.06}
+        }
+    }
+    rules {
+        diff.width 0.15
+        diff.space 0.27
+        diff.tap.space 0.27
+        poly.width 0.15
+        poly.space 0.21
+        poly.endcap 0.13
+        poly.diff.space 0.075
+        diff.gate.ext 0.25
+        cont.width 0.17
+        cont.gate.space 0.055
+        diff.cont.enc 0.04
+        diff.cont.enc.end 0.06
+        tap.cont.enc 0.12
+        poly.cont.enc 0.05
+        poly.cont.enc.end 0.08
+        polycont.diff.space 0.19
+        polycont.tap.space 0.235
+        li.width 0.17
+        li.space 0.17
+        m1.width 0.14
+        m1.space 0.14
+        m1.area 0.083
+        via1.width 0.26
+        via1.m1.enc.end 0.03
+        via1.m2.enc.end 0.03
+        m2.width 0.14
+        m2.space 0.14
+        m2.area 0.0676
+        well.width 0.84
+        well.diff.p.enc 0.18
+        well.tap.n.enc 0.18
+        well.diff.n.space 0.34
+        well.tap.p.space 0.13
+    }
+}

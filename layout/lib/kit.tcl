@@ -1,0 +1,87 @@
+# Kit loading and lookup of layers, rules and devices for the generators.
+# A generator names only the kit-neutral keys below, so the kit file is the one place that knows the process.
+
+namespace eval kit {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable name ""
+    variable data [dict create]
+}
+
+proc kit::load {kitname} {
+    variable root
+    variable name
+    variable data
+    set path [file join $root kit $kitname.tcl]
+    if {![file exists $path]} {
+        error "unknown kit '$kitname': there is no kit file layout/kit/$kitname.tcl"
+    }
+    set name ""
+    set data [dict create]
+    uplevel #0 [list source $path]
+    if {$name ne $kitname} {
+        error "kit file layout/kit/$kitname.tcl defines kit '$name', not '$kitname'"
+    }
+    return $name
+}
+
+# called by a kit file
+proc kit::define {kitname body} {
+    variable name
+    variable data
+    foreach section {tech unit grid layers rules devices stacks} {
+        if {![dict exists $body $section]} {
+            error "kit file for $kitname has no section '$section'"
+        }
+    }
+    set name $kitname
+    set data $body
+}
+
+proc kit::name {} {
+    variable name
+    if {$name eq ""} { error "no kit is loaded" }
+    return $name
+}
+
+proc kit::Section {section key what} {
+    variable data
+    set kitname [kit::name]
+    set table [dict get $data $section]
+    if {![dict exists $table $key]} {
+        error "kit $kitname has no $what '$key'"
+    }
+    return [dict get $table $key]
+}
+
+proc kit::rule {key} { return [kit::Section rules $key rule] }
+proc kit::layer {key} { return [kit::Section layers $key layer] }
+proc kit::stack {key} { return [kit::Section stacks $key "contact stack"] }
+
+proc kit::get {key} {
+    variable data
+    kit::name
+    return [dict get $data $key]
+}
+
+# device of the kit by model name, or an error naming the kit
+proc kit::device {model} {
+    variable data
+    set kitname [kit::name]
+    set key [string tolower $model]
+    if {![dict exists $data devices $key]} {
+        error "'$model' is not a device of kit $kitname"
+    }
+    return [dict get $data devices $key]
+}
+
+proc kit::is_device {model} {
+    variable data
+    kit::name
+    return [dict exists $data devices [string tolower $model]]
+}
+
+# round to the kit's manufacturing grid, away from a half step in one fixed sense
+proc kit::snap {value} {
+    set grid [kit::get grid]
+    return [expr {round($value / $grid) * $grid}]
+}

@@ -1,0 +1,203 @@
+# SPICE netlist reader for the generators: one subcircuit's ports and instances, sizes in um.
+# Device models are checked against the loaded kit, so a netlist for another kit fails before anything is drawn.
+
+namespace eval netlist {}
+
+# SPICE number with an optional scale suffix
+proc netlist::number {text} {
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    set lower [string tolower $text]
+    if {![regexp {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?$} $lower -> mantissa suffix]} {
+        error "'$text' is not a number"
+    }
+    set value [expr {double($mantissa)}]
+    if {$suffix ne ""} {
+        set value [expr {$value * [dict get $scales $suffix]}]
+    }
+    return $value
+}
+
+# logical lines: continuations joined, comments dropped, each with its first line number
+proc netlist::Lines {path} {
+    if {![file exists $path]} {
+        error "netlist $path does not exist"
+    }
+    set handle [open $path r]
+    set text [::read $handle]
+    close $handle
+    set lines {}
+    set number 0
+    foreach raw [split $text "\n"] {
+        incr number
+        set line [string trim [regsub {[;$].*$} $raw ""]]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {[string index $line 0] eq "+"} {
+            if {[llength $lines] == 0} {
+                error "$path:$number: continuation line with nothing to continue"
+            }
+            set last [lindex $lines end]
+            lset lines end [list [lindex $last 0] "[lindex $last 1] [string range $line 1 end]"]
+            continue
+        }
+        lappend lines [list $number $line]
+    }
+    return $lines
+}
+
+proc netlist::Instance {path number tokens} {
+    set nodes {}
+    set params [dict create]
+    foreach token [lrange $tokens 1 end] {
+        if {[string first = $token] >= 0} {
+            if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)=(.+)$} $token -> key value]} {
+                error "$path:$number: garbled parameter '$token'"
+            }
+            if {[catch {netlist::number $value} parsed]} {
+                error "$path:$number: parameter $key: $parsed"
+            }
+            dict set params [string tolower $key] $parsed
+        } elseif {[dict size $params] > 0} {
+            error "$path:$number: node '$token' after the parameters"
+        } else {
+            lappend nodes [string tolower $token]
+        }
+    }
+    if {[llength $nodes] < 2} {
+        error "$path:$number: instance [lindex $tokens 0] has no model"
+    }
+    return [dict create name [string tolower [lindex $tokens 0]] \
+        nodes [lrange $nodes 0 end-1] model [lindex $nodes end] params $params line $number]
+}
+
+# read subcircuit CELL from PATH; every instance must be a device of the loaded kit
+proc netlist::read {path cell} {
+    set cell [string tolower $cell]
+    set subckts [dict create]
+    set current ""
+    foreach entry [netlist::Lines $path] {
+        lassign $entry number line
+        set tokens [regexp -all -inline {\S+} $line]
+        set head [string tolower [lindex $tokens 0]]
+        switch -glob -- $head {
+            .subckt {
+                if {$current ne ""} {
+                    error "$path:$number: .subckt inside subcircuit $current"
+                }
+                if {[llength $tokens] < 2} {
+                    error "$path:$number: .subckt has no name"
+                }
+                set current [string tolower [lindex $tokens 1]]
+                set ports [lmap port [lrange $tokens 2 end] {string tolower $port}]
+                foreach port $ports {
+                    if {[string first = $port] >= 0} {
+                        error "$path:$number: parameters on .subckt are not read: '$port'"
+                    }
+                }
+                dict set subckts $current [dict create ports $ports instances [dict create]]
+            }
+            .ends {
+                if {$current eq ""} {
+                    error "$path:$number: .ends with no open .subckt"
+                }
+                set current ""
+            }
+            .include - .lib {
+                continue
+            }
+            x* {
+                if {$current eq ""} {
+                    error "$path:$number: instance outside a subcircuit"
+                }
+                set instance [netlist::Instance $path $number $tokens]
+                set name [dict get $instance name]
+                if {[dict exists $subckts $current instances $name]} {
+                    error "$path:$number: instance $name appears twice"
+                }
+                dict set subckts $current instances $name $instance
+            }
+            default {
+                error "$path:$number: garbled or unsupported line '$line'"
+            }
+        }
+    }
+    if {$current ne ""} {
+        error "$path: subcircuit $current has no .ends"
+    }
+    if {![dict exists $subckts $cell]} {
+        error "$path: no subcircuit $cell"
+    }
+
+    set result [dict get $subckts $cell]
+    set unit [kit::get unit]
+    dict for {name instance} [dict get $result instances] {
+        set model [dict get $instance model]
+        set number [dict get $instance line]
+        if {[dict exists $subckts $model]} {
+            dict set instance class subckt
+        } else {
+            if {[catch {kit::device $model} device]} {
+                error "$path:$number: $name: $device"
+            }
+            dict set instance class [dict get $device class]
+            dict for {key value} $device {
+                dict set instance device $key $value
+            }
+            # sizes to um
+            set params [dict get $instance params]
+            foreach key {w l} {
+                if {[dict exists $params $key]} {
+                    dict set params $key [expr {[dict get $params $key] * $unit}]
+                }
+            }
+            dict set instance params $params
+        }
+        dict set result instances $name $instance
+    }
+    dict set result name $cell
+    return $result
+}
+
+# a transistor of a read subcircuit: type, model, sizes in um, fingers and terminal nets
+proc netlist::mos {circuit name} {
+    set name [string tolower $name]
+    set cell [dict get $circuit name]
+    if {![dict exists $circuit instances $name]} {
+        error "subcircuit $cell has no instance $name"
+    }
+    set instance [dict get $circuit instances $name]
+    set number [dict get $instance line]
+    if {[dict get $instance class] ne "mos"} {
+        error "$cell line $number: $name is not a transistor"
+    }
+    set nodes [dict get $instance nodes]
+    if {[llength $nodes] != 4} {
+        error "$cell line $number: transistor $name has [llength $nodes] nodes, not 4 (d g s b)"
+    }
+    set params [dict get $instance params]
+    foreach key {w l} {
+        if {![dict exists $params $key]} {
+            error "$cell line $number: transistor $name has no [string toupper $key]"
+        }
+        if {[dict get $params $key] <= 0} {
+            error "$cell line $number: transistor $name has [string toupper $key] <= 0"
+        }
+    }
+    set fingers 1
+    if {[dict exists $params m]} {
+        set m [dict get $params m]
+        if {$m != round($m) || $m < 1} {
+            error "$cell line $number: transistor $name has m=$m, not a whole number of fingers"
+        }
+        set fingers [expr {int(round($m))}]
+    }
+    if {[dict exists $params nf] && [dict get $params nf] != 1} {
+        error "$cell line $number: transistor $name has nf > 1; give W a finger and the finger count as m"
+    }
+    lassign $nodes d g s b
+    return [dict create name $name model [dict get $instance model] \
+        type [dict get $instance device type] \
+        w [dict get $params w] l [dict get $params l] fingers $fingers \
+        d $d g $g s $s b $b]
+}

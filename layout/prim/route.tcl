@@ -1,0 +1,125 @@
+# Painting in um through a placement frame, contact stacks and vias, all by the kit's layer keys.
+# A frame moves the origin and can mirror y, so a row drawn with its gates up can be placed with them down.
+
+namespace eval route {
+    variable ox 0.0
+    variable oy 0.0
+    variable sy 1
+}
+
+proc route::frame {x y {mirror 0}} {
+    variable ox
+    variable oy
+    variable sy
+    set ox $x
+    set oy $y
+    set sy [expr {$mirror ? -1 : 1}]
+}
+
+# a box in the current frame to the cell's coordinates, lower-left first
+proc route::place {x0 y0 x1 y1} {
+    variable ox
+    variable oy
+    variable sy
+    set ya [expr {$oy + $sy * $y0}]
+    set yb [expr {$oy + $sy * $y1}]
+    set xa [expr {$ox + $x0}]
+    set xb [expr {$ox + $x1}]
+    return [list [expr {min($xa, $xb)}] [expr {min($ya, $yb)}] \
+        [expr {max($xa, $xb)}] [expr {max($ya, $yb)}]]
+}
+
+proc route::Box {x0 y0 x1 y1} {
+    set coords {}
+    foreach value [list $x0 $y0 $x1 $y1] {
+        lappend coords [format %.4fum [kit::snap $value]]
+    }
+    magic::box {*}$coords
+}
+
+# paint layer KEY over a box of the current frame; returns the box in cell coordinates
+proc route::rect {key x0 y0 x1 y1} {
+    set placed [route::place $x0 $y0 $x1 $y1]
+    lassign $placed a b c d
+    if {$c - $a <= 0 || $d - $b <= 0} {
+        error "empty box for [kit::layer $key]: $x0 $y0 $x1 $y1"
+    }
+    route::Box {*}$placed
+    magic::paint [kit::layer $key]
+    return $placed
+}
+
+# a box grown by SIDE across and END along direction DIR (x or y)
+proc route::grow {box dir side end} {
+    lassign $box x0 y0 x1 y1
+    if {$dir eq "x"} {
+        return [list [expr {$x0 - $end}] [expr {$y0 - $side}] [expr {$x1 + $end}] [expr {$y1 + $side}]]
+    }
+    return [list [expr {$x0 - $side}] [expr {$y0 - $end}] [expr {$x1 + $side}] [expr {$y1 + $end}]]
+}
+
+# contact from BASE (diff.n, diff.p, tap.n, tap.p, poly) up the kit's stack to its top metal;
+# the cut area is the box, metals are enclosed along DIR by their end rule. Returns the top metal's box.
+proc route::contact {base box dir} {
+    route::rect cont.$base {*}$box
+    set metal $box
+    foreach level [kit::stack contact] {
+        if {[dict exists $level cut]} {
+            route::rect [dict get $level cut] {*}$box
+        }
+        set metal [route::grow $box $dir [dict get $level side] [dict get $level end]]
+        route::rect [dict get $level metal] {*}$metal
+    }
+    return $metal
+}
+
+# the top metal of the contact stack, where routing starts
+proc route::contact_metal {} {
+    return [dict get [lindex [kit::stack contact] end] metal]
+}
+
+# via from m1 to m2 centred at X Y, each metal enclosed along its own direction
+proc route::via1 {x y m1dir m2dir} {
+    set half [expr {[kit::rule via1.width] / 2.0}]
+    set cut [list [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]]
+    route::rect via1 {*}$cut
+    route::rect m1 {*}[route::grow $cut $m1dir 0 [kit::rule via1.m1.enc.end]]
+    route::rect m2 {*}[route::grow $cut $m2dir 0 [kit::rule via1.m2.enc.end]]
+    return $cut
+}
+
+# label TEXT on layer KEY over a box in cell coordinates, made a port
+proc route::label {text key box} {
+    route::Box {*}$box
+    magic::label $text c [kit::layer $key]
+    magic::port make
+}
+
+# tie a dummy gate to a ring: poly from the gate head TIE out to a contact just inside the ring's INNER box,
+# and each metal of the contact stack on into the ring
+proc route::tie {tie inner} {
+    route::frame 0 0
+    set cont [kit::rule cont.width]
+    set space [kit::rule polycont.tap.space]
+    set enc [kit::rule poly.cont.enc.end]
+    set y0 [expr {[dict get $tie y0] + $enc}]
+    set y1 [expr {$y0 + $cont}]
+    lassign $inner bx0 - bx1 -
+    if {[dict get $tie side] eq "left"} {
+        set px0 [expr {$bx0 + $space}]
+        set ring [expr {$bx0 - [kit::rule tap.cont.enc]}]
+    } else {
+        set px0 [expr {$bx1 - $space - $cont}]
+        set ring [expr {$bx1 + [kit::rule tap.cont.enc]}]
+    }
+    set px1 [expr {$px0 + $cont}]
+    set x [dict get $tie x]
+    route::rect poly [expr {min($x, $px0 - $enc)}] [dict get $tie y0] [expr {max($x, $px1 + $enc)}] [dict get $tie y1]
+    set pc [list $px0 $y0 $px1 $y1]
+    route::contact poly $pc x
+    foreach level [kit::stack contact] {
+        set metal [route::grow $pc x [dict get $level side] [dict get $level end]]
+        lassign $metal mx0 my0 mx1 my1
+        route::rect [dict get $level metal] [expr {min($mx0, $ring)}] $my0 [expr {max($mx1, $ring)}] $my1
+    }
+}
