@@ -6,14 +6,13 @@ PYTHON ?= python3
 MAGIC ?= magic
 KITS := sky130 sg13g2
 
-sky130_TECH := sky130A
 sky130_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 sky130_PAIRS := pair_cc_n pair_cc_p
 sg13g2_PAIRS :=
 
 LAYOUT_SOURCES := $(wildcard layout/*.tcl layout/lib/*.tcl layout/prim/*.tcl layout/kit/*.tcl)
 
-.PHONY: all test clean $(KITS) pytest signoff
+.PHONY: all test clean $(KITS)
 
 all: $(KITS)
 
@@ -32,18 +31,19 @@ build/%.gds: netlist/%.spice layout/tests/pair_cc.tcl $(LAYOUT_SOURCES)
 		> $(basename $@).log 2>&1 || { cat $(basename $@).log; exit 1; }
 	@test -s $@
 
-test: pytest signoff
-	@echo "== signoff/pending"
-	@cat signoff/pending
-
-pytest:
-	$(PYTHON) -m pytest -q tests
-
-signoff: all
+# every stage runs, and the pending list is printed, even when an earlier one fails
+test: all
 	@status=0; \
-	for config in signoff/opamp_sky130.toml signoff/opamp_sg13g2.toml; do \
+	echo "== pytest"; \
+	$(PYTHON) -m pytest -q tests || status=1; \
+	for config in $(foreach kit,$(KITS),signoff/opamp_$(kit).toml); do \
+		echo "== signoff run $$config"; \
 		signoff run $$config || status=1; \
 	done; \
+	echo "== cell sizes"; \
+	$(PYTHON) tools/cell_size.py $(foreach kit,$(KITS),$(foreach cell,$($(kit)_PAIRS),build/$(kit)/$(cell).gds)) || status=1; \
+	echo "== signoff/pending"; \
+	cat signoff/pending; \
 	exit $$status
 
 clean:

@@ -1,0 +1,64 @@
+# howlgen
+
+howlgen is a set of Magic Tcl generators for analog layout primitives: rows of gate fingers, common-centroid pairs,
+guard rings and, later, mirror, MIM and resistor arrays. We prove them on a two-stage Miller op-amp with its own bias
+block, drawn on SKY130 and on SG13G2 from the same generator code. A generator reads device sizes from the block's
+SPICE schematic and every layer and rule from a kit file under layout/kit/, so no primitive names a kit.
+
+At present the SKY130 kit file and two test cells of the common-centroid pair are built. Everything else of the plan
+stands in signoff/pending, which CI prints.
+
+## On a fresh machine
+
+```sh
+make          # every layout of both kits into build/ (Magic in batch with the kit's magicrc)
+make test     # pytest, then signoff run on both kits' configurations, then the cell sizes and signoff/pending
+```
+
+`.ci/run` does the same from a fresh clone: it installs the Python packages of requirements.txt into .venv (and any
+missing Debian package), then calls `make test`. It fails when pytest or either signoff run fails.
+
+## Sign-off
+
+The project needs the `signoff` command (version 1.6c here), which judges DRC, LVS, extraction and the
+specification's rows. Its configurations are signoff/opamp_sky130.toml and signoff/opamp_sg13g2.toml, each of which
+includes the locked limits file of its kit unchanged. The last line of a run is its verdict, and only SIGNOFF PASS
+means signed off. SIGNOFF OPEN means that everything which failed is listed in signoff/pending, so the block is not
+signed off yet.
+
+## Layout
+
+| path | contents |
+|---|---|
+| layout/kit/sky130.tcl | Magic layer names, rules and device models of SKY130 |
+| layout/lib/ | kit lookup, SPICE netlist reader, finger patterns |
+| layout/prim/ | mos_row, pair_cc, guard_ring, route: one proc a file |
+| layout/tests/pair_cc.tcl | test cell of a pair in its guard ring, sized from its schematic |
+| layout/build.tcl | Magic batch driver that draws one cell and writes .mag and GDS |
+| netlist/sky130/ | hand-written SPICE schematics of the test cells |
+| signoff/ | sign-off configurations, locked limits and the pending list |
+| tools/cell_size.py | width, height and area of a GDS cell |
+| doc/ | design review table and primitive sizes |
+| tests/ | pytest tests of the Tcl libraries and the tools |
+
+A cell is drawn by hand with, for example:
+
+```sh
+HOWLGEN_KIT=sky130 HOWLGEN_CELL=pair_cc_n HOWLGEN_SCRIPT=layout/tests/pair_cc.tcl HOWLGEN_OUT=build/sky130/pair_cc_n \
+    magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/build.tcl
+```
+
+## Tools and kits
+
+| tool or kit | version used |
+|---|---|
+| Magic | 8.3.629 |
+| netgen | 1.5.321 |
+| KLayout | 0.30.8 (Python module 0.30.14 in .venv) |
+| ngspice | 45 |
+| xschem | 3.4.7 |
+| Tcl | 8.6.16 |
+| Python | 3.11 |
+| signoff | 1.6c |
+| sky130A | as installed under $PDK_ROOT, which carries no version file |
+| ihp-sg13g2 | 0.3.0, under $PDK_ROOT |
