@@ -134,3 +134,7 @@ its own diffusion island wherever its neighbour's net is not the rail, and strap
 which is tied to the ring. The drains no longer carry dummy capacitance. Each device still has two fingers at a row end
 (A in the upper row, B in the lower), so the diffusion-edge effect is shared equally. The signoff lvs items of
 pair_cc_n and pair_cc_p cover this.
+
+The plan's metal-spacing fault is planted now that the primitives exist. tests/faults/riser_spacing.patch steps the
+pair's m1 risers 0.03 um closer than the kit's m1 spacing, and signoff's faults check requires drc to fail on
+pair_cc_n with it applied. The fault of the guard ring waits for its own check (``howlgen:fault:guard_ring_broken``).

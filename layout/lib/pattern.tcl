@@ -63,9 +63,11 @@ proc pattern::regions {row terminals rail} {
         }
     }
 
-    # walk the shared diffusion from either terminal of the first finger
+    # walk the shared diffusion from either terminal of the first finger; where both walks fit, the one that
+    # puts the rail next to more dummies wins, since those dummies then need no island of their own
     set first [string index $active 0]
     set found {}
+    set best -1
     foreach start [lreverse [dict get $terminals $first]] {
         set nets [list $start]
         set ok 1
@@ -81,9 +83,13 @@ proc pattern::regions {row terminals rail} {
                 break
             }
         }
-        if {$ok} {
+        if {!$ok} {
+            continue
+        }
+        set score [expr {($lead ne "" && [lindex $nets 0] eq $rail) + ($trail ne "" && [lindex $nets end] eq $rail)}]
+        if {$score > $best} {
             set found $nets
-            break
+            set best $score
         }
     }
     if {$found eq {}} {

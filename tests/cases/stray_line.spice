@@ -1,0 +1,7 @@
+* test case: a stray line of bare nets between two instances
+.subckt pair da db ga gb s vss
+xa da ga s vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=4
+
+da ga s
+xb db gb s vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=4
+.ends

@@ -1,0 +1,58 @@
+# Runs the plain-Tcl layout library in tclsh, without Magic
+
+import subprocess
+from pathlib import Path
+from typing import NamedTuple
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+TIMEOUT_SECONDS = 60
+
+# the command runs at global level, so it may set variables of its own
+DRIVER = r"""
+lassign $argv root kitname command
+foreach file {lib/kit.tcl lib/netlist.tcl lib/pattern.tcl} {
+    source [file join $root layout $file]
+}
+set failed [catch {
+    if {$kitname ne ""} {
+        kit::load $kitname
+    }
+    eval $command
+} message]
+if {$failed} {
+    puts "tcl-error: $message"
+} else {
+    puts "tcl-result: $message"
+}
+"""
+
+
+class Outcome(NamedTuple):
+    ok: bool
+    text: str
+
+
+@pytest.fixture(scope="session")
+def tcl(tmp_path_factory):
+    """Run one Tcl command after loading KIT (none if empty) and return its Outcome."""
+    driver = tmp_path_factory.mktemp("tcl") / "driver.tcl"
+    driver.write_text(DRIVER)
+
+    def run(command, kit="sky130"):
+        try:
+            process = subprocess.run(
+                ["tclsh", str(driver), str(ROOT), kit, command],
+                capture_output=True, text=True, timeout=TIMEOUT_SECONDS)
+        except subprocess.TimeoutExpired:
+            pytest.fail(f"tclsh ran past {TIMEOUT_SECONDS} s on: {command}")
+
+        for line in reversed(process.stdout.splitlines()):
+            for prefix, ok in (("tcl-result: ", True), ("tcl-error: ", False)):
+                if line.startswith(prefix):
+                    return Outcome(ok, line[len(prefix):])
+        pytest.fail(f"tclsh gave no result line for: {command}\n"
+                    f"stdout: {process.stdout}\nstderr: {process.stderr}")
+
+    return run
