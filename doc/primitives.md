@@ -1,0 +1,46 @@
+# Primitives
+
+The generators draw in Magic through the kit file, so the code below names layer keys such as `diff.n` or `m1` and
+rule names such as `poly.space`, never a kit's own layer. Every size comes from the cell's SPICE schematic: W and L a
+finger, and the finger count as m.
+
+## mos_row
+
+A row is a string of fingers, one letter a device and D for a dummy, for example DABBAD. Neighbouring fingers share
+diffusion, and every source and drain region is contacted and strapped on a metal 1 column. Active gates get a
+contact on a head above the row. A dummy shares diffusion only where its neighbour's region is on the rail. Elsewhere
+a break (written |, as in D|ABBA|D) puts it on a diffusion island of its own, whose regions are strapped to its gate,
+so that gate, drain and source all sit on the rail and the dummy loads no signal net.
+
+## pair_cc
+
+The common-centroid pair places two rows, ABBA over BAAB for four fingers a device, with a dummy island at each end
+of each row. The two rows face away from each other, so their gate heads lie on the outside. Three m2 tracks run
+over each row (the first device's drain, the common source, the other drain) and two gate tracks run beside it.
+Device A's risers on m1 sit at the left end and B's at the right, so both halves see the same wiring in mirror image.
+With two fingers a device the rows are AB over BA, which is common-centroid across the two rows.
+
+## guard_ring
+
+A tap ring around a given box: p-tap for an NMOS pair, n-tap in an n-well for a PMOS pair. Each side is contacted
+along its length and carries the contact stack's metals up to m1. The dummies' gates run on poly under the risers to
+a contact just inside the ring, and their metal joins the ring there.
+
+## Test cells
+
+| cell | devices | ring |
+|---|---|---|
+| pair_cc_n | 2 x nfet_01v8, W = 2 um, L = 0.5 um, 4 fingers a device | p-tap |
+| pair_cc_p | 2 x pfet_01v8, W = 4 um, L = 1 um, 2 fingers a device | n-tap in n-well |
+
+The sizes below are those that CI printed on a fresh clone at commit 623b487 (.ci/run, whose `make test` runs
+`signoff run signoff/opamp_sky130.toml` and tools/cell_size.py). The width and height are the GDS bounding box,
+implants included, and their product equals the area that signoff printed. Both cells passed drc, lvs and pex in
+that run, and the wiring capacitance is signoff's pex figure.
+
+| cell | width (um) | height (um) | area (um2) | wiring (fF) |
+|---|---|---|---|---|
+| pair_cc_n | 10.770 | 7.930 | 85.406 | 18.44 |
+| pair_cc_p | 11.320 | 12.040 | 136.293 | 40.21 |
+
+The SG13G2 kit file and its test cells are not drawn yet (see signoff/pending).
