@@ -10,13 +10,14 @@ sky130_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 sky130_PAIRS := pair_cc_n pair_cc_p
 sg13g2_PAIRS :=
 
+PAIRS := $(foreach kit,$(KITS),$(foreach cell,$($(kit)_PAIRS),build/$(kit)/$(cell).gds))
 LAYOUT_SOURCES := $(wildcard layout/*.tcl layout/lib/*.tcl layout/prim/*.tcl layout/kit/*.tcl)
 
 .PHONY: all test clean $(KITS)
 
 all: $(KITS)
 
-sky130: $(foreach cell,$(sky130_PAIRS),build/sky130/$(cell).gds)
+sky130: $(filter build/sky130/%,$(PAIRS))
 
 # the SG13G2 kit file and cells come later; nothing to draw yet
 sg13g2:
@@ -41,7 +42,7 @@ test: all
 		signoff run $$config || status=1; \
 	done; \
 	echo "== cell sizes"; \
-	$(PYTHON) tools/cell_size.py $(foreach kit,$(KITS),$(foreach cell,$($(kit)_PAIRS),build/$(kit)/$(cell).gds)) || status=1; \
+	$(PYTHON) tools/cell_size.py $(PAIRS) || status=1; \
 	echo "== signoff/pending"; \
 	cat signoff/pending; \
 	exit $$status

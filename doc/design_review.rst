@@ -1,10 +1,11 @@
 Design review table
 ===================
 
-The plan was reviewed once before any design work, and a second reading of the plan and the specification later
-added two cases (S1 and S2 below). Each finding is listed with its failing case, its severity, the fix or the reason
-for none, and what covers it. Where the covering test or run does not exist yet, the row names its key in
-signoff/pending, so the gap is printed by every CI run until it is closed.
+The design review of the architecture gives eleven findings (R1 to R11), made by reading the plan before any design
+work. A second reading of the plan and the specification, filed later as an issue, added two cases (S1 and S2 below).
+Each finding is listed with its failing case, its severity, the fix or the reason for none, and what covers it. Where
+the covering test or run does not exist yet, the row names its key in signoff/pending, so the gap is printed by every
+CI run until it is closed.
 
 Nothing in the second reading was simulated, and neither case could be run here because the bias block, the
 benches and the crossing study are not built yet. Both are therefore written into the plan's rules for those parts

@@ -39,54 +39,41 @@ def test_garbled_line_fails_naming_path_and_line(tcl, name, line, words):
     assert words in outcome.text
 
 
-def test_device_of_another_kit_fails(tcl):
-    path = CASES / "nokit_device.spice"
-    outcome = tcl(f"netlist::read {{{path}}} pair")
+@pytest.mark.parametrize("path, cell, expected", [
+    (CASES / "nokit_device.spice", "pair", "{path}:3: xa: 'nokit__nfet' is not a device of kit sky130"),
+    (SCHEMATICS / "pair_cc_n.spice", "pair_cc_x", "{path}: no subcircuit pair_cc_x"),
+])
+def test_read_fails_with_the_whole_message(tcl, path, cell, expected):
+    outcome = tcl(f"netlist::read {{{path}}} {cell}")
     assert not outcome.ok
-    assert outcome.text == f"{path}:3: xa: 'nokit__nfet' is not a device of kit sky130"
+    assert outcome.text == expected.format(path=path)
 
 
-def test_reading_under_unknown_kit_fails(tcl):
+@pytest.mark.parametrize("kit, words", [
+    ("nokit", "unknown kit 'nokit'"),
+    ("", "no kit is loaded"),
+])
+def test_read_without_a_known_kit_fails(tcl, kit, words):
     path = SCHEMATICS / "pair_cc_n.spice"
-    outcome = tcl(f"netlist::read {{{path}}} pair_cc_n", kit="nokit")
+    outcome = tcl(f"netlist::read {{{path}}} pair_cc_n", kit=kit)
     assert not outcome.ok
-    assert "unknown kit 'nokit'" in outcome.text
-
-
-def test_reading_with_no_kit_loaded_fails(tcl):
-    path = SCHEMATICS / "pair_cc_n.spice"
-    outcome = tcl(f"netlist::read {{{path}}} pair_cc_n", kit="")
-    assert not outcome.ok
-    assert "no kit is loaded" in outcome.text
-
-
-def test_missing_subcircuit_fails_naming_the_file(tcl):
-    path = SCHEMATICS / "pair_cc_n.spice"
-    outcome = tcl(f"netlist::read {{{path}}} pair_cc_x")
-    assert not outcome.ok
-    assert outcome.text == f"{path}: no subcircuit pair_cc_x"
+    assert words in outcome.text
 
 
 # real schematics
 
-def test_nmos_pair_reads_back(tcl):
-    xa = read_mos(tcl, SCHEMATICS / "pair_cc_n.spice", "pair_cc_n", "xa")
-    assert xa["model"] == "sky130_fd_pr__nfet_01v8"
-    assert xa["type"] == "n"
-    assert float(xa["w"]) == 2.0
-    assert float(xa["l"]) == 0.5
-    assert xa["fingers"] == "4"
-    assert (xa["d"], xa["g"], xa["s"], xa["b"]) == ("da", "ga", "s", "vss")
-
-
-def test_pmos_pair_reads_back(tcl):
-    xa = read_mos(tcl, SCHEMATICS / "pair_cc_p.spice", "pair_cc_p", "xa")
-    assert xa["model"] == "sky130_fd_pr__pfet_01v8"
-    assert xa["type"] == "p"
-    assert float(xa["w"]) == 4.0
-    assert float(xa["l"]) == 1.0
-    assert xa["fingers"] == "2"
-    assert (xa["d"], xa["g"], xa["s"], xa["b"]) == ("da", "ga", "s", "vdd")
+@pytest.mark.parametrize("cell, model, kind, width, length, fingers, rail", [
+    ("pair_cc_n", "sky130_fd_pr__nfet_01v8", "n", 2.0, 0.5, "4", "vss"),
+    ("pair_cc_p", "sky130_fd_pr__pfet_01v8", "p", 4.0, 1.0, "2", "vdd"),
+])
+def test_pair_reads_back(tcl, cell, model, kind, width, length, fingers, rail):
+    xa = read_mos(tcl, SCHEMATICS / f"{cell}.spice", cell, "xa")
+    assert xa["model"] == model
+    assert xa["type"] == kind
+    assert float(xa["w"]) == width
+    assert float(xa["l"]) == length
+    assert xa["fingers"] == fingers
+    assert (xa["d"], xa["g"], xa["s"], xa["b"]) == ("da", "ga", "s", rail)
 
 
 @pytest.mark.parametrize("cell", ["pair_cc_n", "pair_cc_p"])

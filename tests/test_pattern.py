@@ -132,24 +132,17 @@ def test_regions_break_dummies_off_the_pair(tcl, row, terminals):
             assert active_nets[i] == "s"
 
 
-@pytest.mark.parametrize("terminals", [
-    "A {da vss} B {db vss}",
-    "A {vss da} B {vss db}",
+# each device's terminals in both orders
+@pytest.mark.parametrize("row, terminals, expected", [
+    ("DAABBD", "A {da vss} B {db vss}", ["vss", "vss", "da", "vss", "db", "vss", "vss"]),
+    ("DAABBD", "A {vss da} B {vss db}", ["vss", "vss", "da", "vss", "db", "vss", "vss"]),
+    ("DAAD", "A {out vss}", ["vss", "vss", "out", "vss", "vss"]),
+    ("DAAD", "A {vss out}", ["vss", "vss", "out", "vss", "vss"]),
 ])
-def test_regions_share_diffusion_when_the_end_net_is_the_rail(tcl, terminals):
-    drawn, nets = regions(tcl, "DAABBD", terminals)
-    assert drawn == "DAABBD"
-    assert nets == ["vss", "vss", "da", "vss", "db", "vss", "vss"]
-
-
-@pytest.mark.parametrize("terminals", [
-    "A {out vss}",
-    "A {vss out}",
-])
-def test_regions_of_one_device_put_the_rail_at_the_ends(tcl, terminals):
-    drawn, nets = regions(tcl, "DAAD", terminals)
-    assert drawn == "DAAD"
-    assert nets == ["vss", "vss", "out", "vss", "vss"]
+def test_regions_share_diffusion_when_the_end_net_is_the_rail(tcl, row, terminals, expected):
+    drawn, nets = regions(tcl, row, terminals)
+    assert drawn == row
+    assert nets == expected
 
 
 def test_regions_reject_a_dummy_in_the_middle(tcl):
