@@ -13,7 +13,11 @@ sg13g2_PAIRS :=
 PAIRS := $(foreach kit,$(KITS),$(foreach cell,$($(kit)_PAIRS),build/$(kit)/$(cell).gds))
 LAYOUT_SOURCES := $(wildcard layout/*.tcl layout/lib/*.tcl layout/prim/*.tcl layout/kit/*.tcl)
 
-.PHONY: all test clean $(KITS)
+# kits whose op-amp core netlist exists; the SG13G2 core comes later (see signoff/pending)
+SIZING_KITS := sky130
+BIAS ?= ideal
+
+.PHONY: all test clean sizing $(KITS)
 
 all: $(KITS)
 
@@ -46,6 +50,10 @@ test: all
 	echo "== signoff/pending"; \
 	cat signoff/pending; \
 	exit $$status
+
+# core sizing report and tolerance table of each kit, doc/sizing_KIT.md and sizing/tolerance_KIT.csv
+sizing:
+	@for kit in $(SIZING_KITS); do $(PYTHON) -m sizing $$kit --bias $(BIAS) || exit 1; done
 
 clean:
 	rm -rf build .pytest_cache

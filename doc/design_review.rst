@@ -27,8 +27,10 @@ and listed as pending.
      - high
      - SR- is budgeted as the slower of (I7 - I_tail)/(CL + Cout) and I7/(CL + Cc + Cout), with Cc at its high
        corner, so I7 must exceed I_tail by 155 uA at the weakest corner.
-     - sizing script test against the slew bench at tt, and spec:slew_fall; pending as ``howlgen:sizing``,
-       ``howlgen:bench:sky130/slew``, ``howlgen:bench:sg13g2/slew`` and ``opamp_*:spec:slew_fall``
+     - the sizing report's three steps and its predicted-against-simulated table (SR- from the slew transient at
+       every corner, the formula beside it); tests/test_sizing_hand.py checks both phases of the formula;
+       spec:slew_fall is pending as ``howlgen:bench:sky130/slew``, ``howlgen:bench:sg13g2/slew`` and
+       ``opamp_*:spec:slew_fall``
    * - R2
      - After R1 the SKY130 power budget no longer closed: 1.06 to 1.13 mW at the strongest corner with a 90 uA tail.
      - high
@@ -42,8 +44,10 @@ and listed as pending.
      - high
      - gm1/(2 pi Cc) of 29 MHz at the weakest corner with Cc high (42 to 45 MHz at tt). C1 enters the Rz formula,
        and the phase margin is checked again at ff_hot.
-     - sizing script against the loop bench, spec:gbw and spec:phase_margin; pending as ``howlgen:sizing``,
-       ``howlgen:bench:*/loop``, ``opamp_*:spec:gbw`` and ``opamp_*:spec:phase_margin``
+     - the sizing report (gm1 needed for 29 MHz with Cc high in step 2, the loop's unity-gain frequency and phase
+       margin at every corner, gm1/(2 pi Cc) beside the loop gain at tt); tests/test_sizing_core.py holds every row
+       at the five corners; spec:gbw and spec:phase_margin are pending as ``howlgen:bench:*/loop`` and
+       ``opamp_*:spec:gbw``, ``opamp_*:spec:phase_margin``
    * - R4
      - The SG13G2 gain plan of long L and a cascoded sink tops out at 53 to 65 dB at ff_hot, against 70 dB.
      - high
@@ -72,8 +76,9 @@ and listed as pending.
      - medium
      - The sizing script computes the window at every corner, and Vcm and the 0.3 V step sit 50 mV inside it
        everywhere. SR+ on SG13G2 is recorded as not measurable by a follower step that fits.
-     - sizing script window test and spec:slew_rise; pending as ``howlgen:sizing``, ``howlgen:window_0v9`` and
-       ``howlgen:stretch:*/slew_rise``
+     - the sizing report's window at every corner and at 0.9 VDD, tests/test_sizing_measure.py (window ends and
+       the 49 and 50 mV step margins); the 0.9 VDD misses are pending as ``howlgen:window_0v9:sky130/*``, the
+       SG13G2 report as ``howlgen:sizing:sg13g2``, and spec:slew_rise as ``howlgen:stretch:*/slew_rise``
    * - R8
      - PSRR up to the unity-gain frequency cannot reach 60 dB in this topology. At that frequency |A| = 1 and Cc
        ties d2 to out, so PSRR is a few dB.
@@ -88,7 +93,9 @@ and listed as pending.
      - high
      - CI corners stay at the nominal supply, as the specification names them. The supply range is run in the
        crossing study, where a failing case is mended and kept as a row, or listed. M3 and M4 are sized wide.
-     - make crossings report and spec:saturation; pending as ``howlgen:crossings`` and ``opamp_*:spec:saturation``
+     - the sizing report's 0.9 VDD table (load 48/0.5 um, every row run at 1.62 V), then make crossings and
+       spec:saturation; pending as ``howlgen:window_0v9:sky130/*``, ``howlgen:crossings`` and
+       ``opamp_*:spec:saturation``
    * - R10
      - The startup row compared the bias outputs with their own DC solution, which may be the dead state, after one
        fast ramp. With the start-up device removed, the zero-current state satisfies both, so started reads 1.
@@ -120,10 +127,10 @@ and listed as pending.
        Vcm = 1.1 V can pass. Slew, gain, GBW, phase margin and CMRR are never simulated within the stated supply
        range.
      - high
-     - make crossings must run the op, loop, slew, cmrr and supply benches at every listed crossing, and the sizing
-       script's window check must include 0.9 VDD. Not built yet, since neither the benches nor the sizing script
-       exist.
-     - pending as ``howlgen:crossings`` and ``howlgen:window_0v9``
+     - make crossings must run the op, loop, slew, cmrr and supply benches at every listed crossing. The sizing
+       script now runs every row at 0.9 VDD at all five corners, and the SKY130 step misses there at ss_cold and
+       ff_cold. The crossings are not built yet.
+     - the sizing report's 0.9 VDD table; pending as ``howlgen:crossings`` and ``howlgen:window_0v9:*``
 
 Findings on the primitives
 --------------------------

@@ -1,0 +1,93 @@
+"""The core netlist as the sizing reads it: its ports, and each instance with its model, nodes and sizes."""
+
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .kits import SizingError
+
+PORTS = ("inp", "inn", "out", "vdd", "vss", "nbias")
+ROLES = ("xm1", "xm2", "xm3", "xm4", "xm5", "xm6", "xm7", "xmb", "xrz", "xcc")
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+@dataclass
+class Instance:
+    name: str
+    nodes: list
+    model: str
+    params: dict = field(default_factory=dict)
+
+
+@dataclass
+class Core:
+    path: Path
+    name: str
+    ports: list
+    instances: dict
+
+    def transistors(self, kit):
+        return {name: item for name, item in self.instances.items() if item.model in (kit.nmos, kit.pmos)}
+
+
+def number(text):
+    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?", text.lower())
+    if not found:
+        raise ValueError(f"'{text}' is not a number")
+    return float(found[1]) * SCALES.get(found[2] or "", 1.0)
+
+
+def read(path, kit, cell="opamp_core"):
+    """Read subcircuit CELL of PATH, whose devices must be the kit's, with every role of the core present."""
+    path = Path(path)
+    if not path.is_file():
+        raise SizingError(f"core netlist {path} does not exist")
+    lines = []
+    for count, raw in enumerate(path.read_text().splitlines(), 1):
+        line = raw.split(";")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise SizingError(f"{path}:{count}: continuation with nothing to continue")
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
+        else:
+            lines.append((count, line))
+
+    core, inside = None, False
+    for count, line in lines:
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == cell
+            if inside:
+                core = Core(path, cell, [word.lower() for word in words[2:]], {})
+        elif head == ".ends":
+            inside = False
+        elif inside and head.startswith("x"):
+            nodes = [word.lower() for word in words[1:] if "=" not in word]
+            params = {}
+            for word in words[1:]:
+                if "=" in word:
+                    key, _, value = word.partition("=")
+                    try:
+                        params[key.lower()] = number(value)
+                    except ValueError as error:
+                        raise SizingError(f"{path}:{count}: {key}: {error}") from None
+            if len(nodes) < 2:
+                raise SizingError(f"{path}:{count}: instance {head} has no model")
+            core.instances[head] = Instance(head, nodes[:-1], nodes[-1], params)
+        elif inside:
+            raise SizingError(f"{path}:{count}: unsupported line in {cell}: '{line}'")
+    if core is None:
+        raise SizingError(f"{path}: no subcircuit {cell}")
+    if core.ports != list(PORTS):
+        raise SizingError(f"{path}: {cell} has ports {' '.join(core.ports)}, not {' '.join(PORTS)}")
+    missing = [role for role in ROLES if role not in core.instances]
+    if missing:
+        raise SizingError(f"{path}: {cell} has no instance {', '.join(missing)}")
+    known = {kit.nmos, kit.pmos, kit.cap, kit.res}
+    for item in core.instances.values():
+        if item.model not in known:
+            raise SizingError(f"{path}: {item.name} uses {item.model}, which is not a device of kit {kit.name}")
+    return core

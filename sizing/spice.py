@@ -1,0 +1,171 @@
+"""ngspice decks of the sizing runs, one run a folder and one thread a run, and strict readers of what they print.
+
+The bench deck holds three copies of the core, each in its own bench: the follower whose loop is broken by a large
+inductor (operating point, supply current and loop gain), the follower with equal AC sources in series with both
+inputs (CMRR) and the follower driven by the 0.3 V step (slew). The copies share only ground, so one model load
+serves all three. The follower whose input is swept in 1 mV steps (tracking window and saturated range) runs apart.
+"""
+
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+from spicelib import RawRead
+
+from .kits import SizingError
+
+STEP_V = 0.3
+EDGE_NS = 1.0
+FALL_AT_US = 0.2
+RISE_AT_US = 1.4
+STOP_US = 2.6
+SWEEP_STEP_V = 1e-3
+OP_PARAMS = ("gm", "gds", "id", "vds", "vgs", "vth", "cgg", "cdd", "cbd")
+TIMEOUT_S = 600
+VALUE = re.compile(r"^\s*([A-Za-z_@][\w.@()\[\]]*)\s*=\s*(\S+)\s*$")
+
+
+def header(kit, corner, vdd, mismatch=False, seed=1):
+    lines = kit.models(corner, mismatch)
+    lines += [f".option seed={seed}", f".temp {corner.temp:g}", f".param vdd={vdd:g}"]
+    return "\n".join(lines)
+
+
+def _copy(core, copy, inverting, iref):
+    return [f"vdd_{copy} vdd_{copy} 0 {{vdd}}", f"ib_{copy} vdd_{copy} nb_{copy} {iref:.6e}",
+            f"x{copy} inp_{copy} {inverting} out_{copy} vdd_{copy} 0 nb_{copy} {core.name}",
+            f"cl_{copy} out_{copy} 0 10p"]
+
+
+def _title(kit, core, corner, vdd, fraction, what):
+    return f"* {what} of {core.name} on {kit.name} at {corner.name}, {vdd:g} V, {fraction:.4f} of tt"
+
+
+def bench(kit, core, corner, vdd, fraction, iref_ua, vcm):
+    """The three-copy deck of one operating case: operating point, loop gain, CMRR and slew."""
+    iref = iref_ua * 1e-6 * fraction
+    low, high = vcm - STEP_V / 2, vcm + STEP_V / 2
+    lines = [_title(kit, core, corner, vdd, fraction, "benches"), header(kit, corner, vdd),
+             f".include {core.path.resolve()}", ""]
+    for copy, inverting in (("l", "inn_l"), ("c", "inn_c"), ("s", "out_s")):
+        lines += _copy(core, copy, inverting, iref)
+    hold = RISE_AT_US - FALL_AT_US - EDGE_NS * 1e-3
+    lines += [
+        "* loop: large inductor closes the loop at DC, AC injected at the inverting gate",
+        f"vin_l inp_l 0 {vcm:g}",
+        "lfb_l out_l fb_l 1e6", "cfb_l fb_l 0 1", "vac_l fb_l inn_l dc 0 ac 1",
+        "* cmrr: equal AC sources in series with both inputs",
+        f"vcm_c cm_c 0 {vcm:g}", "vac_cp inp_c cm_c dc 0 ac 1", "vac_cn inn_c out_c dc 0 ac 1",
+        "* slew: 0.3 V step centred on Vcm, falling then rising",
+        f"vin_s inp_s 0 pulse({high:g} {low:g} {FALL_AT_US}u {EDGE_NS}n {EDGE_NS}n {hold:g}u 10u)",
+        "", ".control", "op"]
+    for name, item in core.transistors(kit).items():
+        for key in OP_PARAMS + (kit.vdsat,):
+            lines.append(f"print {kit.param(f'xl.{name}', item.model, key)}")
+    lines.append(f"print {kit.cap_value.format(path='xl.xcc')}")
+    lines += [f"print {template.format(path='xl.xrz')}" for template in kit.res_value]
+    lines += ["print i(vdd_l)",
+              "ac dec 50 1 1g", "write ac.raw v(out_l) v(inn_l) v(out_c)",
+              f"tran 0.05n {STOP_US}u 0 0.1n", "write tran.raw v(out_s) v(inp_s)",
+              "echo sizing-run-complete", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def sweep(kit, core, corner, vdd, fraction, iref_ua, vcm):
+    """The follower with its input swept over the supply in 1 mV steps, every transistor's vds and vdsat saved.
+
+    This runs on its own: at nearly every point of the sweep ngspice falls back to gmin stepping, which would be
+    paid by every copy of the other benches if they shared the run.
+    """
+    iref = iref_ua * 1e-6 * fraction
+    vectors = ["v(inp_w)", "v(out_w)"]
+    for name, item in core.transistors(kit).items():
+        vectors += [kit.param(f"xw.{name}", item.model, key) for key in ("vds", kit.vdsat)]
+    lines = [_title(kit, core, corner, vdd, fraction, "window sweep"), header(kit, corner, vdd),
+             f".include {core.path.resolve()}", ""]
+    lines += _copy(core, "w", "out_w", iref)
+    lines += [f"vin_w inp_w 0 {vcm:g}", "", ".control", "save " + " ".join(vectors),
+              f"dc vin_w 0 {vdd:g} {SWEEP_STEP_V:g}", "write dc.raw " + " ".join(vectors),
+              "echo sizing-run-complete", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def cmrr_deck(kit, core, corner, vdd, fraction, iref_ua, vcm, seed):
+    """The CMRR bench alone, with the kit's mismatch models and a fixed seed given before the circuit is read."""
+    iref = iref_ua * 1e-6 * fraction
+    return "\n".join([
+        f"* mismatch sample {seed} of {core.name} on {kit.name} at {corner.name}",
+        header(kit, corner, vdd, mismatch=True, seed=seed), f".include {core.path.resolve()}",
+        "vdd_c vdd_c 0 {vdd}", f"ib_c vdd_c nb_c {iref:.6e}",
+        f"xc inp_c inn_c out_c vdd_c 0 nb_c {core.name}", "cl_c out_c 0 10p",
+        f"vcm_c cm_c 0 {vcm:g}", "vac_cp inp_c cm_c dc 0 ac 1", "vac_cn inn_c out_c dc 0 ac 1",
+        ".control", "ac lin 1 10 10", "let cmrr_db = -db(v(out_c))", "print cmrr_db",
+        "echo sizing-run-complete", ".endc", ".end", ""])
+
+
+def run(kit, deck, folder):
+    """Run DECK in FOLDER (made empty first) with one thread; returns the log. Any failure raises SizingError."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for old in folder.iterdir():
+        if old.is_file():
+            old.unlink()
+    (folder / ".spiceinit").write_text("\n".join(kit.spiceinit) + "\n")
+    (folder / "deck.sp").write_text(deck)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder.resolve()), OMP_NUM_THREADS="1")
+    try:
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                              timeout=TIMEOUT_S, env=environment)
+    except FileNotFoundError:
+        raise SizingError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise SizingError(f"ngspice ran past {TIMEOUT_S} s in {folder}") from None
+    log = done.stdout + done.stderr
+    (folder / "ngspice.log").write_text(log)
+    # A warning counts as a failure too: ngspice drops a line it cannot read with only a warning.
+    failed = [line for line in log.splitlines() if re.search(
+        r"^\s*(error|fatal|warning)\b|simulation\(s\) aborted|timestep too small|no such vector|unable to open|"
+        r"could not find|undefined|singular matrix|ignored", line, re.I)]
+    if done.returncode != 0 or failed or "sizing-run-complete" not in log:
+        errors = [line for line in failed if re.match(r"\s*error", line, re.I)] or failed
+        reason = errors[0].strip() if errors else f"exit status {done.returncode}, or the deck did not finish"
+        raise SizingError(f"ngspice failed in {folder}: {reason}")
+    return log
+
+
+def printed(log, names):
+    """The values printed as 'name = number' for each of NAMES; a missing or garbled one raises SizingError."""
+    names = [name.lower() for name in names]
+    found = {}
+    for line in log.splitlines():
+        match = VALUE.match(line)
+        if match and match[1].lower() in names:
+            try:
+                value = float(match[2])
+            except ValueError:
+                raise SizingError(f"garbled ngspice line: '{line.strip()}'") from None
+            if not math.isfinite(value):
+                raise SizingError(f"ngspice printed a value that is not finite: '{line.strip()}'")
+            found[match[1].lower()] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SizingError(f"ngspice printed no value for {', '.join(missing[:3])}")
+    return found
+
+
+def waves(path, names, axis=True):
+    """{name: array} of a raw file written by the deck, with its scale as 'axis' (a DC sweep's has none)."""
+    path = Path(path)
+    if not path.is_file():
+        raise SizingError(f"ngspice wrote no {path.name} in {path.parent}")
+    try:
+        raw = RawRead(str(path), dialect="ngspice", verbose=False)
+        found = {"axis": np.real(np.asarray(raw.get_wave(raw.get_trace_names()[0])))} if axis else {}
+        for name in names:
+            found[name] = np.asarray(raw.get_wave(name))
+    except Exception as error:
+        raise SizingError(f"{path} could not be read: {error}") from None
+    return found

@@ -1,0 +1,160 @@
+"""The sizing runs: every case of the report, each in its own run folder, and the rows judged on each."""
+
+import os
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import hand, measure, spice
+from .kits import SizingError
+
+STEPS = (1, 2, 3, 4, 5)
+SAMPLES = 40
+LIMITS = {
+    "gain_db": ("min", 70.0), "ugf_mhz": ("min", 25.0), "pm_deg": ("min", 60.0), "sr_fall": ("min", 15.0),
+    "cmrr_db": ("min", 60.0), "sat_margin_mv": ("min", 0.0), "power_mw": ("max", 1.0),
+}
+
+
+@dataclass(frozen=True)
+class Settings:
+    law: dict
+    vcm: float
+    iref_ua: float
+
+
+def settings(path, corners):
+    """The committed inputs of one kit: the law as fractions of tt at every corner, Vcm and the reference current."""
+    path = Path(path)
+    if not path.is_file():
+        raise SizingError(f"law file {path} does not exist")
+    try:
+        table = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise SizingError(f"{path}: {error}") from None
+    law = table.get("law", {})
+    names = [corner.name for corner in corners]
+    if sorted(law) != sorted(names):
+        raise SizingError(f"{path}: the law must give exactly the corners {', '.join(names)}")
+    if law["tt"] != 1.0 or any(not isinstance(value, (int, float)) or value <= 0 for value in law.values()):
+        raise SizingError(f"{path}: the law gives positive fractions of tt, and 1 at tt")
+    bench = table.get("bench", {})
+    for key in ("vcm", "iref_ua"):
+        if not isinstance(bench.get(key), (int, float)):
+            raise SizingError(f"{path}: [bench] has no number {key}")
+    return Settings({name: float(law[name]) for name in names}, float(bench["vcm"]), float(bench["iref_ua"]))
+
+
+def attempts(path):
+    """The recorded attempts at the misses, [{change, result}], or none where the file does not exist."""
+    path = Path(path)
+    if not path.exists():
+        return []
+    try:
+        table = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise SizingError(f"{path}: {error}") from None
+    found = table.get("attempt", [])
+    for item in found:
+        if not isinstance(item.get("change"), str) or not isinstance(item.get("result"), str):
+            raise SizingError(f"{path}: every [[attempt]] needs a change and a result")
+    return found
+
+
+def jobs():
+    return max(1, int(os.environ.get("HOWLGEN_JOBS", os.cpu_count() or 1)))
+
+
+def evaluate(kit, core, corner, vdd, fraction, setup, folder, window=True):
+    """Every figure of one case: the core at CORNER and VDD with the bias current at FRACTION of tt."""
+    folder = Path(folder)
+    deck = spice.bench(kit, core, corner, vdd, fraction, setup.iref_ua, setup.vcm)
+    log = spice.run(kit, deck, folder / "bench")
+    transistors = core.transistors(kit)
+    names = [kit.param(f"xl.{name}", item.model, key).lower()
+             for name, item in transistors.items() for key in spice.OP_PARAMS + (kit.vdsat,)]
+    cap = kit.cap_value.format(path="xl.xcc").lower()
+    resistors = [template.format(path="xl.xrz").lower() for template in kit.res_value]
+    values = spice.printed(log, names + [cap, *resistors, "i(vdd_l)"])
+    op = {}
+    for name, item in transistors.items():
+        op[name] = {key: values[kit.param(f"xl.{name}", item.model, key).lower()] for key in spice.OP_PARAMS}
+        op[name]["vdsat"] = values[kit.param(f"xl.{name}", item.model, kit.vdsat).lower()]
+    other_bias = (kit.bias_branches_ua - setup.iref_ua) * 1e-6 * fraction
+    idd = -values["i(vdd_l)"] + other_bias
+    figures = {"corner": corner.name, "vdd": vdd, "fraction": fraction, "op": op, "cc": values[cap],
+               "rz": sum(values[name] for name in resistors), "idd_ua": idd * 1e6, "power_mw": idd * vdd * 1e3}
+    figures["sat_margin_mv"] = min(abs(item["vds"]) - abs(item["vdsat"]) for item in op.values()) * 1e3
+    figures["sat_device"] = min(op, key=lambda name: abs(op[name]["vds"]) - abs(op[name]["vdsat"]))
+
+    ac = spice.waves(folder / "bench" / "ac.raw", ["v(out_l)", "v(inn_l)", "v(out_c)"])
+    figures.update(measure.loop(ac["axis"], -ac["v(out_l)"] / ac["v(inn_l)"]))
+    figures["cmrr_db"] = measure.cmrr(ac["axis"], ac["v(out_c)"])
+    tran = spice.waves(folder / "bench" / "tran.raw", ["v(out_s)"])
+    fall, rise = spice.FALL_AT_US * 1e-6, spice.RISE_AT_US * 1e-6
+    figures["sr_fall"] = measure.slew(tran["axis"], tran["v(out_s)"], fall - 5e-9, rise - 5e-9)
+    figures["sr_rise"] = measure.slew(tran["axis"], tran["v(out_s)"], rise - 5e-9, spice.STOP_US * 1e-6)
+    figures["predicted"] = hand.predicted(op, figures["cc"], figures["rz"], vdd, other_bias)
+
+    if window:
+        deck = spice.sweep(kit, core, corner, vdd, fraction, setup.iref_ua, setup.vcm)
+        spice.run(kit, deck, folder / "sweep")
+        vectors = [kit.param(f"xw.{name}", item.model, key).lower()
+                   for name, item in transistors.items() for key in ("vds", kit.vdsat)]
+        dc = spice.waves(folder / "sweep" / "dc.raw", ["v(inp_w)", "v(out_w)", *[f"v({name})" for name in vectors]],
+                         axis=False)
+        vin = dc["v(inp_w)"]
+        figures["window"] = measure.window(vin, dc["v(out_w)"], setup.vcm)
+        margins = {name: np.abs(dc["v(" + kit.param(f"xw.{name}", item.model, "vds").lower() + ")"])
+                   - np.abs(dc["v(" + kit.param(f"xw.{name}", item.model, kit.vdsat).lower() + ")"])
+                   for name, item in transistors.items()}
+        figures["saturated"] = measure.saturated_range(vin, margins, setup.vcm)
+        figures["step_margins"] = measure.step_margins(figures["window"], setup.vcm, spice.STEP_V)
+        figures["step_fits"] = measure.step_fits(figures["window"], setup.vcm, spice.STEP_V)
+        low, high = figures["saturated"][:2]
+        figures["vcm_saturated"] = low < setup.vcm < high
+    return figures
+
+
+def rows(figures):
+    """{row: (value, holds)} of every row that a case is judged on."""
+    judged = {}
+    for name, (sense, limit) in LIMITS.items():
+        value = figures[name]
+        judged[name] = (value, value >= limit if sense == "min" else value <= limit)
+    if "window" in figures:
+        judged["vcm_saturated"] = (figures["vcm_saturated"], figures["vcm_saturated"])
+        judged["step_fits"] = (figures["step_fits"], figures["step_fits"])
+    return judged
+
+
+def holds(figures):
+    return all(ok for _, ok in rows(figures).values())
+
+
+def run_cases(kit, core, setup, cases, folder):
+    """Evaluate CASES, a list of (key, corner, vdd, fraction, window), in parallel; returns {key: figures}."""
+    folder = Path(folder)
+
+    def one(case):
+        key, corner, vdd, fraction, window = case
+        return key, evaluate(kit, core, corner, vdd, fraction, setup, folder / key, window)
+
+    with ThreadPoolExecutor(max_workers=jobs()) as pool:
+        return dict(pool.map(one, cases))
+
+
+def mismatch(kit, core, corner, setup, folder, samples=SAMPLES):
+    """CMRR of each of SAMPLES fixed-seed mismatch samples at CORNER; seeds run from 1."""
+    folder = Path(folder)
+
+    def one(seed):
+        deck = spice.cmrr_deck(kit, core, corner, corner.vdd, setup.law[corner.name], setup.iref_ua, setup.vcm, seed)
+        log = spice.run(kit, deck, folder / f"seed{seed}")
+        return seed, spice.printed(log, ["cmrr_db"])["cmrr_db"]
+
+    with ThreadPoolExecutor(max_workers=jobs()) as pool:
+        return dict(pool.map(one, range(1, samples + 1)))

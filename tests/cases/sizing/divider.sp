@@ -1,0 +1,10 @@
+* test case: resistor divider that prints its midpoint
+v1 in 0 1.8
+r1 in mid 1k
+r2 mid 0 1k
+.control
+op
+print v(mid)
+echo sizing-run-complete
+.endc
+.end

@@ -1,0 +1,117 @@
+# Hand analysis of the sizing
+
+
+import pytest
+
+from sizing import hand
+from sizing.kits import SizingError
+
+ROLES = ("xm1", "xm2", "xm3", "xm4", "xm5", "xm6", "xm7", "xmb")
+LAW = {"tt": 1.0, "ss_hot": 0.930, "ss_cold": 0.889, "ff_cold": 1.100, "ff_hot": 1.217}
+
+
+def device(gm, gds, current):
+    return {"gm": gm, "gds": gds, "id": current, "vgs": 0.7, "vth": 0.5, "vdsat": 0.15,
+            "cgg": 20e-15, "cdd": 5e-15, "cbd": 5e-15}
+
+
+def operating_point():
+    return {
+        "xm1": device(500e-6, 5e-6, 50e-6), "xm2": device(500e-6, 5e-6, 50e-6),
+        "xm3": device(300e-6, 5e-6, -50e-6), "xm4": device(300e-6, 5e-6, -50e-6),
+        "xm5": device(1e-3, 2e-6, 100e-6), "xmb": device(100e-6, 1e-6, 10e-6),
+        "xm6": device(2e-3, 10e-6, -200e-6), "xm7": device(2e-3, 10e-6, 200e-6),
+    }
+
+
+# reference report, section 2
+
+@pytest.mark.parametrize("vdd", [1.8, 1.2])
+@pytest.mark.parametrize("key, value", [
+    ("cc_min", 2.2e-12),
+    ("cc", 3e-12),
+    ("gm1", 471.239e-6),
+    ("i_tail", 105e-6),
+    ("i_stage2", 150e-6),
+    ("rz", 3.25e3),
+    ("vov1", 222.817e-3),
+    ("wl1", 15.783),
+])
+def test_reference_reproduces_the_report(vdd, key, value):
+    assert hand.reference(vdd)[key] == pytest.approx(value, rel=1e-3)
+
+
+@pytest.mark.parametrize("vdd, current", [(1.8, 555.556e-6), (1.2, 833.333e-6)])
+def test_reference_total_current_follows_the_supply(vdd, current):
+    assert hand.reference(vdd)["i_total"] == pytest.approx(current, rel=1e-3)
+
+
+@pytest.mark.parametrize("vdd", [0.0, -1.8])
+def test_reference_without_a_positive_supply_fails(vdd):
+    with pytest.raises(SizingError, match="supply must be positive"):
+        hand.reference(vdd)
+
+
+# corrected formulas
+
+@pytest.mark.parametrize("i7, i_tail, expected", [
+    # first phase 9.09 V/us, second 14.3 V/us
+    (200e-6, 100e-6, (200e-6 - 100e-6) / (10e-12 + 1e-12)),
+    # first phase 25.5 V/us, second 21.4 V/us
+    (300e-6, 20e-6, 300e-6 / (10e-12 + 3e-12 + 1e-12)),
+])
+def test_slew_fall_takes_the_slower_phase(i7, i_tail, expected):
+    assert hand.slew_fall(i7, i_tail, cc=3e-12, cout=1e-12) == pytest.approx(expected, rel=1e-9)
+
+
+def test_gm1_needed_puts_29_mhz_at_cc_high():
+    assert hand.gm1_needed(3e-12) == pytest.approx(546.637e-6, rel=1e-5)
+
+
+@pytest.mark.parametrize("vgs3", [-0.9, 0.9])
+def test_saturated_range_takes_the_size_of_vgs3(vgs3):
+    low, high = hand.saturated_range(vdd=1.8, vgs1=0.7, vdsat5=0.15, vgs3=vgs3, vth1=0.5)
+    assert low == pytest.approx(0.85, rel=1e-9)
+    assert high == pytest.approx(1.4, rel=1e-9)
+
+
+@pytest.mark.parametrize("law", [LAW, dict(reversed(LAW.items()))])
+def test_corrected_picks_the_weakest_and_strongest_corner(law):
+    figures = hand.corrected(law, i_tail=90e-6, i7=195e-6, bias=50e-6, cc_high=3e-12, cout=0.5e-12,
+                             vdd=1.8)
+
+    assert (figures["weakest"], figures["strongest"]) == ("ss_cold", "ff_hot")
+    # 105 uA * 0.889 / 10.5 pF against 195 uA * 0.889 / 13.5 pF
+    assert figures["sr_fall_first"] == pytest.approx(8.89e6, rel=1e-6)
+    assert figures["sr_fall_second"] == pytest.approx(12.8411e6, rel=1e-5)
+    assert figures["sr_fall"] == pytest.approx(8.89e6, rel=1e-6)
+    assert figures["sr_rise"] == pytest.approx(26.67e6, rel=1e-6)
+    # 335 uA * 1.217
+    assert figures["i_total_strong"] == pytest.approx(407.695e-6, rel=1e-6)
+    assert figures["power_strong"] == pytest.approx(733.851e-6, rel=1e-6)
+
+
+# step 3 on a hand-made operating point
+
+@pytest.mark.parametrize("key, value", [
+    # 20 log10(500/(5 + 5) * 2000/(10 + 10))
+    ("gain_db", 73.9794),
+    # 500 uS / (2 pi 3 pF)
+    ("gbw", 26.5258e6),
+    # 20 log10(2 * 500 uS * 300 uS / (2 uS * (5 uS + 5 uS)))
+    ("cmrr_db", 83.5218),
+    # 100 uA / 3 pF
+    ("sr_rise", 33.3333e6),
+])
+def test_predicted_matches_the_hand_formulas(key, value):
+    figures = hand.predicted(operating_point(), cc=3e-12, rz=3e3, vdd=1.8, bias_other=40e-6)
+    assert figures[key] == pytest.approx(value, rel=1e-5)
+
+
+@pytest.mark.parametrize("role", ROLES)
+def test_predicted_without_a_role_fails(role):
+    op = operating_point()
+    del op[role]
+
+    with pytest.raises(SizingError, match=f"no {role}"):
+        hand.predicted(op, cc=3e-12, rz=3e3, vdd=1.8, bias_other=40e-6)

@@ -1,0 +1,134 @@
+# Tolerance steps, misses, the case list and the command line of the sizing
+
+import re
+import subprocess
+import sys
+
+import pytest
+
+from sizing import report, run, study
+from sizing.kits import ROOT, SizingError, kit
+
+SKY130 = kit("sky130")
+CORNERS = SKY130.corners()
+
+
+def passing(**changes):
+    figures = {"gain_db": 75.0, "ugf_mhz": 30.0, "pm_deg": 66.0, "sr_fall": 16.5, "cmrr_db": 70.0,
+               "sat_margin_mv": 60.0, "power_mw": 0.9, "window": (0.6, 1.3), "vcm_saturated": True,
+               "step_fits": True, "vdd": 1.8}
+    figures.update(changes)
+    return figures
+
+
+def results(**failing):
+    """Every case of run.cases passing, except those named, which take the given changes."""
+    found = {}
+    for key, corner, vdd, fraction, window in run.cases(CORNERS, study.settings(ROOT / "sizing/law_sky130.toml", CORNERS), SKY130):
+        found[key] = passing(**failing.get(key, {}))
+    return found
+
+
+# tolerance steps
+
+@pytest.mark.parametrize("failing, corner, direction, expected", [
+    ({"ss_hot_down3": {"sr_fall": 14.9}}, "ss_hot", "down", (2, ["sr_fall"])),
+    ({"ff_hot_up2": {"power_mw": 1.01}}, "ff_hot", "up", (1, ["power_mw"])),
+    ({"tt_down1": {"step_fits": False}}, "tt", "down", (0, ["step_fits"])),
+    ({}, "ff_cold", "up", (5, [])),
+])
+def test_tolerance_names_the_largest_step_and_the_first_failing_row(failing, corner, direction, expected):
+    assert report.tolerance(CORNERS, results(**failing))[(corner, direction)] == expected
+
+
+def test_tolerance_counts_no_step_past_a_failing_one():
+    found = results(ss_cold_up2={"pm_deg": 59.9}, ss_cold_up4={"pm_deg": 59.9})
+    assert report.tolerance(CORNERS, found)[("ss_cold", "up")] == (1, ["pm_deg"])
+
+
+# misses
+
+def test_misses_list_each_failing_case():
+    found = results(ss_hot={"sr_fall": 14.99}, ff_cold_low_supply={"step_fits": False},
+                    ff_hot_high_supply={"power_mw": 1.001, "vdd": 1.98})
+    lines = report.misses(SKY130, CORNERS, None, found, {1: 75.0, 2: 59.9})
+    assert lines == ["ss_hot: SR- (V/us)", "ff_cold at 1.80 V: the step does not fit the tracking window",
+                     "ff_hot at 1.98 V: power 1.001 mW", "CMRR under 60 dB in mismatch samples 2"]
+
+
+def test_a_case_just_inside_every_limit_holds():
+    assert study.holds(passing(gain_db=70.0, ugf_mhz=25.0, pm_deg=60.0, sr_fall=15.0, cmrr_db=60.0,
+                               sat_margin_mv=0.0, power_mw=1.0))
+
+
+@pytest.mark.parametrize("row, value", [
+    ("gain_db", 69.99), ("ugf_mhz", 24.99), ("pm_deg", 59.99), ("sr_fall", 14.99), ("cmrr_db", 59.99),
+    ("sat_margin_mv", -0.01), ("power_mw", 1.0001), ("vcm_saturated", False), ("step_fits", False),
+])
+def test_a_case_just_past_one_limit_fails(row, value):
+    assert not study.holds(passing(**{row: value}))
+
+
+# cases
+
+def test_cases_cover_both_supplies_and_every_step_at_every_corner():
+    setup = study.settings(ROOT / "sizing/law_sky130.toml", CORNERS)
+    found = {key: (vdd, fraction, window) for key, _, vdd, fraction, window in run.cases(CORNERS, setup, SKY130)}
+    assert len(found) == 5 * (3 + 10)
+    assert found["ss_hot_down3"] == (1.8, pytest.approx(setup.law["ss_hot"] * 0.97), True)
+    assert found["ff_hot_up5"] == (1.8, pytest.approx(setup.law["ff_hot"] * 1.05), True)
+    assert found["ss_cold_low_supply"][0] == pytest.approx(1.62)
+    assert found["ff_hot_high_supply"] == (pytest.approx(1.98), setup.law["ff_hot"], False)
+
+
+# commit stamp
+
+def git(folder, *words):
+    subprocess.run(["git", *words], cwd=folder, check=True, capture_output=True)
+
+
+def test_commit_marks_changes_other_than_the_outputs(tmp_path):
+    git(tmp_path, "init", "-q")
+    (tmp_path / "core.spice").write_text("* core\n")
+    (tmp_path / "report.md").write_text("old\n")
+    git(tmp_path, "add", ".")
+    git(tmp_path, "-c", "user.name=test", "-c", "user.email=test@localhost", "commit", "-q", "-m", "first")
+    (tmp_path / "report.md").write_text("new\n")
+    assert "uncommitted" not in run.commit(tmp_path, ("report.md",))
+    (tmp_path / "core.spice").write_text("* changed\n")
+    assert run.commit(tmp_path, ("report.md",)).endswith(" with uncommitted changes")
+
+
+def test_commit_outside_a_checkout_fails(tmp_path):
+    with pytest.raises(SizingError, match="git checkout"):
+        run.commit(tmp_path, ())
+
+
+# attempts
+
+def test_garbled_attempts_fail(tmp_path):
+    path = tmp_path / "attempts.toml"
+    path.write_text("[[attempt]]\nchange = 'wider M6'\n")
+    with pytest.raises(SizingError, match="a change and a result"):
+        study.attempts(path)
+    path.write_text("[[attempt]\n")
+    with pytest.raises(SizingError):
+        study.attempts(path)
+
+
+def test_no_attempts_file_gives_none(tmp_path):
+    assert study.attempts(tmp_path / "attempts.toml") == []
+
+
+# command line
+
+@pytest.mark.parametrize("words, message", [
+    (["nokit"], "unknown kit 'nokit'"),
+    (["sky130", "--bias", "real"], "BIAS=real needs the bias block netlist/sky130/bias.spice"),
+    (["sg13g2"], "law file .*sizing/law_sg13g2.toml does not exist"),
+])
+def test_command_fails_with_a_clear_message(words, message):
+    done = subprocess.run([sys.executable, "-m", "sizing", *words], cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert done.returncode == 1
+    assert done.stdout == ""
+    assert re.search(message, done.stderr), done.stderr

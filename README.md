@@ -5,8 +5,8 @@ guard rings and, later, mirror, MIM and resistor arrays. We prove them on a two-
 block, drawn on SKY130 and on SG13G2 from the same generator code. A generator reads device sizes from the block's
 SPICE schematic and every layer and rule from a kit file under layout/kit/, so no primitive names a kit.
 
-At present the SKY130 kit file and two test cells of the common-centroid pair are built. Everything else of the plan
-stands in signoff/pending, which CI prints.
+At present the SKY130 kit file, two test cells of the common-centroid pair and the sized SKY130 op-amp core are
+built. Everything else of the plan stands in signoff/pending, which CI prints.
 
 ## On a fresh machine
 
@@ -15,8 +15,10 @@ make          # every layout of both kits into build/ (Magic in batch with the k
 make test     # pytest, then signoff run on both kits' configurations, then the cell sizes and signoff/pending
 ```
 
-`.ci/run` does the same from a fresh clone: it installs the Python packages of requirements.txt into .venv (and any
-missing Debian package), then calls `make test`. It fails when pytest or either signoff run fails.
+`.ci/run` does the same from a fresh clone: it installs the Python packages of requirements.txt (pytest, the KLayout
+module, numpy and spicelib) into .venv, and any missing Debian package, then calls `make test`. It fails when pytest
+or either signoff run fails. pytest also runs the committed SKY130 core at its law at the five corners, so a change
+that breaks one of its rows fails CI.
 
 ## Sign-off
 
@@ -25,6 +27,17 @@ specification's rows. Its configurations are signoff/opamp_sky130.toml and signo
 includes the locked limits file of its kit unchanged. The last line of a run is its verdict, and only SIGNOFF PASS
 means signed off. SIGNOFF OPEN means that everything which failed is listed in signoff/pending, so the block is not
 signed off yet.
+
+## Sizing
+
+`make sizing` sizes the op-amp core of each kit whose core netlist exists (SKY130 for now). It recomputes the hand
+analysis of section 2 of the reference report, applies the design review's corrections, and then runs ngspice on
+netlist/KIT/opamp_core.spice at the five corners of the locked limits, with the bias current fed from an ideal source
+scaled by the committed law (sizing/law_KIT.toml, fractions of tt). It writes doc/sizing_KIT.md, a generated report
+that names the commit it ran on, and sizing/tolerance_KIT.csv, the largest step of the law at which every row holds,
+which the bias study reads. A run takes about two minutes on 8 cores. Set `PYTHON=.venv/bin/python` after `.ci/run`,
+or use any Python 3.11 with numpy and spicelib. `make sizing BIAS=real` will run the same rows on the core fed by
+its bias block, and fails until that block exists.
 
 ## Layout
 
@@ -35,11 +48,12 @@ signed off yet.
 | layout/prim/ | mos_row, pair_cc, guard_ring, route: one proc a file |
 | layout/tests/pair_cc.tcl | test cell of a pair in its guard ring, sized from its schematic |
 | layout/build.tcl | Magic batch driver that draws one cell and writes .mag and GDS |
-| netlist/sky130/ | hand-written SPICE schematics of the test cells |
+| netlist/sky130/ | hand-written SPICE schematics of the test cells and of the op-amp core |
+| sizing/ | the sizing script (Python), its law and the recorded attempts of each kit |
 | signoff/ | sign-off configurations, locked limits and the pending list |
 | tools/cell_size.py | width, height and area of a GDS cell |
 | doc/ | design review table and primitive sizes |
-| tests/ | pytest tests of the Tcl libraries and the tools |
+| tests/ | pytest tests of the Tcl libraries, the sizing script and the tools |
 
 A cell is drawn by hand with, for example:
 
@@ -58,7 +72,7 @@ HOWLGEN_KIT=sky130 HOWLGEN_CELL=pair_cc_n HOWLGEN_SCRIPT=layout/tests/pair_cc.tc
 | ngspice | 45 |
 | xschem | 3.4.7 |
 | Tcl | 8.6.16 |
-| Python | 3.11 |
+| Python | 3.11, with numpy 2.4.6 and spicelib 1.6.4 |
 | signoff | 1.6c |
 | sky130A | as installed under $PDK_ROOT, which carries no version file |
 | ihp-sg13g2 | 0.3.0, under $PDK_ROOT |
