@@ -3,6 +3,8 @@ Design review table
 
 The design review of the architecture gives eleven findings (R1 to R11), made by reading the plan before any design
 work. A second reading of the plan and the specification, filed later as an issue, added two cases (S1 and S2 below).
+The review of the SKY130 core feasibility run and of the SKY130 sizing change adds R22 to R28, which the sizing
+script covers.
 Each finding is listed with its failing case, its severity, the fix or the reason for none, and what covers it. Where
 the covering test or run does not exist yet, the row names its key in signoff/pending, so the gap is printed by every
 CI run until it is closed.
@@ -131,6 +133,81 @@ and listed as pending.
        script now runs every row at 0.9 VDD at all five corners, and the SKY130 step misses there at ss_cold and
        ff_cold. The crossings are not built yet.
      - the sizing report's 0.9 VDD table; pending as ``howlgen:crossings`` and ``howlgen:window_0v9:*``
+   * - R22
+     - The tracking window was the range where dVout/dVin is at least 0.99, but a starving tail makes the slope rise
+       above 1. The feasibility core read 0.02 to 1.505 V at tt one-sided and 0.50 to 1.305 V two-sided.
+     - medium
+     - The window is two-sided, 0.99 to 1.01, in 1 mV steps, and a step whose slope leaves that band ends it.
+     - tests/test_sizing_measure.py (a slope of 1.02 or 0.98 on one step ends the window there, 1.01 and 0.99 still
+       track) and the window column of the SKY130 sizing report
+   * - R23
+     - At 0.82 of tt at ss and 1.22 at ff, SR- missed at both slow corners within the power limit, and the first-phase
+       formula is optimistic because M6 conducts while d2 rises.
+     - high
+     - The core is sized at a law written as a table of fractions of tt (sizing/law_sky130.toml), SR- is taken from
+       the follower transient at every corner, and the formula stays a first estimate beside it.
+     - the SKY130 sizing report (five-corner table, and SR- of the formula beside the transient at tt) and
+       tests/test_sizing_core.py, which holds SR- and every other row at the five corners in CI
+   * - R24
+     - Vcm = 1.1 V did not fit the window at ss_cold at the nominal supply or at 0.9 VDD.
+     - medium
+     - Vcm is 0.91 V, and every row is run at 0.9 VDD at all five corners. At 1.62 V the step's top end misses its
+       50 mV at ss_cold (2 mV inside) and ff_cold (10 mV outside), after six recorded attempts.
+     - the sizing report's 0.9 VDD table and its attempts; pending as ``howlgen:window_0v9:sky130/ss_cold`` and
+       ``howlgen:window_0v9:sky130/ff_cold``
+   * - R25
+     - A lower Vcm costs SR- at ss_hot, since the tail enters triode at the step's low end.
+     - high
+     - The slew transient runs at the final Vcm, and the core was re-sized (smaller Cc, a narrower pair, more sink
+       than tail current) so that SR- at ss_hot holds 10 % margin at Vcm 0.91 V.
+     - the five-corner table of the SKY130 sizing report (SR- 16.52 V/us at ss_hot) and tests/test_sizing_core.py
+   * - R26
+     - "Summed 2.5 : 1" could be read two ways, which give different laws.
+     - high
+     - The law is a committed table of fractions of tt, read by the sizing script and printed at the head of its
+       report.
+     - sizing/law_sky130.toml, tests/test_sizing_inputs.py (a law without a corner, or with tt not 1, fails)
+   * - R27
+     - The bias block was to be accepted within 5 % of the law while the core's margins were narrower.
+     - medium
+     - The report gives a tolerance table, the largest step of 1 % to 5 % in each direction at each corner at which
+       every row holds, and writes it to sizing/tolerance_sky130.csv for the bias study. The committed core holds
+       5 % or more both ways at every corner.
+     - tests/test_sizing_measure.py and tests/test_sizing_report.py (a row failing first at 3 % down gives 2 %, at
+       2 % up gives 1 %), and the tolerance section of the SKY130 sizing report; the re-run on the real block is
+       pending as ``howlgen:sizing:bias_real``
+   * - R28
+     - SKY130 power was budgeted at 1.8 V only.
+     - medium
+     - The report gives the supply current and power at 1.8 and 1.98 V at every corner.
+     - the five-corner table of the SKY130 sizing report (0.969 mW at ff_hot at 1.98 V), then make crossings,
+       pending as ``howlgen:crossings``
+
+Sizing of the SKY130 core
+-------------------------
+
+The feasibility core of the sizing work (pair 60/1, load 60/1, M6 210/0.5, units of 5/1 at 1 : 7 : 32, Cc 3.07 pF,
+Vcm 0.95 V) was rebuilt from its published sizes and run through the sizing benches before anything was changed.
+Those runs used the code of sizing/ on a copy of the netlist and were not committed. At tt they gave 78.1 dB,
+53.2 MHz, 75.8 deg, 18.60 V/us, 75.0 dB and 443 uA, each within one unit of the last digit given for the
+feasibility run. At the other corners the gain agreed within 0.1 dB, the unity-gain frequency within 0.2 MHz, the
+phase margin within 0.1 deg, SR- within 0.05 V/us, the supply current to the microampere and the CMRR within 0.5 dB.
+The worst CMRR over 40 mismatch samples was 71.7 dB at tt (71.6 given) and 70.4 dB at ss_hot (69.9 given), the
+latter probably because the runs draw from other seeds. Three figures differ for a reason we can name. The power at
+ff_hot at 1.98 V reads 1.070 mW against 1.085 mW, because these benches count the 50 uA of bias branches as ideal
+sources that do not grow with the supply. The two-sided window at ss_cold starts at 0.406 V against 0.305 V, while its
+top end (1.266 V) and the whole window at 1.62 V (0.570 to 1.055 V) agree, so the low end was probably read with
+another slope rule there. With Vcm at 0.85 V the same core fell at 14.85 V/us at ss_hot, against 14.87 V/us in R25.
+
+That core held every row, but with 3 % of SR- at ss_hot, 2.7 % of power at ff_hot (0.973 mW) and no room at 1.62 V.
+The committed core meets the rows with 10 % of margin because SR- of a follower step here is set by how fast d2
+rises. The tail current charges Cc at I_tail/Cc, so a smaller Cc (1.82 pF) lets d2 rise and cut M6 off sooner. A
+narrower pair (20/1) keeps gm1, and with it the unity-gain frequency, from rising with it, which keeps the phase
+margin. The sink carries more than the tail (1 : 6 : 29, 290 uA against 60 uA at tt), and the total at tt falls from
+443 to 402 uA. The load at L = 0.5 um and M6 at 315/0.5 lower |Vgs3| and |Vgs6|, which raises the window's top end,
+and mirror units of 10/2 hold the loop gain. The committed core's figures are from `make sizing` on commit c2ed74d
+(the SKY130 sizing report). The figures of the other attempts come from exploration runs of the same benches,
+listed in that report's attempts table.
 
 Findings on the primitives
 --------------------------

@@ -98,7 +98,7 @@ def write(kit, core, corners, setup, results, samples, steps, stamp, attempts=()
          _number(predicted_tt["i_tail"] * 1e6) + " at tt"],
         ["I_stage2 (uA)", _number(reference["i_stage2"] * 1e6), _number(setup.iref_ua * sink_ratio * setup.law[weakest]) + f" at {weakest}",
          _number(predicted_tt["i7"] * 1e6) + " at tt"],
-        ["Rz (kOhm)", f"{reference['rz'] / 1e3:.2f}", f"{predicted_tt['rz_zero'] / 1e3:.2f} places the zero on p2 at tt",
+        ["Rz (kOhm)", f"{reference['rz'] / 1e3:.2f}", "placed on p2 from the simulated gm6 and C1 (below)",
          f"{tt['rz'] / 1e3:.2f} drawn, at tt"],
         ["SR- (V/us)", _number(15), f"{corrected['sr_fall'] / 1e6:.1f} at {weakest} (first phase {corrected['sr_fall_first'] / 1e6:.1f}, "
          f"second {corrected['sr_fall_second'] / 1e6:.1f})", f"{results[weakest]['sr_fall']:.2f} at {weakest} (transient)"],
@@ -108,6 +108,19 @@ def write(kit, core, corners, setup, results, samples, steps, stamp, attempts=()
         ["power (mW)", "1.000 allowed", f"{corrected['power_strong'] * 1e3:.3f} at {strongest}", f"{results[strongest]['power_mw']:.3f} at {strongest}"],
     ]
     lines += [_table(["quantity", "step 1, reference", "step 2, corrected", "step 3, simulated"], rows), ""]
+
+    lines += ["Step 3 recomputes the hand figures at every corner from each device's simulated gm, gds, vdsat and "
+              "capacitances. C1 is the capacitance at d2 (M6's gate with the drains of M2 and M4), and the Rz that "
+              "places the zero on p2 is 1/gm6 + 1/(2 pi Cc p2).", ""]
+    rows = []
+    for corner in corners:
+        p = results[corner.name]["predicted"]
+        rows.append([corner.name, _number(p["gm1"] * 1e6, 0), _number(p["gm6"] * 1e6, 0), _number(p["c1"] * 1e15, 0),
+                     _number(p["gbw"] / 1e6), _number(p["p2"] / 1e6), f"{p['rz_zero'] / 1e3:.2f}",
+                     f"{results[corner.name]['rz'] / 1e3:.2f}", _number(p["gain_db"]), _number(p["sr_rise"] / 1e6),
+                     _number(p["sr_fall"] / 1e6), _number(p["i_tail"] * 1e6), _number(p["i7"] * 1e6)])
+    lines += [_table(["corner", "gm1 uS", "gm6 uS", "C1 fF", "gm1/(2 pi Cc) MHz", "p2 MHz", "Rz for the zero kOhm",
+                      "Rz drawn kOhm", "gain dB", "SR+ V/us", "SR- estimate V/us", "I_tail uA", "I7 uA"], rows), ""]
 
     lines += [f"## Five corners at {kit.vdd:g} V", "",
               f"Vcm is {setup.vcm:g} V and the slew step runs {spice.STEP_V:g} V about it. The saturated range is "
