@@ -2,7 +2,7 @@
 
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
-PYTHON ?= python3
+PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
 MAGIC ?= magic
 KITS := sky130 sg13g2
 

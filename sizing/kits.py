@@ -38,6 +38,7 @@ class Kit:
     res: str
     vdsat: str
     mos_param: str
+    aliases: tuple
     cap_value: str
     res_value: tuple
     bias_branches_ua: float
@@ -73,7 +74,7 @@ class Kit:
 
     def param(self, path, model, name):
         """The ngspice vector of one operating-point parameter of the kit transistor at instance PATH (xl.xm1)."""
-        return self.mos_param.format(path=path, model=model, param=name)
+        return self.mos_param.format(path=path, model=model, param=dict(self.aliases).get(name, name))
 
 
 KITS = {
@@ -81,7 +82,7 @@ KITS = {
         name="sky130", vdd=1.8, power_mw=1.0,
         nmos="sky130_fd_pr__nfet_01v8", pmos="sky130_fd_pr__pfet_01v8",
         cap="sky130_fd_pr__cap_mim_m3_1", res="sky130_fd_pr__res_high_po",
-        vdsat="vdsat", mos_param="@m.{path}.m{model}[{param}]",
+        vdsat="vdsat", mos_param="@m.{path}.m{model}[{param}]", aliases=(),
         cap_value="@c.{path}.c1[capacitance]", res_value=("@r.{path}.rbody[resistance]", "@r.{path}.rhead[resistance]"),
         bias_branches_ua=50.0,
         spiceinit=("set num_threads=1", "set ng_nomodcheck", "set ngbehavior=hsa"),
@@ -90,11 +91,12 @@ KITS = {
         name="sg13g2", vdd=1.2, power_mw=1.0,
         nmos="sg13_lv_nmos", pmos="sg13_lv_pmos",
         cap="cap_cmim", res="rppd",
-        vdsat="vdss", mos_param="@n.{path}.n{model}[{param}]",
-        cap_value="@c.{path}.c1[capacitance]", res_value=("@r.{path}.r1[resistance]",),
+        vdsat="vdss", mos_param="@n.{path}.n{model}[{param}]", aliases=(("id", "ids"),),
+        cap_value="@c.{path}.c1[capacitance]", res_value=("@n.{path}.nr1[r_ac]",),
         bias_branches_ua=60.0,
         spiceinit=("set num_threads=1", "set ng_nomodcheck",
                    "osdi '$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi'",
+                   "osdi '$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi'",
                    "osdi '$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi'"),
         limits="signoff/opamp_sg13g2.limits.toml"),
 }

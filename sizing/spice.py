@@ -15,7 +15,7 @@ from pathlib import Path
 import numpy as np
 from spicelib import RawRead
 
-from .kits import SizingError
+from .kits import SizingError, pdk_root
 
 STEP_V = 0.3
 EDGE_NS = 1.0
@@ -113,7 +113,7 @@ def run(kit, deck, folder):
     for old in folder.iterdir():
         if old.is_file():
             old.unlink()
-    (folder / ".spiceinit").write_text("\n".join(kit.spiceinit) + "\n")
+    (folder / ".spiceinit").write_text("\n".join(kit.spiceinit).replace("$PDK_ROOT", pdk_root()) + "\n")
     (folder / "deck.sp").write_text(deck)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder.resolve()), OMP_NUM_THREADS="1")
     try:

@@ -33,11 +33,11 @@ signed off yet.
 `make sizing` sizes the op-amp core of each kit whose core netlist exists (SKY130 for now). It recomputes the hand
 analysis of section 2 of the reference report, applies the design review's corrections, and then runs ngspice on
 netlist/KIT/opamp_core.spice at the five corners of the locked limits, with the bias current fed from an ideal source
-scaled by the committed law (sizing/law_KIT.toml, fractions of tt). It writes doc/sizing_KIT.md, a generated report
-that names the commit it ran on, and sizing/tolerance_KIT.csv, the largest step of the law at which every row holds,
-which the bias study reads. A run takes about two minutes on 8 cores. Set `PYTHON=.venv/bin/python` after `.ci/run`,
-or use any Python 3.11 with numpy and spicelib. `make sizing BIAS=real` will run the same rows on the core fed by
-its bias block, and fails until that block exists.
+scaled by the committed law (sizing/law_KIT.toml, fractions of tt). It writes doc/sizing_KIT.md, a generated report that
+names the commit it ran on, and sizing/tolerance_KIT.csv, the largest step of the law at which every row holds, which
+the bias study reads. A run takes about two minutes on 8 cores. make uses .venv/bin/python once `.ci/run` has made it,
+and otherwise python3, which then needs numpy and spicelib. `make sizing BIAS=real` will run the same rows on the core
+fed by its bias block, and fails until that block exists.
 
 ## Layout
 
