@@ -91,7 +91,7 @@ def predicted(op, cc, rz, vdd, bias_other, cl=CL):
     p2 = gm6 * cc / (c1 * c2 + cc * (c1 + c2)) / (2 * math.pi)
     p3 = 1 / (2 * math.pi * rz * c1)
     zero = 1 / (2 * math.pi * cc * (rz - 1 / gm6)) if rz != 1 / gm6 else math.inf
-    pm = 90 - math.degrees(math.atan(gbw / p2)) - math.degrees(math.atan(gbw / p3)) + math.degrees(math.atan(gbw / zero))
+    pm = 90 - math.degrees(math.atan(gbw / p2) + math.atan(gbw / p3) - math.atan(gbw / zero))
     stage1 = op["xm2"]["gm"] / (op["xm2"]["gds"] + op["xm4"]["gds"])
     stage2 = gm6 / (op["xm6"]["gds"] + op["xm7"]["gds"])
     i_tail, i7 = abs(op["xm5"]["id"]), abs(op["xm7"]["id"])
@@ -101,7 +101,8 @@ def predicted(op, cc, rz, vdd, bias_other, cl=CL):
         "rz_zero": 1 / gm6 + 1 / (2 * math.pi * cc * p2), "rz_reference": (1 / gm6) * (1 + cl / cc),
         "sr_rise": i_tail / cc, "sr_fall": slew_fall(i7, i_tail, cc, cout, cl),
         "gain_db": 20 * math.log10(stage1 * stage2),
-        "cmrr_db": 20 * math.log10(2 * gm1 * abs(op["xm3"]["gm"]) / (op["xm5"]["gds"] * (op["xm2"]["gds"] + op["xm4"]["gds"]))),
+        "cmrr_db": 20 * math.log10(2 * gm1 * abs(op["xm3"]["gm"])
+                                   / (op["xm5"]["gds"] * (op["xm2"]["gds"] + op["xm4"]["gds"]))),
         "sat_low": low, "sat_high": high,
         "i_tail": i_tail, "i7": i7, "i_supply": i_tail + i7 + abs(op["xmb"]["id"]) + bias_other,
     }

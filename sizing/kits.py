@@ -31,7 +31,6 @@ class Corner:
 class Kit:
     name: str
     vdd: float
-    power_mw: float
     nmos: str
     pmos: str
     cap: str
@@ -79,7 +78,7 @@ class Kit:
 
 KITS = {
     "sky130": Kit(
-        name="sky130", vdd=1.8, power_mw=1.0,
+        name="sky130", vdd=1.8,
         nmos="sky130_fd_pr__nfet_01v8", pmos="sky130_fd_pr__pfet_01v8",
         cap="sky130_fd_pr__cap_mim_m3_1", res="sky130_fd_pr__res_high_po",
         vdsat="vdsat", mos_param="@m.{path}.m{model}[{param}]", aliases=(),
@@ -88,7 +87,7 @@ KITS = {
         spiceinit=("set num_threads=1", "set ng_nomodcheck", "set ngbehavior=hsa"),
         limits="signoff/opamp_sky130.limits.toml"),
     "sg13g2": Kit(
-        name="sg13g2", vdd=1.2, power_mw=1.0,
+        name="sg13g2", vdd=1.2,
         nmos="sg13_lv_nmos", pmos="sg13_lv_pmos",
         cap="cap_cmim", res="rppd",
         vdsat="vdss", mos_param="@n.{path}.n{model}[{param}]", aliases=(("id", "ids"),),

@@ -1,6 +1,6 @@
 """The sizing report (Markdown) and the tolerance table (CSV) of one kit."""
 
-from . import measure, spice, study
+from . import hand, measure, spice, study
 
 ROW_NAMES = {
     "gain_db": "loop gain at 1 Hz (dB)", "ugf_mhz": "unity-gain frequency (MHz)", "pm_deg": "phase margin (deg)",
@@ -26,41 +26,42 @@ def _mark(ok):
     return "" if ok else " (miss)"
 
 
-def first_failing(figures):
-    return [name for name, (_, ok) in study.rows(figures).items() if not ok]
+def first_failing(figures, bounds):
+    return [name for name, (_, ok) in study.rows(figures, bounds).items() if not ok]
 
 
-def tolerance(corners, results):
+def tolerance(corners, results, bounds):
     """{(corner, direction): (largest step, rows failing at the next step)}."""
     found = {}
     for corner in corners:
         for direction in ("down", "up"):
-            holds = {step: study.holds(results[f"{corner.name}_{direction}{step}"]) for step in study.STEPS}
+            holds = {step: study.holds(results[f"{corner.name}_{direction}{step}"], bounds) for step in study.STEPS}
             largest = measure.tolerance(holds)
-            failing = first_failing(results[f"{corner.name}_{direction}{largest + 1}"]) if largest < len(study.STEPS) else []
+            failing = (first_failing(results[f"{corner.name}_{direction}{largest + 1}"], bounds)
+                       if largest < len(study.STEPS) else [])
             found[(corner.name, direction)] = (largest, failing)
     return found
 
 
-def misses(kit, corners, setup, results, samples):
+def misses(corners, results, samples, bounds):
     found = []
     for corner in corners:
-        for name in first_failing(results[corner.name]):
+        for name in first_failing(results[corner.name], bounds):
             found.append(f"{corner.name}: {ROW_NAMES[name]}")
         low = results[f"{corner.name}_low_supply"]
         if not low["step_fits"]:
             found.append(f"{corner.name} at {low['vdd']:.2f} V: the step does not fit the tracking window")
         high = results[f"{corner.name}_high_supply"]
-        if high["power_mw"] > kit.power_mw:
+        if high["power_mw"] > bounds["power_mw"][1]:
             found.append(f"{corner.name} at {high['vdd']:.2f} V: power {high['power_mw']:.3f} mW")
-    failing = [seed for seed, value in samples.items() if value < study.LIMITS["cmrr_db"][1]]
+    failing = [seed for seed, value in samples.items() if value < bounds["cmrr_db"][1]]
     if failing:
         found.append(f"CMRR under 60 dB in mismatch samples {', '.join(map(str, failing))}")
     return found
 
 
-def write(kit, core, corners, setup, results, samples, steps, stamp, attempts=()):
-    """Returns (report text, tolerance CSV text)."""
+def write(kit, core, corners, setup, results, samples, steps, stamp, bounds, attempts=()):
+    """Returns (report text, tolerance CSV text); BOUNDS are the rows' limits as study.limits gives them."""
     title = {"sky130": "SKY130", "sg13g2": "SG13G2"}[kit.name]
     tail_ratio, sink_ratio = steps["ratios"]
     lines = [f"# {title} op-amp core sizing", "",
@@ -89,23 +90,30 @@ def write(kit, core, corners, setup, results, samples, steps, stamp, attempts=()
               f"high corner, SR- and gm1 at the weakest corner ({weakest}) and power at the strongest ({strongest}). "
               "Step 3 is the simulation of the core at the same corners.", ""]
     predicted_tt = tt["predicted"]
+    weak, strong = results[weakest], results[strongest]
+    tail_weak = setup.iref_ua * tail_ratio * setup.law[weakest]
+    sink_weak = setup.iref_ua * sink_ratio * setup.law[weakest]
+    cc_high = max(results[corner.name]["cc"] for corner in corners)
+    phases = f"first phase {corrected['sr_fall_first'] / 1e6:.1f}, second {corrected['sr_fall_second'] / 1e6:.1f}"
     rows = [
         ["Cc (pF)", f"{reference['cc'] * 1e12:.2f} (at least {reference['cc_min'] * 1e12:.2f})",
-         f"{max(results[c.name]['cc'] for c in corners) * 1e12:.2f} at its high corner", f"{tt['cc'] * 1e12:.2f} at tt"],
+         f"{cc_high * 1e12:.2f} at its high corner", f"{tt['cc'] * 1e12:.2f} at tt"],
         ["gm1 (uS)", _number(reference["gm1"] * 1e6), f"{corrected['gm1_needed'] * 1e6:.0f} needed for 29 MHz",
-         f"{predicted_tt['gm1'] * 1e6:.0f} at tt, {results[weakest]['predicted']['gm1'] * 1e6:.0f} at {weakest}"],
-        ["I_tail (uA)", _number(reference["i_tail"] * 1e6), _number(setup.iref_ua * tail_ratio * setup.law[weakest]) + f" at {weakest}",
-         _number(predicted_tt["i_tail"] * 1e6) + " at tt"],
-        ["I_stage2 (uA)", _number(reference["i_stage2"] * 1e6), _number(setup.iref_ua * sink_ratio * setup.law[weakest]) + f" at {weakest}",
-         _number(predicted_tt["i7"] * 1e6) + " at tt"],
+         f"{predicted_tt['gm1'] * 1e6:.0f} at tt, {weak['predicted']['gm1'] * 1e6:.0f} at {weakest}"],
+        ["I_tail (uA)", _number(reference["i_tail"] * 1e6), f"{tail_weak:.1f} at {weakest}",
+         f"{predicted_tt['i_tail'] * 1e6:.1f} at tt"],
+        ["I_stage2 (uA)", _number(reference["i_stage2"] * 1e6), f"{sink_weak:.1f} at {weakest}",
+         f"{predicted_tt['i7'] * 1e6:.1f} at tt"],
         ["Rz (kOhm)", f"{reference['rz'] / 1e3:.2f}", "placed on p2 from the simulated gm6 and C1 (below)",
          f"{tt['rz'] / 1e3:.2f} drawn, at tt"],
-        ["SR- (V/us)", _number(15), f"{corrected['sr_fall'] / 1e6:.1f} at {weakest} (first phase {corrected['sr_fall_first'] / 1e6:.1f}, "
-         f"second {corrected['sr_fall_second'] / 1e6:.1f})", f"{results[weakest]['sr_fall']:.2f} at {weakest} (transient)"],
-        ["SR+ (V/us)", _number(35), f"{corrected['sr_rise'] / 1e6:.1f} at {weakest}", f"{results[weakest]['sr_rise']:.1f} at {weakest} (transient)"],
-        ["total current (uA)", f"{reference['i_total'] * 1e6:.1f} allowed", f"{corrected['i_total_strong'] * 1e6:.0f} at {strongest}",
-         f"{results[strongest]['idd_ua']:.0f} at {strongest}"],
-        ["power (mW)", "1.000 allowed", f"{corrected['power_strong'] * 1e3:.3f} at {strongest}", f"{results[strongest]['power_mw']:.3f} at {strongest}"],
+        ["SR- (V/us)", _number(hand.SR_FALL / 1e6), f"{corrected['sr_fall'] / 1e6:.1f} at {weakest} ({phases})",
+         f"{weak['sr_fall']:.2f} at {weakest} (transient)"],
+        ["SR+ (V/us)", _number(hand.SR_RISE / 1e6), f"{corrected['sr_rise'] / 1e6:.1f} at {weakest}",
+         f"{weak['sr_rise']:.1f} at {weakest} (transient)"],
+        ["total current (uA)", f"{reference['i_total'] * 1e6:.1f} allowed",
+         f"{corrected['i_total_strong'] * 1e6:.0f} at {strongest}", f"{strong['idd_ua']:.0f} at {strongest}"],
+        ["power (mW)", f"{bounds['power_mw'][1]:.3f} allowed", f"{corrected['power_strong'] * 1e3:.3f} at {strongest}",
+         f"{strong['power_mw']:.3f} at {strongest}"],
     ]
     lines += [_table(["quantity", "step 1, reference", "step 2, corrected", "step 3, simulated"], rows), ""]
 
@@ -134,12 +142,14 @@ def write(kit, core, corners, setup, results, samples, steps, stamp, attempts=()
         p = f["predicted"]
         low, high, low_device, high_device = f["saturated"]
         margin_low, margin_high = f["step_margins"]
-        rows.append([corner.name, f"{f['fraction']:.3f}", _number(f["gain_db"]), _number(f["ugf_mhz"]), _number(f["pm_deg"]),
-                     _number(f["sr_fall"], 2), _number(f["sr_rise"]), _number(f["cmrr_db"]),
-                     f"{p['sat_low']:.3f} to {p['sat_high']:.3f}", f"{low:.3f} ({low_device}) to {high:.3f} ({high_device})",
-                     f"{f['window'][0]:.3f} to {f['window'][1]:.3f}", f"{margin_low * 1e3:.0f} / {margin_high * 1e3:.0f}",
-                     f"{f['sat_margin_mv']:.0f} ({f['sat_device']})", _number(f["idd_ua"], 0), f"{f['power_mw']:.3f}",
-                     f"{results[corner.name + '_high_supply']['power_mw']:.3f}"])
+        rows.append([corner.name, f"{f['fraction']:.3f}", _number(f["gain_db"]), _number(f["ugf_mhz"]),
+                     _number(f["pm_deg"]), _number(f["sr_fall"], 2), _number(f["sr_rise"]), _number(f["cmrr_db"]),
+                     f"{p['sat_low']:.3f} to {p['sat_high']:.3f}",
+                     f"{low:.3f} ({low_device}) to {high:.3f} ({high_device})",
+                     f"{f['window'][0]:.3f} to {f['window'][1]:.3f}",
+                     f"{margin_low * 1e3:.0f} / {margin_high * 1e3:.0f}",
+                     f"{f['sat_margin_mv']:.0f} ({f['sat_device']})", _number(f["idd_ua"], 0),
+                     f"{f['power_mw']:.3f}", f"{results[corner.name + '_high_supply']['power_mw']:.3f}"])
     lines += [_table(["corner", "fraction", "gain dB", "UGF MHz", "PM deg", "SR- V/us", "SR+ V/us", "CMRR dB",
                       "saturated range, formula V", "saturated range, sweep V", "tracking window V", "step margins mV",
                       "least vds - vdsat mV", "supply uA", f"power mW at {kit.vdd:g} V",
@@ -148,7 +158,7 @@ def write(kit, core, corners, setup, results, samples, steps, stamp, attempts=()
     lines += ["Each binding row at its worst corner, with its margin against the limit (we aim for 10 %, and give "
               "the margin of a row in dB or mV in its own unit):", ""]
     rows = []
-    for name, (sense, limit) in study.LIMITS.items():
+    for name, (sense, limit) in bounds.items():
         corner, value = measure.worst({c.name: results[c.name][name] for c in corners}, sense)
         ok = value >= limit if sense == "min" else value <= limit
         if name.endswith("_db") or limit == 0:
@@ -171,15 +181,16 @@ def write(kit, core, corners, setup, results, samples, steps, stamp, attempts=()
     lines += [_table(["corner", "tracking window V", "step margins mV", "step with 50 mV margins", "SR- V/us",
                       "gain dB", "CMRR dB"], rows), ""]
 
-    failing = sorted(seed for seed, value in samples.items() if value < study.LIMITS["cmrr_db"][1])
+    failing = sorted(seed for seed, value in samples.items() if value < bounds["cmrr_db"][1])
     seed, value = measure.worst(samples, "min")
+    limit = bounds["cmrr_db"][1]
+    verdict = (f"{len(failing)} fall under {limit:g} dB (seeds {', '.join(map(str, failing))})." if failing
+               else f"every sample holds {limit:g} dB.")
     lines += ["## Mismatch", "",
               f"CMRR at tt over {len(samples)} mismatch samples with the kit's mismatch models, seeds 1 to "
-              f"{len(samples)}: the worst is {value:.1f} dB (seed {seed}), and "
-              + (f"{len(failing)} fall under 60 dB (seeds {', '.join(map(str, failing))})." if failing else "every sample holds 60 dB."),
-              ""]
+              f"{len(samples)}: the worst is {value:.1f} dB (seed {seed}), and {verdict}", ""]
 
-    found = tolerance(corners, results)
+    found = tolerance(corners, results, bounds)
     lines += ["## Tolerance of the law", "",
               "At each corner the law is moved down and up in steps of 1 % to 5 %, every row is run at each step, and "
               "the table gives the largest step at which every row still holds, with the rows that fail at the next "
@@ -189,7 +200,10 @@ def write(kit, core, corners, setup, results, samples, steps, stamp, attempts=()
         cells = [corner.name]
         for direction in ("down", "up"):
             largest, failing_rows = found[(corner.name, direction)]
-            cells.append("5 % or more" if largest == len(study.STEPS) else f"{largest} % ({', '.join(failing_rows)} at {largest + 1} %)")
+            if largest == len(study.STEPS):
+                cells.append("5 % or more")
+            else:
+                cells.append(f"{largest} % ({', '.join(failing_rows)} at {largest + 1} %)")
         rows.append(cells)
     lines += [_table(["corner", "down", "up"], rows), ""]
 
@@ -227,17 +241,20 @@ def write(kit, core, corners, setup, results, samples, steps, stamp, attempts=()
         "common-mode current that M4 copies from M3 nearly cancels the one that M2 draws, so the simulated matched "
         "CMRR lies well above the formula and moves a lot between corners. Mismatch breaks that cancellation, which "
         "is why the row is judged over the mismatch samples as well.",
-        "SR+ as I_tail/Cc (V/us)": "The 20 to 80 % reading of a 0.3 V step includes the start and end of the edge, "
-        "where the pair is not fully switched, so it reads below I_tail/Cc.",
+        "SR+ as I_tail/Cc (V/us)": "The 20 to 80 % reading of a 0.3 V step is not pure slewing. The pair is not "
+        "fully switched at the ends of the edge, and the tail current moves with the tail node during the step, so "
+        "the reading can fall on either side of I_tail/Cc.",
     }
     for name in off:
-        lines += [f"- {name}: " + notes.get(name, "no explanation is recorded for this difference; it is a miss of the sizing."), ""]
+        note = notes.get(name, "no explanation is recorded for this difference, so it stands as a miss of the sizing.")
+        lines += [f"- {name}: {note}", ""]
     if not off:
-        lines += ["Every predicted figure lies within 15 % of its second simulation.", ""]
+        lines += [f"Every predicted figure lies within {AGREEMENT * 100:.0f} % of its second simulation.", ""]
 
-    found_misses = misses(kit, corners, setup, results, samples)
+    found_misses = misses(corners, results, samples, bounds)
     lines += ["## Misses", ""]
-    lines += [f"- {line}" for line in found_misses] or ["Every row holds at every corner, at both supplies, and in every mismatch sample."]
+    lines += ([f"- {line}" for line in found_misses]
+              or ["Every row holds at every corner, at both supplies, and in every mismatch sample."])
     lines.append("")
     if attempts:
         lines += ["The attempts recorded for these misses, each run with the benches above on a copy of the core "

@@ -39,7 +39,8 @@ def cases(corners, setup, kit):
         found.append((f"{corner.name}_high_supply", corner, SUPPLY_HIGH * kit.vdd, fraction, False))
         for step in study.STEPS:
             for direction, sign in (("down", -1), ("up", 1)):
-                found.append((f"{corner.name}_{direction}{step}", corner, kit.vdd, fraction * (1 + sign * step / 100), True))
+                moved = fraction * (1 + sign * step / 100)
+                found.append((f"{corner.name}_{direction}{step}", corner, kit.vdd, moved, True))
     return found
 
 
@@ -53,10 +54,12 @@ def main(argv=None):
     try:
         kit = find_kit(arguments.kit)
         if arguments.bias == "real":
-            bias = root / "netlist" / kit.name / "bias.spice"
-            raise SizingError(f"BIAS=real needs the bias block {bias.relative_to(root)}, which is not written yet"
-                              if not bias.is_file() else "BIAS=real is not built yet: the core is fed by an ideal source")
+            bias = Path("netlist", kit.name, "bias.spice")
+            if not (root / bias).is_file():
+                raise SizingError(f"BIAS=real needs the bias block {bias}, which is not written yet")
+            raise SizingError("BIAS=real does not yet feed the core from its bias block")
         corners = kit.corners(root)
+        bounds = study.limits(kit, root)
         setup = study.settings(root / "sizing" / f"law_{kit.name}.toml", corners)
         core = netlist.read(root / "netlist" / kit.name / "opamp_core.spice", kit)
         outputs = (f"doc/sizing_{kit.name}.md", f"sizing/tolerance_{kit.name}.csv")
@@ -79,13 +82,13 @@ def main(argv=None):
             "ratios": (ratio_tail, ratio_sink),
         }
         attempts = study.attempts(root / "sizing" / f"attempts_{kit.name}.toml")
-        text, table = report.write(kit, core, corners, setup, results, samples, steps, stamp, attempts)
+        text, table = report.write(kit, core, corners, setup, results, samples, steps, stamp, bounds, attempts)
     except SizingError as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 1
     (root / outputs[0]).write_text(text)
     (root / outputs[1]).write_text(table)
-    misses = report.misses(kit, corners, setup, results, samples)
+    misses = report.misses(corners, results, samples, bounds)
     print(f"sizing: wrote {outputs[0]} and {outputs[1]}; {len(misses)} miss(es)")
     for line in misses:
         print(f"  miss: {line}")

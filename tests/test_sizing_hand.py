@@ -102,6 +102,16 @@ def test_corrected_picks_the_weakest_and_strongest_corner(law):
     ("cmrr_db", 83.5218),
     # 100 uA / 3 pF
     ("sr_rise", 33.3333e6),
+    # C1 = 20 fF of M6's gate and 4 x 5 fF of drain, C2 = 10 pF + 20 fF: 2 mS x 3 pF / (2 pi x 3.0581e-23 F^2)
+    ("p2", 31.2264e6),
+    # 1 / (2 pi x 3 kOhm x 40 fF)
+    ("p3", 1.32629e9),
+    # 1 / (2 pi x 3 pF x (3 kOhm - 500 Ohm)), a left-half-plane zero
+    ("zero", 21.2207e6),
+    # 90 - atan(26.53/31.23) - atan(26.53/1326) + atan(26.53/21.22) in degrees
+    ("pm", 99.8476),
+    # 500 Ohm + 1 / (2 pi x 3 pF x 31.23 MHz)
+    ("rz_zero", 2198.93),
 ])
 def test_predicted_matches_the_hand_formulas(key, value):
     figures = hand.predicted(operating_point(), cc=3e-12, rz=3e3, vdd=1.8, bias_other=40e-6)

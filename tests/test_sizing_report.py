@@ -11,6 +11,7 @@ from sizing.kits import ROOT, SizingError, kit
 
 SKY130 = kit("sky130")
 CORNERS = SKY130.corners()
+BOUNDS = study.limits(SKY130)
 
 
 def passing(**changes):
@@ -24,7 +25,8 @@ def passing(**changes):
 def results(**failing):
     """Every case of run.cases passing, except those named, which take the given changes."""
     found = {}
-    for key, corner, vdd, fraction, window in run.cases(CORNERS, study.settings(ROOT / "sizing/law_sky130.toml", CORNERS), SKY130):
+    setup = study.settings(ROOT / "sizing/law_sky130.toml", CORNERS)
+    for key, corner, vdd, fraction, window in run.cases(CORNERS, setup, SKY130):
         found[key] = passing(**failing.get(key, {}))
     return found
 
@@ -38,12 +40,12 @@ def results(**failing):
     ({}, "ff_cold", "up", (5, [])),
 ])
 def test_tolerance_names_the_largest_step_and_the_first_failing_row(failing, corner, direction, expected):
-    assert report.tolerance(CORNERS, results(**failing))[(corner, direction)] == expected
+    assert report.tolerance(CORNERS, results(**failing), BOUNDS)[(corner, direction)] == expected
 
 
 def test_tolerance_counts_no_step_past_a_failing_one():
     found = results(ss_cold_up2={"pm_deg": 59.9}, ss_cold_up4={"pm_deg": 59.9})
-    assert report.tolerance(CORNERS, found)[("ss_cold", "up")] == (1, ["pm_deg"])
+    assert report.tolerance(CORNERS, found, BOUNDS)[("ss_cold", "up")] == (1, ["pm_deg"])
 
 
 # misses
@@ -51,14 +53,14 @@ def test_tolerance_counts_no_step_past_a_failing_one():
 def test_misses_list_each_failing_case():
     found = results(ss_hot={"sr_fall": 14.99}, ff_cold_low_supply={"step_fits": False},
                     ff_hot_high_supply={"power_mw": 1.001, "vdd": 1.98})
-    lines = report.misses(SKY130, CORNERS, None, found, {1: 75.0, 2: 59.9})
+    lines = report.misses(CORNERS, found, {1: 75.0, 2: 59.9}, BOUNDS)
     assert lines == ["ss_hot: SR- (V/us)", "ff_cold at 1.80 V: the step does not fit the tracking window",
                      "ff_hot at 1.98 V: power 1.001 mW", "CMRR under 60 dB in mismatch samples 2"]
 
 
 def test_a_case_just_inside_every_limit_holds():
     assert study.holds(passing(gain_db=70.0, ugf_mhz=25.0, pm_deg=60.0, sr_fall=15.0, cmrr_db=60.0,
-                               sat_margin_mv=0.0, power_mw=1.0))
+                               sat_margin_mv=0.0, power_mw=1.0), BOUNDS)
 
 
 @pytest.mark.parametrize("row, value", [
@@ -66,7 +68,24 @@ def test_a_case_just_inside_every_limit_holds():
     ("sat_margin_mv", -0.01), ("power_mw", 1.0001), ("vcm_saturated", False), ("step_fits", False),
 ])
 def test_a_case_just_past_one_limit_fails(row, value):
-    assert not study.holds(passing(**{row: value}))
+    assert not study.holds(passing(**{row: value}), BOUNDS)
+
+
+# limits
+
+@pytest.mark.parametrize("name", ["sky130", "sg13g2"])
+def test_limits_are_the_specification_rows(name):
+    assert study.limits(kit(name)) == {
+        "gain_db": ("min", 70.0), "ugf_mhz": ("min", 25.0), "pm_deg": ("min", 60.0), "sr_fall": ("min", 15.0),
+        "cmrr_db": ("min", 60.0), "sat_margin_mv": ("min", 0.0), "power_mw": ("max", 1.0)}
+
+
+def test_limits_without_a_row_fail(tmp_path):
+    (tmp_path / "signoff").mkdir()
+    text = (ROOT / SKY130.limits).read_text().replace('name = "slew_fall"', 'name = "slew_fall_elsewhere"')
+    (tmp_path / SKY130.limits).write_text(text)
+    with pytest.raises(SizingError, match="row slew_fall needs exactly one of min and max"):
+        study.limits(SKY130, tmp_path)
 
 
 # cases
@@ -128,7 +147,8 @@ def test_no_attempts_file_gives_none(tmp_path):
     (["sg13g2"], "law file .*sizing/law_sg13g2.toml does not exist"),
 ])
 def test_command_fails_with_a_clear_message(words, message):
-    done = subprocess.run([sys.executable, "-m", "sizing", *words], cwd=ROOT, capture_output=True, text=True, timeout=60)
+    done = subprocess.run([sys.executable, "-m", "sizing", *words], cwd=ROOT, capture_output=True, text=True,
+                          timeout=60)
     assert done.returncode == 1
     assert done.stdout == ""
     assert re.search(message, done.stderr), done.stderr
