@@ -1,7 +1,7 @@
 """Kit facts that the sizing runs need: model libraries, device names, supply and the bench's fixed loads.
 
-The corners are read from the locked limits file of the kit's sign-off configuration, so the sizing runs and
-signoff see the same five corners.
+The corners and the binding rows are read from the locked limits file of the kit's sign-off configuration, so the
+sizing runs and signoff see the same five corners and judge by the same limits.
 """
 
 import os
@@ -11,6 +11,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+# the specification's binding rows that the sizing judges, and the figure of each
+ROWS = {"dc_gain": "gain_db", "gbw": "ugf_mhz", "phase_margin": "pm_deg", "slew_fall": "sr_fall", "cmrr": "cmrr_db",
+        "saturation": "sat_margin_mv", "power": "power_mw"}
 
 
 class SizingError(Exception):
@@ -42,13 +45,29 @@ class Kit:
     res_value: tuple
     bias_branches_ua: float
     spiceinit: tuple
-    limits: str
+    limits_file: str
 
-    def corners(self, root=ROOT):
-        path = Path(root, self.limits)
+    def _limits(self, root):
+        path = Path(root, self.limits_file)
         if not path.is_file():
             raise SizingError(f"kit {self.name}: limits file {path} does not exist")
-        table = tomllib.loads(path.read_text())
+        return path, tomllib.loads(path.read_text())
+
+    def bounds(self, root=ROOT):
+        """{figure: (sense, limit)} of the rows in ROWS."""
+        path, table = self._limits(root)
+        specs = {entry.get("name"): entry for entry in table.get("spec", [])}
+        found = {}
+        for row, figure in ROWS.items():
+            entry = specs.get(row, {})
+            limits = [(sense, entry[sense]) for sense in ("min", "max") if sense in entry]
+            if len(limits) != 1:
+                raise SizingError(f"{path}: row {row} needs exactly one of min and max")
+            found[figure] = (limits[0][0], float(limits[0][1]))
+        return found
+
+    def corners(self, root=ROOT):
+        path, table = self._limits(root)
         corners = []
         for entry in table.get("corner", []):
             try:
@@ -85,7 +104,7 @@ KITS = {
         cap_value="@c.{path}.c1[capacitance]", res_value=("@r.{path}.rbody[resistance]", "@r.{path}.rhead[resistance]"),
         bias_branches_ua=50.0,
         spiceinit=("set num_threads=1", "set ng_nomodcheck", "set ngbehavior=hsa"),
-        limits="signoff/opamp_sky130.limits.toml"),
+        limits_file="signoff/opamp_sky130.limits.toml"),
     "sg13g2": Kit(
         name="sg13g2", vdd=1.2,
         nmos="sg13_lv_nmos", pmos="sg13_lv_pmos",
@@ -97,7 +116,7 @@ KITS = {
                    "osdi '$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi'",
                    "osdi '$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi'",
                    "osdi '$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi'"),
-        limits="signoff/opamp_sg13g2.limits.toml"),
+        limits_file="signoff/opamp_sg13g2.limits.toml"),
 }
 
 

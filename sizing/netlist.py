@@ -90,4 +90,9 @@ def read(path, kit, cell="opamp_core"):
     for item in core.instances.values():
         if item.model not in known:
             raise SizingError(f"{path}: {item.name} uses {item.model}, which is not a device of kit {kit.name}")
+        if item.model in (kit.nmos, kit.pmos):
+            if item.params.get("w", 0) <= 0 or item.params.get("l", 0) <= 0:
+                raise SizingError(f"{path}: transistor {item.name} needs a positive w and l")
+            if item.params.get("m", 1) != round(item.params.get("m", 1)) or item.params.get("m", 1) < 1:
+                raise SizingError(f"{path}: transistor {item.name} has m={item.params['m']:g}, not a whole count")
     return core

@@ -6,7 +6,7 @@ ROW_NAMES = {
     "gain_db": "loop gain at 1 Hz (dB)", "ugf_mhz": "unity-gain frequency (MHz)", "pm_deg": "phase margin (deg)",
     "sr_fall": "SR- (V/us)", "cmrr_db": "CMRR at 10 Hz (dB)", "sat_margin_mv": "least vds - vdsat (mV)",
     "power_mw": "power (mW)", "vcm_saturated": "Vcm inside the saturated range",
-    "step_fits": "step ends 50 mV inside the tracking window",
+    "step_fits": "the step's ends 50 mV inside the tracking window",
 }
 # relative error of a step-3 prediction beside its simulation that the report accepts without comment
 AGREEMENT = 0.15
@@ -44,24 +44,22 @@ def tolerance(corners, results, bounds):
 
 
 def misses(corners, results, samples, bounds):
+    """Every row that fails at a corner, at the nominal supply and at 0.9 and 1.1 VDD, and every failing sample."""
     found = []
     for corner in corners:
-        for name in first_failing(results[corner.name], bounds):
-            found.append(f"{corner.name}: {ROW_NAMES[name]}")
-        low = results[f"{corner.name}_low_supply"]
-        if not low["step_fits"]:
-            found.append(f"{corner.name} at {low['vdd']:.2f} V: the step does not fit the tracking window")
-        high = results[f"{corner.name}_high_supply"]
-        if high["power_mw"] > bounds["power_mw"][1]:
-            found.append(f"{corner.name} at {high['vdd']:.2f} V: power {high['power_mw']:.3f} mW")
-    failing = [seed for seed, value in samples.items() if value < bounds["cmrr_db"][1]]
+        for key in (corner.name, f"{corner.name}_low_supply", f"{corner.name}_high_supply"):
+            figures = results[key]
+            for name in first_failing(figures, bounds):
+                found.append(f"{corner.name} at {figures['vdd']:.2f} V: {ROW_NAMES[name]}")
+    limit = bounds["cmrr_db"][1]
+    failing = [seed for seed, value in samples.items() if value < limit]
     if failing:
-        found.append(f"CMRR under 60 dB in mismatch samples {', '.join(map(str, failing))}")
+        found.append(f"CMRR under {limit:g} dB in mismatch samples {', '.join(map(str, failing))}")
     return found
 
 
 def write(kit, core, corners, setup, results, samples, steps, stamp, bounds, attempts=()):
-    """Returns (report text, tolerance CSV text); BOUNDS are the rows' limits as study.limits gives them."""
+    """Returns (report text, tolerance CSV text); BOUNDS are the rows' limits as the kit's bounds() gives them."""
     title = {"sky130": "SKY130", "sg13g2": "SG13G2"}[kit.name]
     tail_ratio, sink_ratio = steps["ratios"]
     lines = [f"# {title} op-amp core sizing", "",
@@ -169,8 +167,9 @@ def write(kit, core, corners, setup, results, samples, steps, stamp, bounds, att
     lines += [_table(["row", "limit", "worst corner", "value", "margin", ""], rows), ""]
 
     lines += [f"## Tracking window at {0.9 * kit.vdd:.2f} V", "",
-              "Every row is run again at 0.9 VDD with the same Vcm and step, at every corner. Like the other "
-              "crossings, these cases stand outside the corners of CI.", ""]
+              "Every row is run and judged again at 0.9 VDD with the same Vcm and step, at every corner, and at 1.1 "
+              "VDD without the window (power at 1.1 VDD is in the table above). Like the other crossings, these "
+              "cases stand outside the corners of CI, and any row they fail is listed under Misses.", ""]
     rows = []
     for corner in corners:
         f = results[f"{corner.name}_low_supply"]

@@ -9,13 +9,10 @@ from pathlib import Path
 import numpy as np
 
 from . import hand, measure, spice
-from .kits import ROOT, SizingError
+from .kits import SizingError
 
 STEPS = (1, 2, 3, 4, 5)
 SAMPLES = 40
-# the specification's binding rows that the sizing judges, and the figure of each
-ROWS = {"dc_gain": "gain_db", "gbw": "ugf_mhz", "phase_margin": "pm_deg", "slew_fall": "sr_fall", "cmrr": "cmrr_db",
-        "saturation": "sat_margin_mv", "power": "power_mw"}
 
 
 @dataclass(frozen=True)
@@ -60,22 +57,6 @@ def attempts(path):
     for item in found:
         if not isinstance(item.get("change"), str) or not isinstance(item.get("result"), str):
             raise SizingError(f"{path}: every [[attempt]] needs a change and a result")
-    return found
-
-
-def limits(kit, root=ROOT):
-    """{figure: (sense, limit)} of the rows in ROWS, read from the kit's locked limits file."""
-    path = Path(root, kit.limits)
-    if not path.is_file():
-        raise SizingError(f"kit {kit.name}: limits file {path} does not exist")
-    specs = {entry.get("name"): entry for entry in tomllib.loads(path.read_text()).get("spec", [])}
-    found = {}
-    for row, figure in ROWS.items():
-        entry = specs.get(row, {})
-        bounds = [(sense, entry[sense]) for sense in ("min", "max") if sense in entry]
-        if len(bounds) != 1:
-            raise SizingError(f"{path}: row {row} needs exactly one of min and max")
-        found[figure] = (bounds[0][0], float(bounds[0][1]))
     return found
 
 
@@ -135,7 +116,7 @@ def evaluate(kit, core, corner, vdd, fraction, setup, folder, window=True):
 
 
 def rows(figures, bounds):
-    """{figure: (value, holds)} of every row that a case is judged on, BOUNDS as given by limits()."""
+    """{figure: (value, holds)} of every row that a case is judged on, BOUNDS as the kit's bounds() gives them."""
     judged = {}
     for name, (sense, limit) in bounds.items():
         value = figures[name]

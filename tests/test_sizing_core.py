@@ -19,7 +19,7 @@ def figures(tmp_path_factory):
 
 @pytest.mark.parametrize("corner", ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"])
 def test_every_row_holds(figures, corner):
-    failing = {name: value for name, (value, ok) in study.rows(figures[corner], study.limits(SKY130)).items() if not ok}
+    failing = {name: value for name, (value, ok) in study.rows(figures[corner], SKY130.bounds()).items() if not ok}
     assert not failing
 
 

@@ -50,6 +50,15 @@ def test_netlist_of_another_kit_fails_naming_the_instance():
     assert str(error.value) == f"{path}: xm1 uses nokit__nfet, which is not a device of kit sky130"
 
 
+@pytest.mark.parametrize("name, words", [
+    ("core_no_length.spice", "transistor xm6 needs a positive w and l"),
+    ("core_half_finger.spice", "transistor xm5 has m=6.5, not a whole count"),
+])
+def test_core_with_a_bad_transistor_fails_naming_it(name, words):
+    with pytest.raises(SizingError, match=re.escape(words)):
+        netlist.read(CASES / name, SKY130)
+
+
 def test_repository_core_has_every_role():
     core = netlist.read(ROOT / "netlist" / "sky130" / "opamp_core.spice", SKY130)
     roles = ["xm1", "xm2", "xm3", "xm4", "xm5", "xm6", "xm7", "xmb", "xrz", "xcc"]

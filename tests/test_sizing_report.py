@@ -11,7 +11,7 @@ from sizing.kits import ROOT, SizingError, kit
 
 SKY130 = kit("sky130")
 CORNERS = SKY130.corners()
-BOUNDS = study.limits(SKY130)
+BOUNDS = SKY130.bounds()
 
 
 def passing(**changes):
@@ -51,11 +51,12 @@ def test_tolerance_counts_no_step_past_a_failing_one():
 # misses
 
 def test_misses_list_each_failing_case():
-    found = results(ss_hot={"sr_fall": 14.99}, ff_cold_low_supply={"step_fits": False},
+    found = results(ss_hot={"sr_fall": 14.99}, ff_cold_low_supply={"step_fits": False, "vdd": 1.62},
                     ff_hot_high_supply={"power_mw": 1.001, "vdd": 1.98})
     lines = report.misses(CORNERS, found, {1: 75.0, 2: 59.9}, BOUNDS)
-    assert lines == ["ss_hot: SR- (V/us)", "ff_cold at 1.80 V: the step does not fit the tracking window",
-                     "ff_hot at 1.98 V: power 1.001 mW", "CMRR under 60 dB in mismatch samples 2"]
+    assert lines == ["ss_hot at 1.80 V: SR- (V/us)",
+                     "ff_cold at 1.62 V: the step's ends 50 mV inside the tracking window",
+                     "ff_hot at 1.98 V: power (mW)", "CMRR under 60 dB in mismatch samples 2"]
 
 
 def test_a_case_just_inside_every_limit_holds():
@@ -75,17 +76,17 @@ def test_a_case_just_past_one_limit_fails(row, value):
 
 @pytest.mark.parametrize("name", ["sky130", "sg13g2"])
 def test_limits_are_the_specification_rows(name):
-    assert study.limits(kit(name)) == {
+    assert kit(name).bounds() == {
         "gain_db": ("min", 70.0), "ugf_mhz": ("min", 25.0), "pm_deg": ("min", 60.0), "sr_fall": ("min", 15.0),
         "cmrr_db": ("min", 60.0), "sat_margin_mv": ("min", 0.0), "power_mw": ("max", 1.0)}
 
 
 def test_limits_without_a_row_fail(tmp_path):
     (tmp_path / "signoff").mkdir()
-    text = (ROOT / SKY130.limits).read_text().replace('name = "slew_fall"', 'name = "slew_fall_elsewhere"')
-    (tmp_path / SKY130.limits).write_text(text)
+    text = (ROOT / SKY130.limits_file).read_text().replace('name = "slew_fall"', 'name = "slew_fall_elsewhere"')
+    (tmp_path / SKY130.limits_file).write_text(text)
     with pytest.raises(SizingError, match="row slew_fall needs exactly one of min and max"):
-        study.limits(SKY130, tmp_path)
+        SKY130.bounds(tmp_path)
 
 
 # cases
