@@ -205,7 +205,7 @@ rises. The tail current charges Cc at I_tail/Cc, so a smaller Cc (1.82 pF) lets 
 narrower pair (20/1) keeps gm1, and with it the unity-gain frequency, from rising with it, which keeps the phase
 margin. The sink carries more than the tail (1 : 6 : 29, 290 uA against 60 uA at tt), and the total at tt falls from
 443 to 402 uA. The load at L = 0.5 um and M6 at 315/0.5 lower |Vgs3| and |Vgs6|, which raises the window's top end,
-and mirror units of 10/2 hold the loop gain. The committed core's figures are from `make sizing` on commit 30c85dc
+and mirror units of 10/2 hold the loop gain. The committed core's figures are from `make sizing` on commit ed95273
 (the SKY130 sizing report). The figures of the other attempts come from exploration runs of the same benches,
 listed in that report's attempts table.
 
