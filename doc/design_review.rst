@@ -152,7 +152,7 @@ and listed as pending.
      - Vcm = 1.1 V did not fit the window at ss_cold at the nominal supply or at 0.9 VDD.
      - medium
      - Vcm is 0.91 V, and every row is run at 0.9 VDD at all five corners. At 1.62 V the step's top end misses its
-       50 mV at ss_cold (2 mV inside) and ff_cold (10 mV outside), after eight recorded attempts.
+       50 mV at ss_cold (2 mV outside) and ff_cold (10 mV outside), after eight recorded attempts.
      - the sizing report's 0.9 VDD table and its attempts; pending as ``howlgen:window_0v9:sky130/ss_cold`` and
        ``howlgen:window_0v9:sky130/ff_cold``
    * - R25
