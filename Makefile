@@ -13,11 +13,10 @@ sg13g2_PAIRS :=
 PAIRS := $(foreach kit,$(KITS),$(foreach cell,$($(kit)_PAIRS),build/$(kit)/$(cell).gds))
 LAYOUT_SOURCES := $(wildcard layout/*.tcl layout/lib/*.tcl layout/prim/*.tcl layout/kit/*.tcl)
 
-# kits whose op-amp core netlist exists; the SG13G2 core comes later (see signoff/pending)
-SIZING_KITS := sky130
+SIZING_KITS := sky130 sg13g2
 BIAS ?= ideal
 
-.PHONY: all test clean sizing $(KITS)
+.PHONY: all test clean sizing attempts $(KITS)
 
 all: $(KITS)
 
@@ -54,6 +53,10 @@ test: all
 # core sizing report and tolerance table of each kit, doc/sizing_KIT.md and sizing/tolerance_KIT.csv
 sizing:
 	@for kit in $(SIZING_KITS); do $(PYTHON) -m sizing $$kit --bias $(BIAS) || exit 1; done
+
+# recorded sizing attempts of the SG13G2 core, run again into doc/gain_sg13g2.md
+attempts:
+	$(PYTHON) -m sizing.attempts sg13g2
 
 clean:
 	rm -rf build .pytest_cache

@@ -3,6 +3,8 @@ same formulas fed with simulated small-signal values (step 3)."""
 
 import math
 
+import numpy as np
+
 from .kits import SizingError
 
 CL = 10e-12
@@ -52,9 +54,25 @@ def gm1_needed(cc_high, ugf=UGF_TARGET):
     return 2 * math.pi * cc_high * ugf
 
 
-def saturated_range(vdd, vgs1, vdsat5, vgs3, vth1):
-    """Input range over which the first stage stays saturated: Vgs1 + Vdsat5 up to VDD - |Vgs3| + Vth1."""
-    return vgs1 + vdsat5, vdd - abs(vgs3) + vth1
+def saturated_range(vdd, vgs1, vdsat5, vgs3, vth1, out_low=-math.inf, out_high=math.inf):
+    """Input range of the follower over which every device stays saturated: the first stage's Vgs1 + Vdsat5 up to
+    VDD - |Vgs3| + Vth1, narrowed by the output stage's own limits OUT_LOW and OUT_HIGH (the output follows the
+    input)."""
+    return max(vgs1 + vdsat5, out_low), min(vdd - abs(vgs3) + vth1, out_high)
+
+
+def output_limits(op, vdd):
+    """Lowest and highest output at which the second stage stays saturated, from its operating point: a cascode's
+    source holds still while the output moves, so the output may come within the cascode's vdsat of it."""
+    if "xm7c" in op:
+        low = abs(op["xm7"]["vds"]) + abs(op["xm7c"]["vdsat"])
+    else:
+        low = abs(op["xm7"]["vdsat"])
+    if "xm6c" in op:
+        high = vdd - abs(op["xm6"]["vds"]) - abs(op["xm6c"]["vdsat"])
+    else:
+        high = vdd - abs(op["xm6"]["vdsat"])
+    return low, high
 
 
 def corrected(law, i_tail, i7, bias, cc_high, cout, vdd):
@@ -72,6 +90,32 @@ def corrected(law, i_tail, i7, bias, cc_high, cout, vdd):
         "i_total_strong": (i_tail + i7 + bias) * high,
         "power_strong": (i_tail + i7 + bias) * high * vdd,
     }
+
+
+def cascoded(lower, cascode=None):
+    """Output conductance of a device, or of a device under its cascode: 1 / (ro + roc + (gmc + gmbc) roc ro)."""
+    if cascode is None:
+        return lower["gds"]
+    ro, roc = 1 / lower["gds"], 1 / cascode["gds"]
+    return 1 / (ro + roc + (cascode["gm"] + abs(cascode["gmb"])) * roc * ro)
+
+
+def first_stage(op):
+    """Common-mode and differential gain from the pair's gates to d2 at low frequency, by a nodal solve of the
+    first stage's small-signal circuit (gm, gmb and gds of M1 to M5, M1's gate on inn and M2's on inp)."""
+    m1, m2, m3, m4, m5 = (op[role] for role in ("xm1", "xm2", "xm3", "xm4", "xm5"))
+    gmb1, gmb2 = abs(m1["gmb"]), abs(m2["gmb"])
+    # unknowns s, d1, d2; the currents of M1 and M2 flow from drain to tail, M3 and M4 from vdd to their drains
+    matrix = np.array([
+        [m1["gm"] + gmb1 + m1["gds"] + m2["gm"] + gmb2 + m2["gds"] + m5["gds"], -m1["gds"], -m2["gds"]],
+        [-(m1["gm"] + gmb1 + m1["gds"]), m1["gds"] + m3["gm"] + m3["gds"], 0.0],
+        [-(m2["gm"] + gmb2 + m2["gds"]), m4["gm"], m2["gds"] + m4["gds"]],
+    ])
+    gains = {}
+    for mode, (g1, g2) in (("cm", (1.0, 1.0)), ("dm", (-0.5, 0.5))):
+        drive = np.array([m1["gm"] * g1 + m2["gm"] * g2, -m1["gm"] * g1, -m2["gm"] * g2])
+        gains[mode] = np.linalg.solve(matrix, drive)[2]
+    return gains["cm"], gains["dm"]
 
 
 def predicted(op, cc, rz, vdd, bias_other, cl=CL):
@@ -93,16 +137,22 @@ def predicted(op, cc, rz, vdd, bias_other, cl=CL):
     zero = 1 / (2 * math.pi * cc * (rz - 1 / gm6)) if rz != 1 / gm6 else math.inf
     pm = 90 - math.degrees(math.atan(gbw / p2) + math.atan(gbw / p3) - math.atan(gbw / zero))
     stage1 = op["xm2"]["gm"] / (op["xm2"]["gds"] + op["xm4"]["gds"])
-    stage2 = gm6 / (op["xm6"]["gds"] + op["xm7"]["gds"])
+    stage2 = gm6 / (cascoded(op["xm6"], op.get("xm6c")) + cascoded(op["xm7"], op.get("xm7c")))
+    common, differential = first_stage(op)
+    c_mirror = op["xm3"]["cgg"] + op["xm4"]["cgg"] + sum(abs(op[role][key]) for role in ("xm1", "xm3")
+                                                         for key in ("cdd", "cbd"))
     i_tail, i7 = abs(op["xm5"]["id"]), abs(op["xm7"]["id"])
-    low, high = saturated_range(vdd, op["xm1"]["vgs"], op["xm5"]["vdsat"], op["xm3"]["vgs"], op["xm1"]["vth"])
+    low, high = saturated_range(vdd, op["xm1"]["vgs"], op["xm5"]["vdsat"], op["xm3"]["vgs"], op["xm1"]["vth"],
+                                *output_limits(op, vdd))
     return {
         "gm1": gm1, "gm6": gm6, "c1": c1, "cout": cout, "gbw": gbw, "p2": p2, "p3": p3, "zero": zero, "pm": pm,
         "rz_zero": 1 / gm6 + 1 / (2 * math.pi * cc * p2), "rz_reference": (1 / gm6) * (1 + cl / cc),
         "sr_rise": i_tail / cc, "sr_fall": slew_fall(i7, i_tail, cc, cout, cl),
         "gain_db": 20 * math.log10(stage1 * stage2),
-        "cmrr_db": 20 * math.log10(2 * gm1 * abs(op["xm3"]["gm"])
-                                   / (op["xm5"]["gds"] * (op["xm2"]["gds"] + op["xm4"]["gds"]))),
+        "cmrr_db": 20 * math.log10(abs(differential / common)),
+        "cmrr_simple_db": 20 * math.log10(2 * gm1 * abs(op["xm3"]["gm"])
+                                          / (op["xm5"]["gds"] * (op["xm2"]["gds"] + op["xm4"]["gds"]))),
+        "mirror_pole": op["xm3"]["gm"] / (2 * math.pi * c_mirror),
         "sat_low": low, "sat_high": high,
         "i_tail": i_tail, "i7": i7, "i_supply": i_tail + i7 + abs(op["xmb"]["id"]) + bias_other,
     }

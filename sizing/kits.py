@@ -43,7 +43,6 @@ class Kit:
     aliases: tuple
     cap_value: str
     res_value: tuple
-    bias_branches_ua: float
     spiceinit: tuple
     limits_file: str
 
@@ -88,6 +87,9 @@ class Kit:
         end = "_mismatch" if mismatch else ""
         sections = {"MOSlv": f"mos_{corner.process}{end}", "RES": f"res_{corner.res}{end}",
                     "CAP": f"cap_{corner.cap}{end}"}
+        for file in sections:
+            if not Path(folder, f"corner{file}.lib").is_file():
+                raise SizingError(f"kit {self.name}: model library {folder}/corner{file}.lib does not exist")
         return [f".lib {folder}/corner{file}.lib {section}" for file, section in sections.items()]
 
     def param(self, path, model, name):
@@ -100,9 +102,8 @@ KITS = {
         name="sky130", vdd=1.8,
         nmos="sky130_fd_pr__nfet_01v8", pmos="sky130_fd_pr__pfet_01v8",
         cap="sky130_fd_pr__cap_mim_m3_1", res="sky130_fd_pr__res_high_po",
-        vdsat="vdsat", mos_param="@m.{path}.m{model}[{param}]", aliases=(),
+        vdsat="vdsat", mos_param="@m.{path}.m{model}[{param}]", aliases=(("gmb", "gmbs"),),
         cap_value="@c.{path}.c1[capacitance]", res_value=("@r.{path}.rbody[resistance]", "@r.{path}.rhead[resistance]"),
-        bias_branches_ua=50.0,
         spiceinit=("set num_threads=1", "set ng_nomodcheck", "set ngbehavior=hsa"),
         limits_file="signoff/opamp_sky130.limits.toml"),
     "sg13g2": Kit(
@@ -111,7 +112,6 @@ KITS = {
         cap="cap_cmim", res="rppd",
         vdsat="vdss", mos_param="@n.{path}.n{model}[{param}]", aliases=(("id", "ids"),),
         cap_value="@c.{path}.c1[capacitance]", res_value=("@n.{path}.nr1[r_ac]",),
-        bias_branches_ua=60.0,
         spiceinit=("set num_threads=1", "set ng_nomodcheck",
                    "osdi '$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi'",
                    "osdi '$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi'",

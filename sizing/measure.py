@@ -129,6 +129,14 @@ def step_fits(window_range, vcm, step, margin=STEP_MARGIN_V):
     return all(round(value, 6) >= margin for value in step_margins(window_range, vcm, step))
 
 
+def inside(limits, value):
+    """True when VALUE lies strictly between the two ends of LIMITS (low, high, ...)."""
+    low, high = limits[:2]
+    if not low < high:
+        raise SizingError(f"the range {low:g} to {high:g} is empty")
+    return low < value < high
+
+
 def worst(values, sense):
     """(corner, value) of the least ('min') or greatest ('max') of a {corner: value} table."""
     if sense not in ("min", "max") or not values:

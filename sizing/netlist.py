@@ -8,6 +8,10 @@ from .kits import SizingError
 
 PORTS = ("inp", "inn", "out", "vdd", "vss", "nbias")
 ROLES = ("xm1", "xm2", "xm3", "xm4", "xm5", "xm6", "xm7", "xmb", "xrz", "xcc")
+# cascodes of the second stage, between M6 and out and between out and M7
+CASCODES = ("xm6c", "xm7c")
+GATES_CELL = "cascode_gates"
+GATES_FILE = "cascode_gates.spice"
 SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
@@ -25,6 +29,8 @@ class Core:
     name: str
     ports: list
     instances: dict
+    gates: tuple = ()
+    generator: object = None
 
     def transistors(self, kit):
         return {name: item for name, item in self.instances.items() if item.model in (kit.nmos, kit.pmos)}
@@ -37,11 +43,30 @@ def number(text):
     return float(found[1]) * SCALES.get(found[2] or "", 1.0)
 
 
-def read(path, kit, cell="opamp_core"):
-    """Read subcircuit CELL of PATH, whose devices must be the kit's, with every role of the core present."""
+def read(path, kit, gates=(), cell="opamp_core"):
+    """Read subcircuit CELL of PATH, whose devices must be the kit's, with every role of the core present.
+
+    GATES names the core's cascode gate ports, which follow nbias. Their generator, subcircuit cascode_gates
+    (ports vdd vss and the same gate ports), is read from cascode_gates.spice beside the core.
+    """
+    gates = tuple(gates)
+    core = _subcircuit(path, kit, cell, list(PORTS) + list(gates))
+    missing = [role for role in ROLES if role not in core.instances]
+    if missing:
+        raise SizingError(f"{path}: {cell} has no instance {', '.join(missing)}")
+    if gates:
+        for role in CASCODES:
+            if role not in core.instances:
+                raise SizingError(f"{path}: {cell} has cascode gate ports but no instance {role}")
+        core.gates = gates
+        core.generator = _subcircuit(Path(path).parent / GATES_FILE, kit, GATES_CELL, ["vdd", "vss"] + list(gates))
+    return core
+
+
+def _subcircuit(path, kit, cell, ports):
     path = Path(path)
     if not path.is_file():
-        raise SizingError(f"core netlist {path} does not exist")
+        raise SizingError(f"netlist {path} does not exist")
     lines = []
     for count, raw in enumerate(path.read_text().splitlines(), 1):
         line = raw.split(";")[0].strip()
@@ -81,11 +106,8 @@ def read(path, kit, cell="opamp_core"):
             raise SizingError(f"{path}:{count}: unsupported line in {cell}: '{line}'")
     if core is None:
         raise SizingError(f"{path}: no subcircuit {cell}")
-    if core.ports != list(PORTS):
-        raise SizingError(f"{path}: {cell} has ports {' '.join(core.ports)}, not {' '.join(PORTS)}")
-    missing = [role for role in ROLES if role not in core.instances]
-    if missing:
-        raise SizingError(f"{path}: {cell} has no instance {', '.join(missing)}")
+    if core.ports != ports:
+        raise SizingError(f"{path}: {cell} has ports {' '.join(core.ports)}, not {' '.join(ports)}")
     known = {kit.nmos, kit.pmos, kit.cap, kit.res}
     for item in core.instances.values():
         if item.model not in known:

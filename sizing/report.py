@@ -10,6 +10,9 @@ ROW_NAMES = {
 }
 # relative error of a step-3 prediction beside its simulation that the report accepts without comment
 AGREEMENT = 0.15
+# second simulations that must agree: CMRR from gm and gds at tt, and the saturated range at every corner
+CMRR_AGREEMENT_DB = 3.0
+SATURATED_AGREEMENT_V = 0.030
 
 
 def _number(value, digits=1):
@@ -43,9 +46,32 @@ def tolerance(corners, results, bounds):
     return found
 
 
-def misses(corners, results, samples, bounds):
-    """Every row that fails at a corner, at the nominal supply and at 0.9 and 1.1 VDD, and every failing sample."""
+def saturated_difference(figures):
+    """Largest distance in V between the saturated range from the operating point and from the DC sweep."""
+    predicted = figures["predicted"]
+    low, high = figures["saturated"][:2]
+    return max(abs(predicted["sat_low"] - low), abs(predicted["sat_high"] - high))
+
+
+def disagreements(corners, results):
+    """Second simulations that disagree: CMRR at tt, and the saturated range at each corner at the nominal supply."""
     found = []
+    tt = results["tt"]
+    difference = tt["predicted"]["cmrr_db"] - tt["cmrr_db"]
+    if abs(difference) > CMRR_AGREEMENT_DB:
+        found.append(f"tt: CMRR from gm and gds lies {difference:+.1f} dB from the CMRR bench")
+    for corner in corners:
+        difference = saturated_difference(results[corner.name])
+        if difference > SATURATED_AGREEMENT_V:
+            found.append(f"{corner.name}: the saturated range from the operating point lies {difference * 1e3:.0f} mV "
+                         "from the DC sweep")
+    return found
+
+
+def misses(corners, results, samples, bounds):
+    """Every row that fails at a corner, at the nominal supply and at 0.9 and 1.1 VDD, every failing sample, and
+    every second simulation that disagrees."""
+    found = disagreements(corners, results)
     for corner in corners:
         for key in (corner.name, f"{corner.name}_low_supply", f"{corner.name}_high_supply"):
             figures = results[key]
@@ -67,17 +93,24 @@ def write(kit, core, corners, setup, results, samples, steps, stamp, bounds, att
              f"(netlist/{kit.name}/opamp_core.spice) or the law (sizing/law_{kit.name}.toml) and run it again, "
              "rather than editing this file.", ""]
 
+    gates = ""
+    if setup.gates:
+        gates = (" Each cascode gate port is driven by its kit-device generator (netlist/"
+                 f"{kit.name}/cascode_gates.spice), fed by an ideal current that scales by the same fraction.")
     lines += ["## Target law", "",
               "Every bias current of the core takes the same fraction of its tt value at each corner. The runs feed "
-              f"nbias from an ideal source of {setup.iref_ua:g} uA at tt scaled by this fraction, and the supply "
-              f"current counts {kit.bias_branches_ua:g} uA of bias branches (the reference and the spare output "
-              "included) scaled the same way.", ""]
+              f"nbias from an ideal source of {setup.iref_ua:g} uA at tt scaled by this fraction.{gates} The supply "
+              f"current counts {setup.bias_ua:g} uA at tt for the whole bias block (the reference, the spare output "
+              "and any gate currents included), scaled the same way.", ""]
     rows = []
     for corner in corners:
         fraction = setup.law[corner.name]
         rows.append([corner.name, f"{fraction:.3f}", _number(setup.iref_ua * fraction, 2),
-                     _number(setup.iref_ua * tail_ratio * fraction), _number(setup.iref_ua * sink_ratio * fraction)])
-    lines += [_table(["corner", "fraction of tt", "reference uA", "tail uA", "M7 uA"], rows), ""]
+                     _number(setup.iref_ua * tail_ratio * fraction), _number(setup.iref_ua * sink_ratio * fraction)]
+                    + [_number(abs(current) * fraction, 2) for current in setup.gates.values()]
+                    + [_number(setup.bias_ua * fraction)])
+    lines += [_table(["corner", "fraction of tt", "reference uA", "tail uA", "M7 uA"]
+                     + [f"{port} uA" for port in setup.gates] + ["bias block uA"], rows), ""]
 
     reference, corrected = steps["reference"], steps["corrected"]
     tt = results["tt"]
@@ -129,29 +162,41 @@ def write(kit, core, corners, setup, results, samples, steps, stamp, bounds, att
                       "Rz drawn kOhm", "gain dB", "SR+ V/us", "SR- estimate V/us", "I_tail uA", "I7 uA"], rows), ""]
 
     lines += [f"## Five corners at {kit.vdd:g} V", "",
-              f"Vcm is {setup.vcm:g} V and the slew step runs {spice.STEP_V:g} V about it. The saturated range is "
-              "given by the formula Vgs1 + Vdsat5 up to VDD - |Vgs3| + Vth1 from the operating point, and by the DC "
-              "sweep point where the first transistor (output stage included) reaches vds = vdsat. The tracking "
-              "window is where dVout/dVin stays within 0.99 to 1.01 in 1 mV steps, and the step margins are how far "
-              "each end of the step lies inside it.", ""]
+              "The loop, CMRR and slew benches, the operating point and the supply current at each corner. The mirror "
+              "pole is gm3 over the capacitance at d1, and the supply current counts the bias block as above.", ""]
+    rows = []
+    for corner in corners:
+        f = results[corner.name]
+        high = results[corner.name + "_high_supply"]
+        rows.append([corner.name, f"{f['fraction']:.3f}", _number(f["gain_db"]), _number(f["ugf_mhz"]),
+                     _number(f["pm_deg"]), _number(f["predicted"]["mirror_pole"] / 1e6, 0), _number(f["sr_fall"], 2),
+                     _number(f["sr_rise"]), _number(f["cmrr_db"]), f"{f['sat_margin_mv']:.0f} ({f['sat_device']})",
+                     _number(f["idd_ua"], 0), f"{f['power_mw']:.3f}", _number(high["idd_ua"], 0),
+                     f"{high['power_mw']:.3f}"])
+    lines += [_table(["corner", "fraction", "gain dB", "UGF MHz", "PM deg", "mirror pole MHz", "SR- V/us", "SR+ V/us",
+                      "CMRR dB", "least vds - vdsat mV", f"supply uA at {kit.vdd:g} V", f"power mW at {kit.vdd:g} V",
+                      f"supply uA at {1.1 * kit.vdd:.2f} V", f"power mW at {1.1 * kit.vdd:.2f} V"], rows), ""]
+
+    lines += [f"Vcm is {setup.vcm:g} V and the slew step runs {spice.STEP_V:g} V about it. The saturated range is "
+              "computed from the operating point (the first stage from Vgs1 + Vdsat5 up to VDD - |Vgs3| + Vth1, "
+              "narrowed by the output stage's limits, where a cascode's source holds still while the output moves) "
+              "and read from the DC sweep as the input where the first transistor reaches vds = vdsat. The two must "
+              f"agree within {SATURATED_AGREEMENT_V * 1e3:.0f} mV. The tracking window is where dVout/dVin stays "
+              "within 0.99 to 1.01 in 1 mV steps, and the step margins are how far each end of the step lies inside "
+              "it.", ""]
     rows = []
     for corner in corners:
         f = results[corner.name]
         p = f["predicted"]
         low, high, low_device, high_device = f["saturated"]
         margin_low, margin_high = f["step_margins"]
-        rows.append([corner.name, f"{f['fraction']:.3f}", _number(f["gain_db"]), _number(f["ugf_mhz"]),
-                     _number(f["pm_deg"]), _number(f["sr_fall"], 2), _number(f["sr_rise"]), _number(f["cmrr_db"]),
-                     f"{p['sat_low']:.3f} to {p['sat_high']:.3f}",
+        rows.append([corner.name, f"{setup.vcm:g}", f"{p['sat_low']:.3f} to {p['sat_high']:.3f}",
                      f"{low:.3f} ({low_device}) to {high:.3f} ({high_device})",
+                     f"{saturated_difference(f) * 1e3:.0f}", "yes" if f["vcm_saturated"] else "no (miss)",
                      f"{f['window'][0]:.3f} to {f['window'][1]:.3f}",
-                     f"{margin_low * 1e3:.0f} / {margin_high * 1e3:.0f}",
-                     f"{f['sat_margin_mv']:.0f} ({f['sat_device']})", _number(f["idd_ua"], 0),
-                     f"{f['power_mw']:.3f}", f"{results[corner.name + '_high_supply']['power_mw']:.3f}"])
-    lines += [_table(["corner", "fraction", "gain dB", "UGF MHz", "PM deg", "SR- V/us", "SR+ V/us", "CMRR dB",
-                      "saturated range, formula V", "saturated range, sweep V", "tracking window V", "step margins mV",
-                      "least vds - vdsat mV", "supply uA", f"power mW at {kit.vdd:g} V",
-                      f"power mW at {1.1 * kit.vdd:.2f} V"], rows), ""]
+                     f"{margin_low * 1e3:.0f} / {margin_high * 1e3:.0f}"])
+    lines += [_table(["corner", "Vcm V", "saturated range, operating point V", "saturated range, sweep V",
+                      "largest difference mV", "Vcm inside", "tracking window V", "step margins mV"], rows), ""]
 
     lines += ["Each binding row at its worst corner, with its margin against the limit (we aim for 10 %, and give "
               "the margin of a row in dB or mV in its own unit):", ""]
@@ -206,6 +251,15 @@ def write(kit, core, corners, setup, results, samples, steps, stamp, bounds, att
         rows.append(cells)
     lines += [_table(["corner", "down", "up"], rows), ""]
 
+    second = disagreements(corners, results)
+    lines += ["## Second simulations", "",
+              f"CMRR at tt from the nodal solution of the first stage lies {predicted_tt['cmrr_db'] - tt['cmrr_db']:+.2f}"
+              f" dB from the CMRR bench (within {CMRR_AGREEMENT_DB:g} dB needed). The saturated range from the "
+              "operating point and from the DC sweep differ by at most "
+              f"{max(saturated_difference(results[c.name]) for c in corners) * 1e3:.0f} mV over the five corners "
+              f"(within {SATURATED_AGREEMENT_V * 1e3:.0f} mV needed)."
+              + (" Disagreements: " + "; ".join(second) + "." if second else ""), ""]
+
     lines += ["## Predicted against simulated at tt", "",
               "Step 3's formulas fed with the simulated gm, gds, vdsat and capacitances of each device, beside the "
               "second simulation of the same figure (the AC loop gain, the CMRR bench, the transient and the DC "
@@ -215,6 +269,7 @@ def write(kit, core, corners, setup, results, samples, steps, stamp, bounds, att
         ("gm1/(2 pi Cc) against the UGF (MHz)", predicted_tt["gbw"] / 1e6, tt["ugf_mhz"], "loop gain"),
         ("phase margin (deg)", predicted_tt["pm"], tt["pm_deg"], "loop gain"),
         ("CMRR (dB)", predicted_tt["cmrr_db"], tt["cmrr_db"], "CMRR bench"),
+        ("CMRR, gds5/(2 gm3) formula (dB)", predicted_tt["cmrr_simple_db"], tt["cmrr_db"], "CMRR bench"),
         ("SR+ as I_tail/Cc (V/us)", predicted_tt["sr_rise"] / 1e6, tt["sr_rise"], "transient"),
         ("SR- first estimate (V/us)", predicted_tt["sr_fall"] / 1e6, tt["sr_fall"], "transient"),
         ("saturated range, low end (V)", predicted_tt["sat_low"], tt["saturated"][0], "DC sweep"),
@@ -232,14 +287,19 @@ def write(kit, core, corners, setup, results, samples, steps, stamp, bounds, att
         "SR- first estimate (V/us)": "The first-phase formula assumes that M6 is off while the output falls, but M6 "
         "keeps conducting until d2 has risen by its overdrive, and d2 rises only at I_tail/Cc less the output's own "
         "rate, so the transient is slower than the formula (R23). SR- is therefore taken from the transient only.",
-        "phase margin (deg)": "The two-pole formula leaves out the mirror pole at d1 and the exact position of the "
-        "zero, which move the phase at the crossing by a few degrees, so the simulated figure is the one judged.",
+        "phase margin (deg)": "The formula takes p2, p3 and the zero as separate terms and evaluates them at "
+        "gm1/(2 pi Cc). It leaves out the mirror pole at d1, any cascode node, and the interaction of p2 and p3 when "
+        "they lie within a few times each other, so it is a first estimate and the simulated figure is the one "
+        "judged.",
         "gm1/(2 pi Cc) against the UGF (MHz)": "The unity-gain frequency of the loop gain sits below gm1/(2 pi Cc), "
         "because p2 lies near the crossing.",
-        "CMRR (dB)": "The formula takes the first stage's common-mode gain as gds5/(2 gm3). In a matched core the "
-        "common-mode current that M4 copies from M3 nearly cancels the one that M2 draws, so the simulated matched "
-        "CMRR lies well above the formula and moves a lot between corners. Mismatch breaks that cancellation, which "
-        "is why the row is judged over the mismatch samples as well.",
+        "CMRR (dB)": "The nodal solution of the first stage from each device's gm, gmb and gds should match the CMRR "
+        "bench closely, since at 10 Hz no capacitance matters; a difference means a device or a node is missing.",
+        "CMRR, gds5/(2 gm3) formula (dB)": "The formula takes the first stage's common-mode gain as gds5/(2 gm3), "
+        "which holds only when the two drains sit at one voltage. M6 sets d2, and where d2 sits a little below d1, "
+        "M4 copies a little more current than M2 draws, which cancels most of the common-mode current. The matched "
+        "CMRR then lies well above the formula and moves a lot with the drains' balance. Mismatch breaks that "
+        "cancellation, which is why the row is judged over the mismatch samples as well.",
         "SR+ as I_tail/Cc (V/us)": "The 20 to 80 % reading of a 0.3 V step is not pure slewing. The pair is not "
         "fully switched at the ends of the edge, and the tail current moves with the tail node during the step, so "
         "the reading can fall on either side of I_tail/Cc.",

@@ -61,7 +61,7 @@ def main(argv=None):
         corners = kit.corners(root)
         bounds = kit.bounds(root)
         setup = study.settings(root / "sizing" / f"law_{kit.name}.toml", corners)
-        core = netlist.read(root / "netlist" / kit.name / "opamp_core.spice", kit)
+        core = netlist.read(root / "netlist" / kit.name / "opamp_core.spice", kit, setup.gates)
         outputs = (f"doc/sizing_{kit.name}.md", f"sizing/tolerance_{kit.name}.csv")
         stamp = commit(root, outputs)
         folder = root / "build" / "sizing" / kit.name
@@ -78,7 +78,7 @@ def main(argv=None):
         steps = {
             "reference": hand.reference(kit.vdd),
             "corrected": hand.corrected(setup.law, iref * ratio_tail, iref * ratio_sink,
-                                        kit.bias_branches_ua * 1e-6, cc_high, cout, kit.vdd),
+                                        setup.bias_ua * 1e-6, cc_high, cout, kit.vdd),
             "ratios": (ratio_tail, ratio_sink),
         }
         attempts = study.attempts(root / "sizing" / f"attempts_{kit.name}.toml")

@@ -23,7 +23,7 @@ FALL_AT_US = 0.2
 RISE_AT_US = 1.4
 STOP_US = 2.6
 SWEEP_STEP_V = 1e-3
-OP_PARAMS = ("gm", "gds", "id", "vds", "vgs", "vth", "cgg", "cdd", "cbd")
+OP_PARAMS = ("gm", "gmb", "gds", "id", "vds", "vgs", "vth", "cgg", "cdd", "cbd")
 TIMEOUT_S = 600
 VALUE = re.compile(r"^\s*([A-Za-z_@][\w.@()\[\]]*)\s*=\s*(\S+)\s*$")
 
@@ -34,24 +34,42 @@ def header(kit, corner, vdd, mismatch=False, seed=1):
     return "\n".join(lines)
 
 
-def _copy(core, copy, inverting, iref):
-    return [f"vdd_{copy} vdd_{copy} 0 {{vdd}}", f"ib_{copy} vdd_{copy} nb_{copy} {iref:.6e}",
-            f"x{copy} inp_{copy} {inverting} out_{copy} vdd_{copy} 0 nb_{copy} {core.name}",
-            f"cl_{copy} out_{copy} 0 10p"]
+def _copy(core, copy, inverting, iref, setup, fraction):
+    """One bench's supply, reference and core; the cascode ports are driven by the kit-device generator, fed by
+    ideal currents that stand in for the bias block's mirrors and scale with the law like the reference."""
+    gates = [f"{port}_{copy}" for port in core.gates]
+    nodes = [f"inp_{copy}", inverting, f"out_{copy}", f"vdd_{copy}", "0", f"nb_{copy}", *gates]
+    lines = [f"vdd_{copy} vdd_{copy} 0 {{vdd}}", f"ib_{copy} vdd_{copy} nb_{copy} {iref:.6e}",
+             f"x{copy} {' '.join(nodes)} {core.name}", f"cl_{copy} out_{copy} 0 10p"]
+    if core.gates:
+        lines.append(f"xg_{copy} vdd_{copy} 0 {' '.join(gates)} {core.generator.name}")
+        for port in core.gates:
+            current = setup.gates[port] * 1e-6 * fraction
+            if current > 0:
+                lines.append(f"ig_{port}_{copy} vdd_{copy} {port}_{copy} {current:.6e}")
+            else:
+                lines.append(f"ig_{port}_{copy} {port}_{copy} 0 {-current:.6e}")
+    return lines
+
+
+def _includes(core):
+    lines = [f".include {core.path.resolve()}"]
+    if core.generator is not None:
+        lines.append(f".include {core.generator.path.resolve()}")
+    return lines
 
 
 def _title(kit, core, corner, vdd, fraction, what):
     return f"* {what} of {core.name} on {kit.name} at {corner.name}, {vdd:g} V, {fraction:.4f} of tt"
 
 
-def bench(kit, core, corner, vdd, fraction, iref_ua, vcm):
+def bench(kit, core, corner, vdd, fraction, setup):
     """The three-copy deck of one operating case: operating point, loop gain, CMRR and slew."""
-    iref = iref_ua * 1e-6 * fraction
+    iref, vcm = setup.iref_ua * 1e-6 * fraction, setup.vcm
     low, high = vcm - STEP_V / 2, vcm + STEP_V / 2
-    lines = [_title(kit, core, corner, vdd, fraction, "benches"), header(kit, corner, vdd),
-             f".include {core.path.resolve()}", ""]
+    lines = [_title(kit, core, corner, vdd, fraction, "benches"), header(kit, corner, vdd), *_includes(core), ""]
     for copy, inverting in (("l", "inn_l"), ("c", "inn_c"), ("s", "out_s")):
-        lines += _copy(core, copy, inverting, iref)
+        lines += _copy(core, copy, inverting, iref, setup, fraction)
     hold = RISE_AT_US - FALL_AT_US - EDGE_NS * 1e-3
     lines += [
         "* loop: large inductor closes the loop at DC, AC injected at the inverting gate",
@@ -61,6 +79,10 @@ def bench(kit, core, corner, vdd, fraction, iref_ua, vcm):
         f"vcm_c cm_c 0 {vcm:g}", "vac_cp inp_c cm_c dc 0 ac 1", "vac_cn inn_c out_c dc 0 ac 1",
         "* slew: 0.3 V step centred on Vcm, falling then rising",
         f"vin_s inp_s 0 pulse({high:g} {low:g} {FALL_AT_US}u {EDGE_NS}n {EDGE_NS}n {hold:g}u 10u)",
+        "* Gear integration: with the trapezoidal rule the SG13G2 slew copy at ss_cold rang at the numerical noise",
+        "* level once settled and cut the time step to 23 ps, 30 times the run time for the same edges. The 1 TOhm",
+        "* shunts keep the node between Rz and Cc from a singular first iteration of the rppd model.",
+        ".option method=gear rshunt=1e12",
         "", ".control", "op"]
     for name, item in core.transistors(kit).items():
         for key in OP_PARAMS + (kit.vdsat,):
@@ -74,34 +96,32 @@ def bench(kit, core, corner, vdd, fraction, iref_ua, vcm):
     return "\n".join(lines)
 
 
-def sweep(kit, core, corner, vdd, fraction, iref_ua, vcm):
+def sweep(kit, core, corner, vdd, fraction, setup):
     """The follower with its input swept over the supply in 1 mV steps, every transistor's vds and vdsat saved.
 
     This runs on its own: at nearly every point of the sweep ngspice falls back to gmin stepping, which would be
     paid by every copy of the other benches if they shared the run.
     """
-    iref = iref_ua * 1e-6 * fraction
+    iref, vcm = setup.iref_ua * 1e-6 * fraction, setup.vcm
     vectors = ["v(inp_w)", "v(out_w)"]
     for name, item in core.transistors(kit).items():
         vectors += [kit.param(f"xw.{name}", item.model, key) for key in ("vds", kit.vdsat)]
-    lines = [_title(kit, core, corner, vdd, fraction, "window sweep"), header(kit, corner, vdd),
-             f".include {core.path.resolve()}", ""]
-    lines += _copy(core, "w", "out_w", iref)
+    lines = [_title(kit, core, corner, vdd, fraction, "window sweep"), header(kit, corner, vdd), *_includes(core), ""]
+    lines += _copy(core, "w", "out_w", iref, setup, fraction)
     lines += [f"vin_w inp_w 0 {vcm:g}", "", ".control", "save " + " ".join(vectors),
               f"dc vin_w 0 {vdd:g} {SWEEP_STEP_V:g}", "write dc.raw " + " ".join(vectors),
               "echo sizing-run-complete", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def cmrr_deck(kit, core, corner, vdd, fraction, iref_ua, vcm, seed):
+def cmrr_deck(kit, core, corner, vdd, fraction, setup, seed):
     """The CMRR bench alone, with the kit's mismatch models and a fixed seed given before the circuit is read."""
-    iref = iref_ua * 1e-6 * fraction
+    iref = setup.iref_ua * 1e-6 * fraction
     return "\n".join([
         f"* mismatch sample {seed} of {core.name} on {kit.name} at {corner.name}",
-        header(kit, corner, vdd, mismatch=True, seed=seed), f".include {core.path.resolve()}",
-        "vdd_c vdd_c 0 {vdd}", f"ib_c vdd_c nb_c {iref:.6e}",
-        f"xc inp_c inn_c out_c vdd_c 0 nb_c {core.name}", "cl_c out_c 0 10p",
-        f"vcm_c cm_c 0 {vcm:g}", "vac_cp inp_c cm_c dc 0 ac 1", "vac_cn inn_c out_c dc 0 ac 1",
+        header(kit, corner, vdd, mismatch=True, seed=seed), *_includes(core),
+        *_copy(core, "c", "inn_c", iref, setup, fraction),
+        f"vcm_c cm_c 0 {setup.vcm:g}", "vac_cp inp_c cm_c dc 0 ac 1", "vac_cn inn_c out_c dc 0 ac 1",
         ".control", "ac lin 1 10 10", "let cmrr_db = -db(v(out_c))", "print cmrr_db",
         "echo sizing-run-complete", ".endc", ".end", ""])
 
@@ -113,7 +133,13 @@ def run(kit, deck, folder):
     for old in folder.iterdir():
         if old.is_file():
             old.unlink()
-    (folder / ".spiceinit").write_text("\n".join(kit.spiceinit).replace("$PDK_ROOT", pdk_root()) + "\n")
+    spiceinit = [line.replace("$PDK_ROOT", pdk_root()) for line in kit.spiceinit]
+    for line in spiceinit:
+        if line.startswith("osdi "):
+            library = Path(line.split(None, 1)[1].strip("'\""))
+            if not library.is_file():
+                raise SizingError(f"kit {kit.name}: OSDI file {library} does not exist")
+    (folder / ".spiceinit").write_text("\n".join(spiceinit) + "\n")
     (folder / "deck.sp").write_text(deck)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder.resolve()), OMP_NUM_THREADS="1")
     try:

@@ -3,7 +3,7 @@
 import os
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -20,6 +20,8 @@ class Settings:
     law: dict
     vcm: float
     iref_ua: float
+    bias_ua: float
+    gates: dict = field(default_factory=dict)
 
 
 def settings(path, corners):
@@ -38,10 +40,17 @@ def settings(path, corners):
     if law["tt"] != 1.0 or any(not isinstance(value, (int, float)) or value <= 0 for value in law.values()):
         raise SizingError(f"{path}: the law gives positive fractions of tt, and 1 at tt")
     bench = table.get("bench", {})
-    for key in ("vcm", "iref_ua"):
+    for key in ("vcm", "iref_ua", "bias_ua"):
         if not isinstance(bench.get(key), (int, float)):
             raise SizingError(f"{path}: [bench] has no number {key}")
-    return Settings({name: float(law[name]) for name in names}, float(bench["vcm"]), float(bench["iref_ua"]))
+    gates = table.get("gates", {})
+    for port, current in gates.items():
+        if not isinstance(current, (int, float)) or current == 0:
+            raise SizingError(f"{path}: [gates] {port} needs a current in uA other than 0")
+    if bench["bias_ua"] < bench["iref_ua"] + sum(abs(current) for current in gates.values()):
+        raise SizingError(f"{path}: bias_ua must cover the reference and the gate currents")
+    return Settings({name: float(law[name]) for name in names}, float(bench["vcm"]), float(bench["iref_ua"]),
+                    float(bench["bias_ua"]), {port: float(current) for port, current in gates.items()})
 
 
 def attempts(path):
@@ -67,7 +76,7 @@ def jobs():
 def evaluate(kit, core, corner, vdd, fraction, setup, folder, window=True):
     """Every figure of one case: the core at CORNER and VDD with the bias current at FRACTION of tt."""
     folder = Path(folder)
-    deck = spice.bench(kit, core, corner, vdd, fraction, setup.iref_ua, setup.vcm)
+    deck = spice.bench(kit, core, corner, vdd, fraction, setup)
     log = spice.run(kit, deck, folder / "bench")
     transistors = core.transistors(kit)
     names = [kit.param(f"xl.{name}", item.model, key).lower()
@@ -79,7 +88,8 @@ def evaluate(kit, core, corner, vdd, fraction, setup, folder, window=True):
     for name, item in transistors.items():
         op[name] = {key: values[kit.param(f"xl.{name}", item.model, key).lower()] for key in spice.OP_PARAMS}
         op[name]["vdsat"] = values[kit.param(f"xl.{name}", item.model, kit.vdsat).lower()]
-    other_bias = (kit.bias_branches_ua - setup.iref_ua) * 1e-6 * fraction
+    # the reference and the gate currents flow from the bench's supply; the rest of the bias block is added
+    other_bias = (setup.bias_ua - setup.iref_ua - sum(map(abs, setup.gates.values()))) * 1e-6 * fraction
     idd = -values["i(vdd_l)"] + other_bias
     figures = {"corner": corner.name, "vdd": vdd, "fraction": fraction, "op": op, "cc": values[cap],
                "rz": sum(values[name] for name in resistors), "idd_ua": idd * 1e6, "power_mw": idd * vdd * 1e3}
@@ -96,7 +106,7 @@ def evaluate(kit, core, corner, vdd, fraction, setup, folder, window=True):
     figures["predicted"] = hand.predicted(op, figures["cc"], figures["rz"], vdd, other_bias)
 
     if window:
-        deck = spice.sweep(kit, core, corner, vdd, fraction, setup.iref_ua, setup.vcm)
+        deck = spice.sweep(kit, core, corner, vdd, fraction, setup)
         spice.run(kit, deck, folder / "sweep")
         vectors = [kit.param(f"xw.{name}", item.model, key).lower()
                    for name, item in transistors.items() for key in ("vds", kit.vdsat)]
@@ -110,8 +120,7 @@ def evaluate(kit, core, corner, vdd, fraction, setup, folder, window=True):
         figures["saturated"] = measure.saturated_range(vin, margins, setup.vcm)
         figures["step_margins"] = measure.step_margins(figures["window"], setup.vcm, spice.STEP_V)
         figures["step_fits"] = measure.step_fits(figures["window"], setup.vcm, spice.STEP_V)
-        low, high = figures["saturated"][:2]
-        figures["vcm_saturated"] = low < setup.vcm < high
+        figures["vcm_saturated"] = measure.inside(figures["saturated"], setup.vcm)
     return figures
 
 
@@ -148,7 +157,7 @@ def mismatch(kit, core, corner, setup, folder, samples=SAMPLES):
     folder = Path(folder)
 
     def one(seed):
-        deck = spice.cmrr_deck(kit, core, corner, corner.vdd, setup.law[corner.name], setup.iref_ua, setup.vcm, seed)
+        deck = spice.cmrr_deck(kit, core, corner, corner.vdd, setup.law[corner.name], setup, seed)
         log = spice.run(kit, deck, folder / f"seed{seed}")
         return seed, spice.printed(log, ["cmrr_db"])["cmrr_db"]
 

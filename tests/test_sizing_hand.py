@@ -11,7 +11,7 @@ LAW = {"tt": 1.0, "ss_hot": 0.930, "ss_cold": 0.889, "ff_cold": 1.100, "ff_hot":
 
 
 def device(gm, gds, current):
-    return {"gm": gm, "gds": gds, "id": current, "vgs": 0.7, "vth": 0.5, "vdsat": 0.15,
+    return {"gm": gm, "gmb": 0.0, "gds": gds, "id": current, "vgs": 0.7, "vth": 0.5, "vdsat": 0.15,
             "cgg": 20e-15, "cdd": 5e-15, "cbd": 5e-15}
 
 
@@ -99,7 +99,7 @@ def test_corrected_picks_the_weakest_and_strongest_corner(law):
     # 500 uS / (2 pi 3 pF)
     ("gbw", 26.5258e6),
     # 20 log10(2 * 500 uS * 300 uS / (2 uS * (5 uS + 5 uS)))
-    ("cmrr_db", 83.5218),
+    ("cmrr_simple_db", 83.5218),
     # 100 uA / 3 pF
     ("sr_rise", 33.3333e6),
     # C1 = 20 fF of M6's gate and 4 x 5 fF of drain, C2 = 10 pF + 20 fF: 2 mS x 3 pF / (2 pi x 3.0581e-23 F^2)

@@ -1,5 +1,7 @@
 # Each kit's model header and device vectors on a one-transistor deck at its slow, hot corner
 
+from pathlib import Path
+
 import pytest
 
 from sizing import kits, spice
@@ -28,3 +30,37 @@ def test_kit_header_and_vectors_print_every_value(tmp_path, name):
     assert values[kit.param("xm1", model, "gm")] > 0
     assert values[kit.cap_value.format(path="xc")] == pytest.approx(1.0e-13, rel=0.7)
     assert sum(values[template.format(path="xr")] for template in kit.res_value) > 100
+
+
+def fake_kits(tmp_path, osdi):
+    """A PDK_ROOT holding the SG13G2 model libraries, with or without the OSDI folder."""
+    real = Path(kits.pdk_root(), "ihp-sg13g2/libs.tech/ngspice")
+    folder = tmp_path / "pdk/ihp-sg13g2/libs.tech/ngspice"
+    folder.mkdir(parents=True)
+    (folder / "models").symlink_to(real / "models")
+    if osdi:
+        (folder / "osdi").symlink_to(real / "osdi")
+    return tmp_path / "pdk"
+
+
+def test_missing_osdi_file_fails_naming_it(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(fake_kits(tmp_path, osdi=False)))
+    kit = kits.kit("sg13g2")
+
+    with pytest.raises(kits.SizingError, match=r"OSDI file .*/osdi/psp103\.osdi does not exist"):
+        spice.run(kit, "* empty\n.end\n", tmp_path / "run")
+
+
+def test_missing_model_library_fails_naming_it(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    kit = kits.kit("sg13g2")
+
+    with pytest.raises(kits.SizingError, match=r"model library .*/cornerMOSlv\.lib does not exist"):
+        kit.models(kit.corners()[0])
+
+
+def test_fake_kits_with_osdi_run(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(fake_kits(tmp_path, osdi=True)))
+    log = spice.run(kits.kit("sg13g2"), "* divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.control\nop\nprint v(b)\necho sizing-run-complete\n.endc\n.end\n",
+                    tmp_path / "run")
+    assert "sizing-run-complete" in log

@@ -17,7 +17,8 @@ BOUNDS = SKY130.bounds()
 def passing(**changes):
     figures = {"gain_db": 75.0, "ugf_mhz": 30.0, "pm_deg": 66.0, "sr_fall": 16.5, "cmrr_db": 70.0,
                "sat_margin_mv": 60.0, "power_mw": 0.9, "window": (0.6, 1.3), "vcm_saturated": True,
-               "step_fits": True, "vdd": 1.8}
+               "step_fits": True, "vdd": 1.8, "saturated": (0.8, 1.4, "xm5", "xm2"),
+               "predicted": {"cmrr_db": 70.0, "sat_low": 0.8, "sat_high": 1.4}}
     figures.update(changes)
     return figures
 
@@ -57,6 +58,19 @@ def test_misses_list_each_failing_case():
     assert lines == ["ss_hot at 1.80 V: SR- (V/us)",
                      "ff_cold at 1.62 V: the step's ends 50 mV inside the tracking window",
                      "ff_hot at 1.98 V: power (mW)", "CMRR under 60 dB in mismatch samples 2"]
+
+
+@pytest.mark.parametrize("predicted, expected", [
+    ({"cmrr_db": 73.1}, ["tt: CMRR from gm and gds lies +3.1 dB from the CMRR bench"]),
+    ({"cmrr_db": 66.9}, ["tt: CMRR from gm and gds lies -3.1 dB from the CMRR bench"]),
+    ({"cmrr_db": 72.9}, []),
+    ({"sat_low": 0.769}, ["tt: the saturated range from the operating point lies 31 mV from the DC sweep"]),
+    ({"sat_high": 1.431}, ["tt: the saturated range from the operating point lies 31 mV from the DC sweep"]),
+    ({"sat_low": 0.829, "sat_high": 1.371}, []),
+])
+def test_second_simulations_that_disagree_are_misses(predicted, expected):
+    changed = dict(passing()["predicted"], **predicted)
+    assert report.misses(CORNERS, results(tt={"predicted": changed}), {1: 75.0}, BOUNDS) == expected
 
 
 def test_a_case_just_inside_every_limit_holds():
@@ -145,7 +159,7 @@ def test_no_attempts_file_gives_none(tmp_path):
 @pytest.mark.parametrize("words, message", [
     (["nokit"], "unknown kit 'nokit'"),
     (["sky130", "--bias", "real"], "BIAS=real needs the bias block netlist/sky130/bias.spice"),
-    (["sg13g2"], "law file .*sizing/law_sg13g2.toml does not exist"),
+    (["sg13g2", "--bias", "real"], "BIAS=real needs the bias block netlist/sg13g2/bias.spice"),
 ])
 def test_command_fails_with_a_clear_message(words, message):
     done = subprocess.run([sys.executable, "-m", "sizing", *words], cwd=ROOT, capture_output=True, text=True,

@@ -1,0 +1,6 @@
+* Cascode gate generators of sizing attempt 8
+.subckt cascode_gates vdd vss vbnc vbpc
+xmn vbnc vbnc rn vss sg13_lv_nmos w=0.8u l=0.5u ng=1
+xrn rn vss vss rppd w=1u l=170u
+xmp vbpc vbpc vdd vdd sg13_lv_pmos w=0.4u l=0.6u ng=1
+.ends
