@@ -4,7 +4,8 @@ Design review table
 The design review of the architecture gives eleven findings (R1 to R11), made by reading the plan before any design
 work. A second reading of the plan and the specification, filed later as an issue, added two cases (S1 and S2 below).
 The review of the SKY130 core feasibility run and of the SKY130 sizing change adds R22 to R28, which the sizing
-script covers.
+script covers. The reviews of the SG13G2 core plans add R13 to R15, R17 to R21 and R29, which the SG13G2 sizing
+covers.
 Each finding is listed with its failing case, its severity, the fix or the reason for none, and what covers it. Where
 the covering test or run does not exist yet, the row names its key in signoff/pending, so the gap is printed by every
 CI run until it is closed.
@@ -55,8 +56,10 @@ and listed as pending.
      - high
      - A cascoded first stage is the second attempt, with its input window checked at ss_cold. Three attempts are
        recorded before the row may be called out of reach.
-     - spec:dc_gain on SG13G2 and the attempt records; pending as ``opamp_sg13g2:spec:dc_gain`` and
-       ``howlgen:sg13g2_gain_attempts``
+     - the SG13G2 core keeps a plain first stage and cascodes both devices of the second stage, and holds at least
+       76.9 dB at the five corners in the SG13G2 sizing report; doc/gain_sg13g2.md records nine attempts (``make
+       attempts``), each of which meets the DC gain; tests/test_sizing_core.py runs the committed core at the five
+       corners in CI; spec:dc_gain on the drawn op-amp is pending as ``opamp_sg13g2:spec:dc_gain
    * - R5
      - The CI time budget covered 8 cores only. About 260 ngspice runs plus DRC, LVS and the fault copies come to
        about 110 min on 2 cores by estimate.
@@ -79,8 +82,8 @@ and listed as pending.
      - The sizing script computes the window at every corner, and Vcm and the 0.3 V step sit 50 mV inside it
        everywhere. SR+ on SG13G2 is recorded as not measurable by a follower step that fits.
      - the sizing report's window at every corner and at 0.9 VDD, tests/test_sizing_measure.py (window ends and
-       the 49 and 50 mV step margins); the 0.9 VDD misses are pending as ``howlgen:window_0v9:sky130/*``, the
-       SG13G2 report as ``howlgen:sizing:sg13g2``, and spec:slew_rise as ``howlgen:stretch:*/slew_rise``
+       the 49 and 50 mV step margins); the 0.9 VDD misses of both kits are pending as ``howlgen:window_0v9:*``,
+       and spec:slew_rise as ``howlgen:stretch:*/slew_rise``
    * - R8
      - PSRR up to the unity-gain frequency cannot reach 60 dB in this topology. At that frequency |A| = 1 and Cc
        ties d2 to out, so PSRR is a few dB.
@@ -112,7 +115,10 @@ and listed as pending.
      - high
      - Listed as a hard SG13G2 row. The sizing script computes CMRR from simulated gm/gds, and the tail gets a long or
        cascoded device.
-     - spec:cmrr_mc on SG13G2; pending as ``opamp_sg13g2:spec:cmrr_mc`` and ``howlgen:sizing``
+     - the SG13G2 sizing report: CMRR at 10 Hz at the five corners (70.1 dB at worst) and 40 fixed-seed mismatch
+       samples at tt (70.3 dB at worst), with CMRR from a nodal solution of gm, gmb and gds beside the AC result;
+       tests/test_sizing_core.py checks that agreement within 3 dB in CI; spec:cmrr_mc on the drawn op-amp is
+       pending as ``opamp_sg13g2:spec:cmrr_mc``
    * - S1
      - The reference sums a PTAT and a CTAT branch, each self-biased with its own zero-current state. If the
        start-up circuit senses only the summed current, it can switch off with the PTAT branch dead. The outputs
@@ -182,6 +188,71 @@ and listed as pending.
      - The report gives the supply current and power at 1.8 and 1.98 V at every corner.
      - the five-corner table of the SKY130 sizing report (0.969 mW at ff_hot at 1.98 V), then make crossings,
        pending as ``howlgen:crossings``
+   * - R13
+     - Cascode gates could be fed by ideal voltages tuned per corner in the sizing runs, so the input window would
+       open there and nowhere else.
+     - high
+     - Each cascode port of the SG13G2 core is driven by a kit-device diode (netlist/sg13g2/cascode_gates.spice) fed
+       by a current that scales with the law, and those currents count in the bias block's supply current.
+     - the SG13G2 sizing report's law table and window tables; tests/test_sizing_core.py runs the same benches
+   * - R14
+     - The SG13G2 CMRR was judged matched only, while the row holds in each of 40 mismatch samples.
+     - high
+     - The sizing runs 40 fixed-seed mismatch samples at tt on both kits.
+     - the SG13G2 sizing report's mismatch section (70.3 dB at worst); spec:cmrr_mc pending as
+       ``opamp_sg13g2:spec:cmrr_mc``
+   * - R15
+     - The SG13G2 core was to be judged with a 0.2 V slew step while the slew bench uses 0.3 V.
+     - medium
+     - One step, the bench's 0.3 V, with both ends 50 mV inside the tracking window at every corner.
+     - the SG13G2 sizing report's window table (73 mV at least at 1.2 V); tests/test_sizing_measure.py checks the
+       50 mV rule; spec:slew_fall pending as ``opamp_sg13g2:spec:slew_fall``
+   * - R17
+     - One reference feeds the tail and M7, so a bias law scales gm1 and gm6 together and barely moves the phase
+       margin at ff_cold.
+     - high
+     - The phase margin at ff_cold is set in the core: M6 and its cascode at L = 0.3 um cut C1, the load at 20/0.3
+       puts the mirror pole above 1 GHz, p3 = 1/(2 pi Rz C1) lies about 5 times over the crossing, and Rz places
+       the zero near it. The law then sets the unity-gain frequency at ss_hot.
+     - the SG13G2 sizing report (PM 68.2 deg at ff_cold, mirror pole 1175 MHz there) and doc/gain_sg13g2.md
+       (attempts 4 to 8)
+   * - R18
+     - Wider M3 and M4 lower the mirror pole and cost phase margin at ff_cold.
+     - high
+     - The load was not widened for CMRR. The mirror pole and the ff_cold phase margin are printed beside the CMRR
+       of every attempt. On this kit the matched CMRR is set mostly by the balance of the two drains, |Vgs6| -
+       |Vgs3|, which the load's width moves, so the load is sized for that balance at a short L.
+     - doc/gain_sg13g2.md (mirror pole, PM and CMRR of each attempt) and the SG13G2 sizing report
+   * - R19
+     - The saturated range and the tracking window went by one name, and nothing checked that Vcm sits inside both.
+     - medium
+     - Two named figures. The saturated range is computed from the operating point, output stage and its cascodes
+       included, and checked within 30 mV against the DC sweep point where the first device reaches vds = vdsat.
+       Vcm sits inside it, and the step 50 mV inside the tracking window, at every corner.
+     - both sizing reports' window tables; tests/test_sizing_core.py checks the 30 mV agreement at the five corners
+       of both kits; tests/test_sizing_report.py and tests/test_sizing_measure.py check the limits
+   * - R20
+     - The SG13G2 bias work judged the 0.82 to 1.22 band, and the core's power counted the bias as a flat 60 uA.
+     - medium
+     - The SG13G2 sizing report writes one table of fractions of tt, one law for every current, the gate currents
+       included. The bias block is counted from the law file (45 uA at tt) and scaled with the law, at 1.2 and
+       1.32 V.
+     - the SG13G2 sizing report's law table and its power columns (0.861 mW at ff_hot, 0.947 mW at 1.32 V)
+   * - R21
+     - The SG13G2 tracking window closes at 0.9 VDD.
+     - medium
+     - The window at 1.08 V is computed at all five corners. At ss_hot and ff_hot the step's top end lies 4 and
+       27 mV inside it, against 50 mV; four recorded attempts did not close it, since ss_hot's window needs Vcm at
+       or under 0.514 V and ss_cold's at or over 0.550 V.
+     - the SG13G2 sizing report's 0.9 VDD table and attempts; pending as ``howlgen:window_0v9:sg13g2/ss_hot`` and
+       ``howlgen:window_0v9:sg13g2/ff_hot``
+   * - R29
+     - The SG13G2 core's law cannot be made by a kit-device PTAT plus Vgs/R reference within the core's tolerance.
+     - high
+     - The core is sized at the reference's own fractions (1.076, 0.825, 0.957, 1.280), the gate currents fall to
+       5 uA each, and the tolerance table gives every corner 5 % or more in both directions.
+     - the SG13G2 sizing report's law and tolerance tables and sizing/tolerance_sg13g2.csv; the bias study is
+       pending as ``howlgen:cell:sg13g2/bias`` and ``howlgen:sizing:bias_real``
 
 Sizing of the SKY130 core
 -------------------------
@@ -208,6 +279,52 @@ margin. The sink carries more than the tail (1 : 6 : 29, 290 uA against 60 uA at
 and mirror units of 10/2 hold the loop gain. The committed core's figures are from `make sizing` on commit ed95273
 (the SKY130 sizing report). The figures of the other attempts come from exploration runs of the same benches,
 listed in that report's attempts table.
+
+Sizing of the SG13G2 core
+-------------------------
+
+The feasibility core c3 (pair 80/2, load 24/0.6, M6 and its cascode 240/0.4, M7 640/4 with an 80/0.5 cascode,
+units of 8/4 at 1 : 5 : 40, Cc 2.8 pF, Rz rppd 1/4) was rebuilt from its published sizes, with every device in
+8 um fingers and both cascode gates fed with 12.5 uA into the diodes of the second feasibility rebuild, and run at
+its own law. It is attempt 1 of doc/gain_sg13g2.md. Against the second rebuild it gave UGF 25.8 MHz at ss_hot
+(25.8 given), SR- 15.55 V/us at ss_cold (15.6), PM 62.0 deg at ff_cold (61.9) and a worst mismatch CMRR of 72.9 dB
+at tt (72.8). Power at ff_hot is 0.928 mW against 0.984 mW, because we count the whole bias block as 60 uA at tt
+with the gate currents inside it, as the bias block's own limit reads, while the feasibility run counted both gate
+currents on top of 60 uA. The first feasibility table is not reproduced at tt (UGF 35.5 MHz and PM 71.6 deg here,
+38.7 MHz and 73.6 deg given). That run did not say how its cascode gates were driven, and we did not find the cause.
+
+At the fractions of tt that a kit-device reference gives (1.076, 0.825, 0.957, 1.280), c3 kept every row but with
+under 5 % at four of them (attempt 2). The committed core gets its margin from the phase at ff_cold. M6 and its
+cascode at L = 0.3 um cut the capacitance at d2 from about 660 to 435 fF, which lifts p2, and a longer Rz (1/5.5)
+puts the left-half-plane zero near the crossing, which raises the unity-gain frequency at ss_hot as well. Cc fell to
+2.5 pF and the sink to 36 units (450 uA at tt), which gives SR- and power their margin. The gate currents fell from
+12.5 to 5 uA each, so the bias block is counted as 45 uA at tt: the feasibility block's 31 uA without its gate
+drivers, the two gate currents, and 4 uA to spare.
+
+The CMRR of this first stage depends on the balance of its two drains more than on any one device. d1 sits at
+VDD - |Vgs3| and d2 at VDD - |Vgs6|, and where d2 sits 15 to 30 mV below d1, M4 copies a little more current than M2
+draws, which cancels most of the common-mode current. Shortening M6 and the load moved that balance and took the
+least CMRR over the corners from 72.4 to 62.2 dB (attempt 5), and a smaller sink took it from 67.3 to 61.2 dB
+(attempt 7). The load at 20/0.3 holds |Vgs6| - |Vgs3| at 16 to
+20 mV at the five corners and keeps its mirror pole above 1 GHz, so the worst of 40 mismatch samples is 70.3 dB and
+PM at ff_cold is 68.2 deg. The sizing report now computes CMRR by a nodal solution of the first stage from each
+device's gm, gmb and gds, which matches the CMRR bench within 0.05 dB at tt on both kits, and keeps the gds5/(2 gm3)
+formula beside it.
+
+Two things in the runs needed a change of the benches. With the trapezoidal rule, the SG13G2 slew copy at ss_cold
+rang at the numerical noise level once settled and cut the time step to 23 ps, so one corner took 7.5 minutes. The
+bench deck now integrates with Gear's method, which moved no figure of c3 at the five corners by more than one
+unit of its last printed digit (SR- at ff_hot from 26.48 to 26.47 V/us). Some SG13G2 cores also gave a singular first iteration at the node between Rz and Cc,
+which ngspice recovered from by gmin stepping with a warning that the runs count as a failure. A shunt of 1 TOhm on
+every node of the bench deck removes it.
+
+At 1.08 V the step's top end lies 4 mV inside the tracking window at ss_hot and 27 mV at ff_hot, against 50 mV.
+The window there runs from 0.311 to 0.714 V at ss_hot and from 0.350 to 0.806 V at ss_cold, so ss_hot needs Vcm at
+or under 0.514 V and ss_cold at or over 0.550 V. Four recorded attempts (a lower Vcm, two vbpc generators and a wider
+M6 cascode) did not close the gap, and both cases stay listed. Power at 1.32 V is 0.947 mW at worst.
+
+The committed core's figures are from `make sizing` on commit COMMIT (doc/sizing_sg13g2.md), and the attempts from
+`make attempts` on the same commit (doc/gain_sg13g2.md).
 
 Findings on the primitives
 --------------------------

@@ -30,6 +30,8 @@ def listing(path):
     found = table.get("attempt", [])
     if not found:
         raise SizingError(f"{path}: no [[attempt]]")
+    if not isinstance(found, list) or not all(isinstance(item, dict) for item in found):
+        raise SizingError(f"{path}: attempt must be a list of [[attempt]] tables")
     for item in found:
         missing = [key for key in FIELDS if not isinstance(item.get(key), str)]
         if missing:

@@ -103,6 +103,9 @@ def cascoded(lower, cascode=None):
 def first_stage(op):
     """Common-mode and differential gain from the pair's gates to d2 at low frequency, by a nodal solve of the
     first stage's small-signal circuit (gm, gmb and gds of M1 to M5, M1's gate on inn and M2's on inp)."""
+    for role in ("xm1", "xm2", "xm3", "xm4", "xm5"):
+        if role not in op:
+            raise SizingError(f"the operating point has no {role}")
     m1, m2, m3, m4, m5 = (op[role] for role in ("xm1", "xm2", "xm3", "xm4", "xm5"))
     gmb1, gmb2 = abs(m1["gmb"]), abs(m2["gmb"])
     # unknowns s, d1, d2; the currents of M1 and M2 flow from drain to tail, M3 and M4 from vdd to their drains

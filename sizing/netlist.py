@@ -58,8 +58,12 @@ def read(path, kit, gates=(), cell="opamp_core"):
         for role in CASCODES:
             if role not in core.instances:
                 raise SizingError(f"{path}: {cell} has cascode gate ports but no instance {role}")
+            if core.instances[role].nodes[1] not in gates:
+                raise SizingError(f"{path}: the gate of {role} is not one of the gate ports {' '.join(gates)}")
         core.gates = gates
         core.generator = _subcircuit(Path(path).parent / GATES_FILE, kit, GATES_CELL, ["vdd", "vss"] + list(gates))
+    elif any(role in core.instances for role in CASCODES):
+        raise SizingError(f"{path}: {cell} has cascodes but no gate ports")
     return core
 
 

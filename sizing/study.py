@@ -1,5 +1,6 @@
 """The sizing runs: every case of the report, each in its own run folder, and the rows judged on each."""
 
+import math
 import os
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -24,6 +25,10 @@ class Settings:
     gates: dict = field(default_factory=dict)
 
 
+def _number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
 def settings(path, corners):
     """The committed inputs of one kit: the law as fractions of tt at every corner, Vcm and the reference current."""
     path = Path(path)
@@ -37,15 +42,15 @@ def settings(path, corners):
     names = [corner.name for corner in corners]
     if sorted(law) != sorted(names):
         raise SizingError(f"{path}: the law must give exactly the corners {', '.join(names)}")
-    if law["tt"] != 1.0 or any(not isinstance(value, (int, float)) or value <= 0 for value in law.values()):
+    if law["tt"] != 1.0 or any(not _number(value) or value <= 0 for value in law.values()):
         raise SizingError(f"{path}: the law gives positive fractions of tt, and 1 at tt")
     bench = table.get("bench", {})
     for key in ("vcm", "iref_ua", "bias_ua"):
-        if not isinstance(bench.get(key), (int, float)):
+        if not _number(bench.get(key)):
             raise SizingError(f"{path}: [bench] has no number {key}")
     gates = table.get("gates", {})
     for port, current in gates.items():
-        if not isinstance(current, (int, float)) or current == 0:
+        if not _number(current) or current == 0:
             raise SizingError(f"{path}: [gates] {port} needs a current in uA other than 0")
     if bench["bias_ua"] < bench["iref_ua"] + sum(abs(current) for current in gates.values()):
         raise SizingError(f"{path}: bias_ua must cover the reference and the gate currents")

@@ -1,33 +1,49 @@
-# The committed SKY130 core at its law, five corners at the nominal supply, every row with its window
+# The committed cores of both kits at their laws, five corners at the nominal supply, every row with its window
 
 import pytest
 
-from sizing import netlist, study
+from sizing import netlist, report, study
 from sizing.kits import ROOT, kit
 
-SKY130 = kit("sky130")
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
 
 
-@pytest.fixture(scope="module")
-def figures(tmp_path_factory):
-    corners = SKY130.corners()
-    setup = study.settings(ROOT / "sizing/law_sky130.toml", corners)
-    core = netlist.read(ROOT / "netlist/sky130/opamp_core.spice", SKY130)
+def run_core(name, folder):
+    chosen = kit(name)
+    corners = chosen.corners()
+    setup = study.settings(ROOT / f"sizing/law_{name}.toml", corners)
+    core = netlist.read(ROOT / f"netlist/{name}/opamp_core.spice", chosen, setup.gates)
     cases = [(corner.name, corner, corner.vdd, setup.law[corner.name], True) for corner in corners]
-    return study.run_cases(SKY130, core, setup, cases, tmp_path_factory.mktemp("core"))
+    return study.run_cases(chosen, core, setup, cases, folder)
 
 
-@pytest.mark.parametrize("corner", ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"])
-def test_every_row_holds(figures, corner):
-    failing = {name: value for name, (value, ok) in study.rows(figures[corner], SKY130.bounds()).items() if not ok}
+@pytest.fixture(scope="module", params=["sky130", "sg13g2"])
+def core_figures(request, tmp_path_factory):
+    return request.param, run_core(request.param, tmp_path_factory.mktemp(request.param))
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_every_row_holds(core_figures, corner):
+    name, figures = core_figures
+    failing = {row: value for row, (value, ok) in study.rows(figures[corner], kit(name).bounds()).items() if not ok}
     assert not failing
 
 
-def test_gm1_over_cc_lies_near_the_loop_unity_gain_frequency_at_tt(figures):
-    tt = figures["tt"]
+def test_gm1_over_cc_lies_near_the_loop_unity_gain_frequency_at_tt(core_figures):
+    tt = core_figures[1]["tt"]
     assert tt["predicted"]["gbw"] / 1e6 == pytest.approx(tt["ugf_mhz"], rel=0.15)
 
 
-def test_dc_gain_from_gm_and_gds_matches_the_loop_gain_at_tt(figures):
-    tt = figures["tt"]
+def test_dc_gain_from_gm_and_gds_matches_the_loop_gain_at_tt(core_figures):
+    tt = core_figures[1]["tt"]
     assert tt["predicted"]["gain_db"] == pytest.approx(tt["gain_db"], abs=1.0)
+
+
+def test_cmrr_from_gm_and_gds_matches_the_cmrr_bench_at_tt(core_figures):
+    tt = core_figures[1]["tt"]
+    assert tt["predicted"]["cmrr_db"] == pytest.approx(tt["cmrr_db"], abs=report.CMRR_AGREEMENT_DB)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_saturated_range_from_the_operating_point_matches_the_sweep(core_figures, corner):
+    assert report.saturated_difference(core_figures[1][corner]) <= report.SATURATED_AGREEMENT_V

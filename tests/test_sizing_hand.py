@@ -125,3 +125,105 @@ def test_predicted_without_a_role_fails(role):
 
     with pytest.raises(SizingError, match=f"no {role}"):
         hand.predicted(op, cc=3e-12, rz=3e3, vdd=1.8, bias_other=40e-6)
+
+
+# cascodes and the first stage's solve
+
+def test_cascoded_without_a_cascode_is_the_device_gds():
+    assert hand.cascoded({"gm": 2e-3, "gmb": 0.4e-3, "gds": 10e-6}) == 10e-6
+
+
+@pytest.mark.parametrize("gmb", [0.2e-3, -0.2e-3])
+def test_cascode_multiplies_the_output_resistance(gmb):
+    lower = {"gm": 2e-3, "gmb": 0.4e-3, "gds": 10e-6}
+    cascode = {"gm": 1e-3, "gmb": gmb, "gds": 20e-6}
+    # ro 100 kOhm, roc 50 kOhm: 150 kOhm + 1.2 mS x 50 kOhm x 100 kOhm = 6.15 MOhm, so 162.602 nS
+    assert hand.cascoded(lower, cascode) == pytest.approx(162.6016e-9, rel=1e-6)
+
+
+def ideal_pair(gds3=5e-6, gds4=5e-6):
+    """The hand-made operating point with no body effect and pair devices of gds 0."""
+    op = operating_point()
+    op["xm1"]["gds"] = op["xm2"]["gds"] = 0.0
+    op["xm3"]["gds"], op["xm4"]["gds"] = gds3, gds4
+    return op
+
+
+def test_first_stage_of_matched_devices_matches_the_closed_form():
+    gm, gm3, gm4, gds3, gds4, gds5 = 500e-6, 300e-6, 300e-6, 5e-6, 5e-6, 2e-6
+    # common mode: each pair device carries i = gm gds5 / (2 gm + gds5) = 998.004 nA per volt into the load
+    i = gm * gds5 / (2 * gm + gds5)
+    # differential: the tail holds still, d1 = (gm/2) / (gm3 + gds3) and M4 copies it on top of M2's gm/2
+    dm = -(gm / 2) * (1 + gm4 / (gm3 + gds3)) / gds4
+
+    common, differential = hand.first_stage(ideal_pair())
+
+    assert common == pytest.approx(-i / (gm3 + gds3), rel=1e-9)
+    assert differential == pytest.approx(dm, rel=1e-9)
+    assert differential == pytest.approx(-99.1803, rel=1e-6)
+
+
+@pytest.mark.parametrize("gds3, gds4", [(5e-6, 8e-6), (8e-6, 5e-6)])
+def test_first_stage_takes_the_gds_of_each_load_device(gds3, gds4):
+    gm, gm3, gds5 = 500e-6, 300e-6, 2e-6
+    # d2 = -i (1 - gm4 / (gm3 + gds3)) / gds4 with gm4 = gm3
+    i = gm * gds5 / (2 * gm + gds5)
+    expected = -i * gds3 / ((gm3 + gds3) * gds4)
+
+    common, _ = hand.first_stage(ideal_pair(gds3, gds4))
+
+    assert common == pytest.approx(expected, rel=1e-9)
+    assert common != pytest.approx(hand.first_stage(ideal_pair(gds4, gds3))[0], rel=1e-3)
+
+
+@pytest.mark.parametrize("role", ["xm1", "xm2", "xm3", "xm4", "xm5"])
+def test_first_stage_without_a_role_fails_naming_it(role):
+    op = ideal_pair()
+    del op[role]
+
+    with pytest.raises(SizingError, match=f"no {role}"):
+        hand.first_stage(op)
+
+
+# output limits of the second stage
+
+def second_stage(cascodes):
+    op = {"xm6": {"vds": -0.20, "vdsat": -0.12}, "xm7": {"vds": 0.25, "vdsat": 0.10},
+          "xm6c": {"vds": -0.45, "vdsat": -0.14}, "xm7c": {"vds": 0.40, "vdsat": 0.09}}
+    return {role: values for role, values in op.items() if role in ("xm6", "xm7") + cascodes}
+
+
+# cascoded: low 0.25 + 0.09, high 1.2 - 0.20 - 0.14; plain: low 0.10, high 1.2 - 0.12
+@pytest.mark.parametrize("cascodes, expected", [
+    (("xm6c", "xm7c"), (0.34, 0.86)),
+    ((), (0.10, 1.08)),
+    (("xm7c",), (0.34, 1.08)),
+    (("xm6c",), (0.10, 0.86)),
+])
+def test_output_limits_follow_each_cascode(cascodes, expected):
+    assert hand.output_limits(second_stage(cascodes), vdd=1.2) == pytest.approx(expected, rel=1e-9)
+
+
+# the first stage alone gives 0.85 to 1.4 V
+@pytest.mark.parametrize("out_low, out_high, expected", [
+    (0.849, 1.6, (0.85, 1.4)),
+    (0.851, 1.6, (0.851, 1.4)),
+    (0.5, 1.401, (0.85, 1.4)),
+    (0.5, 1.399, (0.85, 1.399)),
+])
+def test_saturated_range_takes_the_narrower_limit_at_each_end(out_low, out_high, expected):
+    found = hand.saturated_range(vdd=1.8, vgs1=0.7, vdsat5=0.15, vgs3=-0.9, vth1=0.5, out_low=out_low,
+                                 out_high=out_high)
+    assert found == pytest.approx(expected, rel=1e-9)
+
+
+def test_predicted_saturated_range_stops_at_the_cascoded_output():
+    op = operating_point()
+    op["xm6"]["vds"], op["xm7"]["vds"] = -0.2, 0.8
+    op["xm6c"], op["xm7c"] = device(2e-3, 20e-6, -200e-6), device(2e-3, 20e-6, 200e-6)
+    op["xm6c"]["vdsat"] = -0.15
+
+    figures = hand.predicted(op, cc=3e-12, rz=3e3, vdd=1.8, bias_other=40e-6)
+
+    # the first stage allows 0.85 to 1.6 V; the output 0.8 + 0.15 to 1.8 - 0.2 - 0.15 V
+    assert (figures["sat_low"], figures["sat_high"]) == pytest.approx((0.95, 1.45), rel=1e-9)

@@ -1,6 +1,7 @@
 # Inputs of the sizing: ngspice logs, the core netlist, kits, law files and one ngspice run
 
 import re
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -11,6 +12,9 @@ from sizing.kits import SizingError
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases" / "sizing"
 SKY130 = kits.kit("sky130")
+SG13G2 = kits.kit("sg13g2")
+GATES = ("vbnc", "vbpc")
+GATED = CASES / "gated"
 GM = "@m.xl.xm1.msky130_fd_pr__nfet_01v8[gm]"
 
 
@@ -65,6 +69,112 @@ def test_repository_core_has_every_role():
     assert sorted(core.instances) == sorted(roles)
 
 
+# cascode gates
+
+def gated_core(folder, core=None, generator=None, beside=True):
+    """The gated test core copied into FOLDER, CORE and GENERATOR each an (old, new) edit of its file."""
+    for name, edit in (("opamp_core.spice", core), ("cascode_gates.spice", generator)):
+        if name == "cascode_gates.spice" and not beside:
+            continue
+        text = (GATED / name).read_text()
+        if edit:
+            assert edit[0] in text
+            text = text.replace(*edit)
+        (folder / name).write_text(text)
+    return folder / "opamp_core.spice"
+
+
+def test_repository_sg13g2_core_reads_with_its_gate_generator():
+    core = netlist.read(ROOT / "netlist" / "sg13g2" / "opamp_core.spice", SG13G2, GATES)
+    assert core.gates == GATES
+    assert {"xm6c", "xm7c"} <= set(core.instances)
+    assert core.generator.name == "cascode_gates"
+    assert sorted(core.generator.instances) == ["xmn", "xmp", "xrn"]
+
+
+def test_gated_core_reads_with_its_gate_generator():
+    core = netlist.read(GATED / "opamp_core.spice", SG13G2, GATES)
+    assert core.generator.path == GATED / "cascode_gates.spice"
+    assert core.generator.ports == ["vdd", "vss", "vbnc", "vbpc"]
+
+
+@pytest.mark.parametrize("role, line", [
+    ("xm6c", "xm6c out vbpc s6 vdd sg13_lv_pmos w=20u l=0.3u\n"),
+    ("xm7c", "xm7c out vbnc s7 vss sg13_lv_nmos w=8u l=0.5u\n"),
+])
+def test_gated_core_without_a_cascode_fails_naming_it(tmp_path, role, line):
+    path = gated_core(tmp_path, core=(line, ""))
+    with pytest.raises(SizingError) as error:
+        netlist.read(path, SG13G2, GATES)
+    assert str(error.value) == f"{path}: opamp_core has cascode gate ports but no instance {role}"
+
+
+@pytest.mark.parametrize("old, new, role", [
+    ("xm6c out vbpc s6", "xm6c out vbnc s6", None),
+    ("xm6c out vbpc s6", "xm6c out d2 s6", "xm6c"),
+    ("xm7c out vbnc s7", "xm7c out nbias s7", "xm7c"),
+])
+def test_cascode_gate_off_its_port_fails_naming_it(tmp_path, old, new, role):
+    path = gated_core(tmp_path, core=(old, new))
+    if role is None:
+        # a gate on the other port is still a gate port; the generator's levels are the designer's choice
+        assert netlist.read(path, SG13G2, GATES).gates == GATES
+        return
+    with pytest.raises(SizingError) as error:
+        netlist.read(path, SG13G2, GATES)
+    assert str(error.value) == f"{path}: the gate of {role} is not one of the gate ports vbnc vbpc"
+
+
+def test_cascodes_without_gate_ports_fail(tmp_path):
+    path = gated_core(tmp_path, core=("nbias vbnc vbpc", "nbias"))
+    with pytest.raises(SizingError) as error:
+        netlist.read(path, SG13G2)
+    assert str(error.value) == f"{path}: opamp_core has cascodes but no gate ports"
+
+
+@pytest.mark.parametrize("ports, gates", [
+    ("nbias", GATES),
+    ("nbias vbpc vbnc", GATES),
+    ("nbias vbnc vbpc", ("vbpc", "vbnc")),
+    ("nbias vbnc vbpc", ()),
+])
+def test_core_whose_ports_differ_from_the_gates_fails(tmp_path, ports, gates):
+    path = gated_core(tmp_path, core=("nbias vbnc vbpc\n", ports + "\n"))
+    wanted = " ".join(netlist.PORTS + gates)
+    with pytest.raises(SizingError, match=re.escape(f"opamp_core has ports inp inn out vdd vss {ports}, not {wanted}")):
+        netlist.read(path, SG13G2, gates)
+
+
+def test_gate_generator_missing_beside_the_core_fails_naming_its_path(tmp_path):
+    path = gated_core(tmp_path, beside=False)
+    with pytest.raises(SizingError) as error:
+        netlist.read(path, SG13G2, GATES)
+    assert str(error.value) == f"netlist {tmp_path / 'cascode_gates.spice'} does not exist"
+
+
+@pytest.mark.parametrize("ports", ["vdd vss vbnc", "vss vdd vbnc vbpc", "vdd vss vbpc vbnc", "vdd vss vbnc vbpc vb"])
+def test_gate_generator_with_other_ports_fails(tmp_path, ports):
+    path = gated_core(tmp_path, generator=("cascode_gates vdd vss vbnc vbpc", f"cascode_gates {ports}"))
+    with pytest.raises(SizingError) as error:
+        netlist.read(path, SG13G2, GATES)
+    assert str(error.value) == (f"{tmp_path / 'cascode_gates.spice'}: cascode_gates has ports {ports}, "
+                                f"not vdd vss vbnc vbpc")
+
+
+def test_gate_generator_under_another_name_fails(tmp_path):
+    path = gated_core(tmp_path, generator=(".subckt cascode_gates", ".subckt gates"))
+    with pytest.raises(SizingError, match="no subcircuit cascode_gates"):
+        netlist.read(path, SG13G2, GATES)
+
+
+def test_gate_generator_of_another_kit_fails_naming_the_instance(tmp_path):
+    path = gated_core(tmp_path, generator=("vss sg13_lv_nmos", "vss sky130_fd_pr__nfet_01v8"))
+    with pytest.raises(SizingError) as error:
+        netlist.read(path, SG13G2, GATES)
+    assert str(error.value) == (f"{tmp_path / 'cascode_gates.spice'}: xmn uses sky130_fd_pr__nfet_01v8, "
+                                f"which is not a device of kit sg13g2")
+
+
 # kits and law files
 
 def test_unknown_kit_fails_naming_it():
@@ -81,6 +191,68 @@ def test_bad_law_fails_naming_the_file(name, words):
     with pytest.raises(SizingError) as error:
         study.settings(path, SKY130.corners())
     assert str(error.value) == f"{path}: {words}"
+
+
+# gate currents of a law file
+
+def gated_law(folder, bench=(("vcm", "0.56"), ("iref_ua", "12.5"), ("bias_ua", "45.0")),
+              gates=(("vbnc", "5.0"), ("vbpc", "-5.0"))):
+    """A law file in FOLDER with the committed SG13G2 law and the given [bench] and [gates] entries."""
+    law = tomllib.loads((ROOT / "sizing" / "law_sg13g2.toml").read_text())["law"]
+    lines = ["[law]", *(f"{name} = {value}" for name, value in law.items()), "", "[bench]"]
+    lines += [f"{key} = {value}" for key, value in bench] + ["", "[gates]"]
+    lines += [f"{key} = {value}" for key, value in gates]
+    path = folder / "law.toml"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_gate_currents_keep_their_signs(tmp_path):
+    setup = study.settings(gated_law(tmp_path), SG13G2.corners())
+    assert setup.gates == {"vbnc": 5.0, "vbpc": -5.0}
+    assert list(setup.gates) == list(GATES)
+
+
+def test_committed_sg13g2_law_feeds_vbnc_and_draws_from_vbpc():
+    gates = study.settings(ROOT / "sizing" / "law_sg13g2.toml", SG13G2.corners()).gates
+    assert list(gates) == list(GATES)
+    assert gates["vbnc"] > 0 > gates["vbpc"]
+
+
+@pytest.mark.parametrize("current", ["0", "0.0", "-0.0", '"5.0"', "[5.0]"])
+def test_gate_current_of_0_or_not_a_number_fails(tmp_path, current):
+    path = gated_law(tmp_path, gates=(("vbnc", "5.0"), ("vbpc", current)))
+    with pytest.raises(SizingError) as error:
+        study.settings(path, SG13G2.corners())
+    assert str(error.value) == f"{path}: [gates] vbpc needs a current in uA other than 0"
+
+
+# tomllib gives true as a bool and nan as a float, and neither is a current
+@pytest.mark.parametrize("current", ["true", "nan"])
+def test_gate_current_of_true_or_nan_fails(tmp_path, current):
+    path = gated_law(tmp_path, gates=(("vbnc", current), ("vbpc", "-5.0")))
+    with pytest.raises(SizingError, match=re.escape("[gates] vbnc")):
+        study.settings(path, SG13G2.corners())
+
+
+@pytest.mark.parametrize("bias", [(), (("bias_ua", '"45.0"'),)])
+def test_bench_without_a_bias_current_fails(tmp_path, bias):
+    path = gated_law(tmp_path, bench=(("vcm", "0.56"), ("iref_ua", "12.5")) + bias)
+    with pytest.raises(SizingError) as error:
+        study.settings(path, SG13G2.corners())
+    assert str(error.value) == f"{path}: [bench] has no number bias_ua"
+
+
+# 12.5 uA of reference and 5 uA into each gate need 22.5 uA; a signed sum would need only 12.5
+@pytest.mark.parametrize("bias, covered", [("22.5", True), ("22.49", False), ("17.5", False), ("12.5", False)])
+def test_bias_current_must_cover_the_reference_and_the_gates(tmp_path, bias, covered):
+    path = gated_law(tmp_path, bench=(("vcm", "0.56"), ("iref_ua", "12.5"), ("bias_ua", bias)))
+    if covered:
+        assert study.settings(path, SG13G2.corners()).bias_ua == 22.5
+    else:
+        with pytest.raises(SizingError) as error:
+            study.settings(path, SG13G2.corners())
+        assert str(error.value) == f"{path}: bias_ua must cover the reference and the gate currents"
 
 
 # ngspice run

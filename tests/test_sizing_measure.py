@@ -1,5 +1,6 @@
 # Figures from synthetic waveforms
 
+import itertools
 import math
 
 import numpy as np
@@ -126,6 +127,17 @@ def test_worst_of_a_bad_table_fails(values, sense):
         measure.worst(values, sense)
 
 
+# worst mismatch sample
+
+SAMPLES = {3: 72.5, 7: 70.1, 12: 71.0}
+
+
+@pytest.mark.parametrize("order", list(itertools.permutations(SAMPLES)))
+@pytest.mark.parametrize("sense, expected", [("min", (7, 70.1)), ("max", (3, 72.5))])
+def test_worst_picks_the_same_seed_in_any_order(order, sense, expected):
+    assert measure.worst({seed: SAMPLES[seed] for seed in order}, sense) == expected
+
+
 # loop gain
 
 def test_loop_of_two_poles_matches_the_closed_form():
@@ -169,3 +181,23 @@ MARGINS = {"xm5": np.minimum(VIN - 0.5005, 1.6005 - VIN), "xm1": np.minimum(VIN 
 @pytest.mark.parametrize("margins", [MARGINS, dict(reversed(MARGINS.items()))])
 def test_saturated_range_ends_at_the_first_device_out(margins):
     assert measure.saturated_range(VIN, margins, VCM) == (VIN[501], VIN[1400], "xm5", "xm1")
+
+
+# inside a range
+
+@pytest.mark.parametrize("value, expected", [
+    (0.499, False),
+    (0.5, False),
+    (0.501, True),
+    (0.999, True),
+    (1.0, False),
+    (1.001, False),
+])
+def test_inside_is_strict_at_both_ends(value, expected):
+    assert measure.inside((0.5, 1.0, "xm5", "xm7c"), value) is expected
+
+
+@pytest.mark.parametrize("limits", [(0.7, 0.7), (1.0, 0.5)])
+def test_inside_an_empty_or_reversed_range_fails(limits):
+    with pytest.raises(SizingError, match=f"the range {limits[0]:g} to {limits[1]:g} is empty"):
+        measure.inside(limits, 0.6)

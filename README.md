@@ -5,8 +5,8 @@ guard rings and, later, mirror, MIM and resistor arrays. We prove them on a two-
 block, drawn on SKY130 and on SG13G2 from the same generator code. A generator reads device sizes from the block's
 SPICE schematic and every layer and rule from a kit file under layout/kit/, so no primitive names a kit.
 
-At present the SKY130 kit file, two test cells of the common-centroid pair and the sized SKY130 op-amp core are
-built. Everything else of the plan stands in signoff/pending, which CI prints.
+At present the SKY130 kit file, two test cells of the common-centroid pair and the sized op-amp cores of both kits
+are built. Everything else of the plan stands in signoff/pending, which CI prints.
 
 ## On a fresh machine
 
@@ -17,8 +17,8 @@ make test     # pytest, then signoff run on both kits' configurations, then the 
 
 `.ci/run` does the same from a fresh clone: it installs the Python packages of requirements.txt (pytest, the KLayout
 module, numpy and spicelib) into .venv, and any missing Debian package, then calls `make test`. It fails when pytest
-or either signoff run fails. pytest also runs the committed SKY130 core at its law at the five corners, so a change
-that breaks one of its rows fails CI.
+or either signoff run fails. pytest also runs the committed core of each kit at its law at the five corners, so a
+change that breaks one of its rows fails CI.
 
 ## Sign-off
 
@@ -30,14 +30,17 @@ signed off yet.
 
 ## Sizing
 
-`make sizing` sizes the op-amp core of each kit whose core netlist exists (SKY130 for now). It recomputes the hand
-analysis of section 2 of the reference report, applies the design review's corrections, and then runs ngspice on
-netlist/KIT/opamp_core.spice at the five corners of the locked limits, with the bias current fed from an ideal source
-scaled by the committed law (sizing/law_KIT.toml, fractions of tt). It writes doc/sizing_KIT.md, a generated report that
-names the commit it ran on, and sizing/tolerance_KIT.csv, the largest step of the law at which every row holds, which
-the bias study reads. A run takes about two minutes on 8 cores. make uses .venv/bin/python once `.ci/run` has made it,
-and otherwise python3, which then needs numpy and spicelib. `make sizing BIAS=real` will run the same rows on the core
-fed by its bias block, and fails until that block exists.
+`make sizing` sizes the op-amp core of both kits. It recomputes the hand analysis of section 2 of the reference
+report, applies the design review's corrections, and then runs ngspice on netlist/KIT/opamp_core.spice at the five
+corners of the locked limits, with the bias current fed from an ideal source scaled by the committed law
+(sizing/law_KIT.toml, fractions of tt). The SG13G2 core has cascode gate ports, which its kit-device generator
+(netlist/sg13g2/cascode_gates.spice) drives from currents scaled by the same law. It writes doc/sizing_KIT.md, a
+generated report that names the commit it ran on, and sizing/tolerance_KIT.csv, the largest step of the law at which
+every row holds, which the bias study reads. A run takes two to three minutes a kit on 8 cores. `make attempts` runs
+the recorded sizing attempts of the SG13G2 core (sizing/attempts/) again into doc/gain_sg13g2.md, in about three
+minutes. make uses .venv/bin/python once `.ci/run` has made it, and otherwise python3, which then needs numpy and
+spicelib. `make sizing BIAS=real` will run the same rows on the core fed by its bias block, and fails until that block
+exists.
 
 ## Layout
 
@@ -49,6 +52,7 @@ fed by its bias block, and fails until that block exists.
 | layout/tests/pair_cc.tcl | test cell of a pair in its guard ring, sized from its schematic |
 | layout/build.tcl | Magic batch driver that draws one cell and writes .mag and GDS |
 | netlist/sky130/ | hand-written SPICE schematics of the test cells and of the op-amp core |
+| netlist/sg13g2/ | the SG13G2 op-amp core and its cascode gate generators |
 | sizing/ | the sizing script (Python), its law and the recorded attempts of each kit |
 | signoff/ | sign-off configurations, locked limits and the pending list |
 | tools/cell_size.py | width, height and area of a GDS cell |
@@ -61,6 +65,13 @@ A cell is drawn by hand with, for example:
 HOWLGEN_KIT=sky130 HOWLGEN_CELL=pair_cc_n HOWLGEN_SCRIPT=layout/tests/pair_cc.tcl HOWLGEN_OUT=build/sky130/pair_cc_n \
     magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/build.tcl
 ```
+
+## Not done
+
+What is not built yet is listed in signoff/pending with its reason. One planned part will not be built:
+
+- An own KLayout check of the SG13G2 rules LU.b and the wide-metal spacings. signoff's drc runs the kit's full
+  KLayout deck, which holds both rules, and the project writes no check that signoff makes.
 
 ## Tools and kits
 
