@@ -6,10 +6,13 @@ import sys
 from pathlib import Path
 
 from . import hand, netlist, report, study
-from .kits import ROOT, SizingError, kit as find_kit
+from .kits import KITS, ROOT, SizingError, kit as find_kit
 
 SUPPLY_LOW = 0.9
 SUPPLY_HIGH = 1.1
+# the files that make sizing and make attempts write, which a run's commit stamp does not count as changes
+GENERATED = tuple(path for name in KITS for path in (f"doc/sizing_{name}.md", f"sizing/tolerance_{name}.csv",
+                                                       f"doc/gain_{name}.md"))
 
 
 def commit(root, outputs):
@@ -63,7 +66,7 @@ def main(argv=None):
         setup = study.settings(root / "sizing" / f"law_{kit.name}.toml", corners)
         core = netlist.read(root / "netlist" / kit.name / "opamp_core.spice", kit, setup.gates)
         outputs = (f"doc/sizing_{kit.name}.md", f"sizing/tolerance_{kit.name}.csv")
-        stamp = commit(root, outputs)
+        stamp = commit(root, GENERATED)
         folder = root / "build" / "sizing" / kit.name
 
         results = study.run_cases(kit, core, setup, cases(corners, setup, kit), folder / "cases")
