@@ -276,8 +276,9 @@ rises. The tail current charges Cc at I_tail/Cc, so a smaller Cc (1.82 pF) lets 
 narrower pair (20/1) keeps gm1, and with it the unity-gain frequency, from rising with it, which keeps the phase
 margin. The sink carries more than the tail (1 : 6 : 29, 290 uA against 60 uA at tt), and the total at tt falls from
 443 to 402 uA. The load at L = 0.5 um and M6 at 315/0.5 lower |Vgs3| and |Vgs6|, which raises the window's top end,
-and mirror units of 10/2 hold the loop gain. The committed core's figures are from `make sizing` on commit ed95273
-(the SKY130 sizing report). The figures of the other attempts come from exploration runs of the same benches,
+and mirror units of 10/2 hold the loop gain. The committed core's figures were first made by `make sizing` on commit
+ed95273, and the SKY130 sizing report now stands on commit 4599e0d, whose code for both kits (Gear integration, the
+shunts, the new tables) moved no SKY130 figure but SR- at ff_cold, from 22.61 to 22.60 V/us. The figures of the other attempts come from exploration runs of the same benches,
 listed in that report's attempts table.
 
 Sizing of the SG13G2 core
@@ -323,7 +324,7 @@ The window there runs from 0.311 to 0.714 V at ss_hot and from 0.350 to 0.806 V 
 or under 0.514 V and ss_cold at or over 0.550 V. Four recorded attempts (a lower Vcm, two vbpc generators and a wider
 M6 cascode) did not close the gap, and both cases stay listed. Power at 1.32 V is 0.947 mW at worst.
 
-The committed core's figures are from `make sizing` on commit COMMIT (doc/sizing_sg13g2.md), and the attempts from
+The committed core's figures are from `make sizing` on commit 4599e0d (doc/sizing_sg13g2.md), and the attempts from
 `make attempts` on the same commit (doc/gain_sg13g2.md).
 
 Findings on the primitives
