@@ -7,11 +7,10 @@ folders in order with a title, the change and the reason it met or missed, and t
 
 import argparse
 import sys
-import tomllib
 from pathlib import Path
 
 from . import netlist, report, study
-from .kits import ROOT, SizingError, kit as find_kit
+from .kits import ROOT, SizingError, kit as find_kit, read_toml
 from .run import GENERATED, commit
 
 FIELDS = ("folder", "title", "change", "verdict")
@@ -21,12 +20,7 @@ SIZE_KEYS = ("w", "l", "ng", "m")
 def listing(path):
     """The attempts as [{folder, title, change, verdict}] and the document's opening paragraphs."""
     path = Path(path)
-    if not path.is_file():
-        raise SizingError(f"attempt list {path} does not exist")
-    try:
-        table = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise SizingError(f"{path}: {error}") from None
+    table = read_toml(path, "attempt list")
     found = table.get("attempt", [])
     if not found:
         raise SizingError(f"{path}: no [[attempt]]")
@@ -43,14 +37,14 @@ def listing(path):
 
 
 def sizes(core):
-    rows = []
-    for name, item in core.instances.items():
-        values = " ".join(f"{key}={_size(key, item.params[key])}" for key in SIZE_KEYS if key in item.params)
-        rows.append([name, item.model, " ".join(item.nodes), values])
+    groups = [("", core.instances)]
     if core.generator is not None:
-        for name, item in core.generator.instances.items():
+        groups.append((" (gate generator)", core.generator.instances))
+    rows = []
+    for label, instances in groups:
+        for name, item in instances.items():
             values = " ".join(f"{key}={_size(key, item.params[key])}" for key in SIZE_KEYS if key in item.params)
-            rows.append([f"{name} (gate generator)", item.model, " ".join(item.nodes), values])
+            rows.append([name + label, item.model, " ".join(item.nodes), values])
     return rows
 
 

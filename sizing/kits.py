@@ -20,6 +20,17 @@ class SizingError(Exception):
     """A run or an input that the sizing cannot use; the message says which and why."""
 
 
+def read_toml(path, what):
+    """The table of the TOML file PATH; a missing or garbled file raises SizingError naming it as WHAT."""
+    path = Path(path)
+    if not path.is_file():
+        raise SizingError(f"{what} {path} does not exist")
+    try:
+        return tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise SizingError(f"{path}: {error}") from None
+
+
 @dataclass(frozen=True)
 class Corner:
     name: str
@@ -48,9 +59,7 @@ class Kit:
 
     def _limits(self, root):
         path = Path(root, self.limits_file)
-        if not path.is_file():
-            raise SizingError(f"kit {self.name}: limits file {path} does not exist")
-        return path, tomllib.loads(path.read_text())
+        return path, read_toml(path, f"kit {self.name}: limits file")
 
     def bounds(self, root=ROOT):
         """{figure: (sense, limit)} of the rows in ROWS."""

@@ -30,7 +30,9 @@ VALUE = re.compile(r"^\s*([A-Za-z_@][\w.@()\[\]]*)\s*=\s*(\S+)\s*$")
 
 def header(kit, corner, vdd, mismatch=False, seed=1):
     lines = kit.models(corner, mismatch)
-    lines += [f".option seed={seed}", f".temp {corner.temp:g}", f".param vdd={vdd:g}"]
+    # The 1 TOhm shunts keep the node between Rz and Cc, which only the rppd model reaches at DC, from a singular
+    # first iteration in every deck that holds the core.
+    lines += [f".option seed={seed} rshunt=1e12", f".temp {corner.temp:g}", f".param vdd={vdd:g}"]
     return "\n".join(lines)
 
 
@@ -80,9 +82,8 @@ def bench(kit, core, corner, vdd, fraction, setup):
         "* slew: 0.3 V step centred on Vcm, falling then rising",
         f"vin_s inp_s 0 pulse({high:g} {low:g} {FALL_AT_US}u {EDGE_NS}n {EDGE_NS}n {hold:g}u 10u)",
         "* Gear integration: with the trapezoidal rule the SG13G2 slew copy at ss_cold rang at the numerical noise",
-        "* level once settled and cut the time step to 23 ps, 30 times the run time for the same edges. The 1 TOhm",
-        "* shunts keep the node between Rz and Cc from a singular first iteration of the rppd model.",
-        ".option method=gear rshunt=1e12",
+        "* level once settled and cut the time step to 23 ps, 30 times the run time for the same edges.",
+        ".option method=gear",
         "", ".control", "op"]
     for name, item in core.transistors(kit).items():
         for key in OP_PARAMS + (kit.vdsat,):

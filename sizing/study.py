@@ -2,7 +2,6 @@
 
 import math
 import os
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -10,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from . import hand, measure, spice
-from .kits import SizingError
+from .kits import SizingError, read_toml
 
 STEPS = (1, 2, 3, 4, 5)
 SAMPLES = 40
@@ -32,12 +31,7 @@ def _number(value):
 def settings(path, corners):
     """The committed inputs of one kit: the law as fractions of tt at every corner, Vcm and the reference current."""
     path = Path(path)
-    if not path.is_file():
-        raise SizingError(f"law file {path} does not exist")
-    try:
-        table = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise SizingError(f"{path}: {error}") from None
+    table = read_toml(path, "law file")
     law = table.get("law", {})
     names = [corner.name for corner in corners]
     if sorted(law) != sorted(names):
@@ -63,11 +57,9 @@ def attempts(path):
     path = Path(path)
     if not path.exists():
         return []
-    try:
-        table = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise SizingError(f"{path}: {error}") from None
-    found = table.get("attempt", [])
+    found = read_toml(path, "attempt list").get("attempt", [])
+    if not isinstance(found, list) or not all(isinstance(item, dict) for item in found):
+        raise SizingError(f"{path}: attempt must be a list of [[attempt]] tables")
     for item in found:
         if not isinstance(item.get("change"), str) or not isinstance(item.get("result"), str):
             raise SizingError(f"{path}: every [[attempt]] needs a change and a result")
@@ -94,8 +86,8 @@ def evaluate(kit, core, corner, vdd, fraction, setup, folder, window=True):
         op[name] = {key: values[kit.param(f"xl.{name}", item.model, key).lower()] for key in spice.OP_PARAMS}
         op[name]["vdsat"] = values[kit.param(f"xl.{name}", item.model, kit.vdsat).lower()]
     # the reference and the gate currents flow from the bench's supply; the rest of the bias block is added
-    other_bias = (setup.bias_ua - setup.iref_ua - sum(map(abs, setup.gates.values()))) * 1e-6 * fraction
-    idd = -values["i(vdd_l)"] + other_bias
+    beside_reference = (setup.bias_ua - setup.iref_ua) * 1e-6 * fraction
+    idd = -values["i(vdd_l)"] + beside_reference - sum(map(abs, setup.gates.values())) * 1e-6 * fraction
     figures = {"corner": corner.name, "vdd": vdd, "fraction": fraction, "op": op, "cc": values[cap],
                "rz": sum(values[name] for name in resistors), "idd_ua": idd * 1e6, "power_mw": idd * vdd * 1e3}
     figures["sat_margin_mv"] = min(abs(item["vds"]) - abs(item["vdsat"]) for item in op.values()) * 1e3
@@ -108,7 +100,7 @@ def evaluate(kit, core, corner, vdd, fraction, setup, folder, window=True):
     fall, rise = spice.FALL_AT_US * 1e-6, spice.RISE_AT_US * 1e-6
     figures["sr_fall"] = measure.slew(tran["axis"], tran["v(out_s)"], fall - 5e-9, rise - 5e-9)
     figures["sr_rise"] = measure.slew(tran["axis"], tran["v(out_s)"], rise - 5e-9, spice.STOP_US * 1e-6)
-    figures["predicted"] = hand.predicted(op, figures["cc"], figures["rz"], vdd, other_bias)
+    figures["predicted"] = hand.predicted(op, figures["cc"], figures["rz"], vdd, beside_reference)
 
     if window:
         deck = spice.sweep(kit, core, corner, vdd, fraction, setup)

@@ -103,6 +103,15 @@ def test_limits_without_a_row_fail(tmp_path):
         SKY130.bounds(tmp_path)
 
 
+@pytest.mark.parametrize("text, words", [(None, "limits file .* does not exist"), ("[[corner]\n", "opamp_sky130")])
+def test_missing_or_garbled_limits_fail_naming_the_file(tmp_path, text, words):
+    (tmp_path / "signoff").mkdir()
+    if text is not None:
+        (tmp_path / SKY130.limits_file).write_text(text)
+    with pytest.raises(SizingError, match=words):
+        SKY130.corners(tmp_path)
+
+
 # cases
 
 def test_cases_cover_both_supplies_and_every_step_at_every_corner():
@@ -147,6 +156,9 @@ def test_garbled_attempts_fail(tmp_path):
         study.attempts(path)
     path.write_text("[[attempt]\n")
     with pytest.raises(SizingError):
+        study.attempts(path)
+    path.write_text('attempt = "wider M6"\n')
+    with pytest.raises(SizingError, match="a list of"):
         study.attempts(path)
 
 
