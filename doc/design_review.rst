@@ -277,8 +277,10 @@ narrower pair (20/1) keeps gm1, and with it the unity-gain frequency, from risin
 margin. The sink carries more than the tail (1 : 6 : 29, 290 uA against 60 uA at tt), and the total at tt falls from
 443 to 402 uA. The load at L = 0.5 um and M6 at 315/0.5 lower |Vgs3| and |Vgs6|, which raises the window's top end,
 and mirror units of 10/2 hold the loop gain. The committed core's figures were first made by `make sizing` on commit
-ed95273, and the SKY130 sizing report now stands on commit 4599e0d, whose code for both kits (Gear integration, the
-shunts, the new tables) moved no SKY130 figure but SR- at ff_cold, from 22.61 to 22.60 V/us. The figures of the other attempts come from exploration runs of the same benches,
+ed95273, and the SKY130 sizing report now stands on commit 5ebb7ac. Its code for both kits (Gear integration, the
+shunts, the new tables) moved three SKY130 figures and no row: SR- at ff_cold from 22.61 to 22.60 V/us, and the top
+end of the tracking window at ss_hot from 1.433 to 1.418 V at 1.8 V and from 1.227 to 1.224 V at 1.62 V, which the
+shunts in the window sweep moved. The figures of the other attempts come from exploration runs of the same benches,
 listed in that report's attempts table.
 
 Sizing of the SG13G2 core
@@ -317,14 +319,14 @@ rang at the numerical noise level once settled and cut the time step to 23 ps, s
 bench deck now integrates with Gear's method, which moved no figure of c3 at the five corners by more than one
 unit of its last printed digit (SR- at ff_hot from 26.48 to 26.47 V/us). Some SG13G2 cores also gave a singular first iteration at the node between Rz and Cc,
 which ngspice recovered from by gmin stepping with a warning that the runs count as a failure. A shunt of 1 TOhm on
-every node of the bench deck removes it.
+every node of every sizing deck removes it.
 
 At 1.08 V the step's top end lies 4 mV inside the tracking window at ss_hot and 27 mV at ff_hot, against 50 mV.
 The window there runs from 0.311 to 0.714 V at ss_hot and from 0.350 to 0.806 V at ss_cold, so ss_hot needs Vcm at
 or under 0.514 V and ss_cold at or over 0.550 V. Four recorded attempts (a lower Vcm, two vbpc generators and a wider
 M6 cascode) did not close the gap, and both cases stay listed. Power at 1.32 V is 0.947 mW at worst.
 
-The committed core's figures are from `make sizing` on commit 4599e0d (doc/sizing_sg13g2.md), and the attempts from
+The committed core's figures are from `make sizing` on commit 5ebb7ac (doc/sizing_sg13g2.md), and the attempts from
 `make attempts` on the same commit (doc/gain_sg13g2.md).
 
 Findings on the primitives
