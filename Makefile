@@ -4,6 +4,7 @@ SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
 MAGIC ?= magic
+XSCHEM ?= xschem
 KITS := sky130 sg13g2
 
 sky130_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -13,14 +14,17 @@ sg13g2_PAIRS :=
 PAIRS := $(foreach kit,$(KITS),$(foreach cell,$($(kit)_PAIRS),build/$(kit)/$(cell).gds))
 LAYOUT_SOURCES := $(wildcard layout/*.tcl layout/lib/*.tcl layout/prim/*.tcl layout/kit/*.tcl)
 
+BENCHES := $(foreach kit,$(KITS),$(patsubst bench/$(kit)/%.sch,build/$(kit)/bench/%.spice,$(wildcard bench/$(kit)/*.sch)))
+XSCHEM_SOURCES := xschem/xschemrc $(wildcard xschem/*.sym)
+
 SIZING_KITS := sky130 sg13g2
-BIAS ?= ideal
+BIAS ?= real
 
 .PHONY: all test clean sizing attempts $(KITS)
 
 all: $(KITS)
 
-sky130: $(filter build/sky130/%,$(PAIRS))
+sky130: $(filter build/sky130/%,$(PAIRS) $(BENCHES))
 
 # the SG13G2 kit file and cells come later; nothing to draw yet
 sg13g2:
@@ -34,6 +38,19 @@ build/%.gds: netlist/%.spice layout/tests/pair_cc.tcl $(LAYOUT_SOURCES)
 	$(MAGIC) -dnull -noconsole -rcfile $($(word 2,$(subst /, ,$@))_RC) layout/build.tcl < /dev/null \
 		> $(basename $@).log 2>&1 || { cat $(basename $@).log; exit 1; }
 	@test -s $@
+
+# testbench decks of each kit
+# xschem fails without a writable HOME and keeps its recent files there, so it gets a scratch one under build.
+# A symbol it can't find only leaves an IS MISSING comment in the deck, so that comment fails the rule.
+define BENCH_RULE
+build/$(1)/bench/%.spice: bench/$(1)/%.sch $(XSCHEM_SOURCES)
+	@mkdir -p $$(dir $$@) build/xschem_home
+	HOME=$(CURDIR)/build/xschem_home DISPLAY= PDK_ROOT=$(PDK_ROOT) \
+	$(XSCHEM) -n -s -q -x -r --rcfile xschem/xschemrc -o $$(dir $$@) -N $$(notdir $$@) $$< \
+		> $$(basename $$@).log 2>&1 || { cat $$(basename $$@).log; exit 1; }
+	@! grep -n 'IS MISSING' $$@ || { rm -f $$@; exit 1; }
+endef
+$(foreach kit,$(KITS),$(eval $(call BENCH_RULE,$(kit))))
 
 # every stage runs, and the pending list is printed, even when an earlier one fails
 test: all
@@ -50,13 +67,25 @@ test: all
 	cat signoff/pending; \
 	exit $$status
 
-# core sizing report and tolerance table of each kit, doc/sizing_KIT.md and sizing/tolerance_KIT.csv
+# core sizing report and tolerance table of each kit, doc/sizing_KIT.md and sizing/tolerance_KIT.csv; with
+# BIAS=real the rows are run again on the kit's bias block, where that block exists
 sizing:
-	@for kit in $(SIZING_KITS); do $(PYTHON) -m sizing $$kit --bias $(BIAS) || exit 1; done
+	@for kit in $(SIZING_KITS); do \
+		bias=$(BIAS); \
+		if [ $$bias = real ] && [ ! -f netlist/$$kit/bias.spice ]; then \
+			echo "sizing: $$kit has no bias block yet, so its core runs on the ideal reference only"; bias=ideal; \
+		fi; \
+		$(PYTHON) -m sizing $$kit --bias $$bias || exit 1; \
+	done
 
 # recorded sizing attempts of the SG13G2 core, run again into doc/gain_sg13g2.md
 attempts:
 	$(PYTHON) -m sizing.attempts sg13g2
+
+# SKY130 bias block alone against the core's law and tolerance, doc/bias_sky130.md
+.PHONY: bias-study
+bias-study: build/sky130/bench/startup.spice
+	$(PYTHON) -m sizing.bias sky130
 
 clean:
 	rm -rf build .pytest_cache

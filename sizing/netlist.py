@@ -67,6 +67,11 @@ def read(path, kit, gates=(), cell="opamp_core"):
     return core
 
 
+def cell(path, kit, name, ports):
+    """Subcircuit NAME of PATH, whose ports must be PORTS and whose devices must be the kit's."""
+    return _subcircuit(path, kit, name, list(ports))
+
+
 def _subcircuit(path, kit, cell, ports):
     path = Path(path)
     if not path.is_file():

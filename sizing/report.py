@@ -1,6 +1,7 @@
 """The sizing report (Markdown) and the tolerance table (CSV) of one kit."""
 
 from . import hand, measure, spice, study
+from .kits import SizingError
 
 ROW_NAMES = {
     "gain_db": "loop gain at 1 Hz (dB)", "ugf_mhz": "unity-gain frequency (MHz)", "pm_deg": "phase margin (deg)",
@@ -68,10 +69,10 @@ def disagreements(corners, results):
     return found
 
 
-def misses(corners, results, samples, bounds):
+def misses(corners, results, samples, bounds, check_second=True):
     """Every row that fails at a corner, at the nominal supply and at 0.9 and 1.1 VDD, every failing sample, and
     every second simulation that disagrees."""
-    found = disagreements(corners, results)
+    found = disagreements(corners, results) if check_second else []
     for corner in corners:
         for key in (corner.name, f"{corner.name}_low_supply", f"{corner.name}_high_supply"):
             figures = results[key]
@@ -84,7 +85,91 @@ def misses(corners, results, samples, bounds):
     return found
 
 
-def write(kit, core, corners, setup, results, samples, steps, stamp, bounds, attempts=()):
+def band(fraction, found, corner):
+    """The range of the law at CORNER over which every row held, from the tolerance table FOUND."""
+    down, up = found[(corner, "down")][0], found[(corner, "up")][0]
+    return fraction * (1 - down / 100), fraction * (1 + up / 100)
+
+
+def block_fractions(corners, results):
+    """{corner: the reference current into nbias as a fraction of its tt value}, on the bias block."""
+    tt = results["tt"]["reference_ua"]
+    if tt <= 0:
+        raise SizingError("the bias block gives no reference current at tt")
+    return {corner.name: results[corner.name]["reference_ua"] / tt for corner in corners}
+
+
+def real_misses(corners, setup, real, found, bounds):
+    """Every row that fails on the bias block, every failing sample, and every fraction outside its band."""
+    results, samples = real
+    fractions = block_fractions(corners, results)
+    lines = []
+    for corner in corners:
+        low, high = band(setup.law[corner.name], found, corner.name)
+        if not low <= fractions[corner.name] <= high:
+            lines.append(f"on the bias block, {corner.name}: the reference at {fractions[corner.name]:.3f} of tt lies "
+                         f"outside the band {low:.3f} to {high:.3f}")
+    for line in misses(corners, results, samples, bounds, check_second=False):
+        lines.append(f"on the bias block, {line}")
+    return lines
+
+
+def _real_section(kit, corners, setup, real, found, bounds):
+    results, samples = real
+    fractions = block_fractions(corners, results)
+    lines = ["## On the bias block", "",
+             f"The same benches run on the core fed by its bias block (netlist/{kit.name}/bias.spice) in place of "
+             "the ideal reference. The block's spare output sinks from the bench's supply, so the supply current is "
+             "the whole op-amp's. The fraction is the current into the core's nbias diode over its value at tt, and "
+             "the band is the range of the law over which every row held in the tolerance table above.", ""]
+    rows = []
+    for corner in corners:
+        f = results[corner.name]
+        high = results[corner.name + "_high_supply"]
+        low, top = band(setup.law[corner.name], found, corner.name)
+        inside = low <= fractions[corner.name] <= top
+        rows.append([corner.name, f"{setup.law[corner.name]:.3f}", f"{low:.3f} to {top:.3f}",
+                     f"{fractions[corner.name]:.3f}{_mark(inside)}", _number(f["reference_ua"], 2),
+                     _number(f["gain_db"]), _number(f["ugf_mhz"]), _number(f["pm_deg"]), _number(f["sr_fall"], 2),
+                     _number(f["cmrr_db"]), f"{f['sat_margin_mv']:.0f} ({f['sat_device']})", _number(f["idd_ua"], 0),
+                     f"{f['power_mw']:.3f}", f"{high['power_mw']:.3f}"])
+    lines += [_table(["corner", "law", "band", "block's fraction", "reference uA", "gain dB", "UGF MHz", "PM deg",
+                      "SR- V/us", "CMRR dB", "least vds - vdsat mV", f"supply uA at {kit.vdd:g} V",
+                      f"power mW at {kit.vdd:g} V", f"power mW at {1.1 * kit.vdd:.2f} V"], rows), ""]
+    rows = []
+    for name, (sense, limit) in bounds.items():
+        corner, value = measure.worst({c.name: results[c.name][name] for c in corners}, sense)
+        ok = value >= limit if sense == "min" else value <= limit
+        if name.endswith("_db") or limit == 0:
+            margin = f"{value - limit:+.1f} {'dB' if name.endswith('_db') else 'mV'}"
+        else:
+            margin = f"{(value - limit) / limit * 100 * (1 if sense == 'min' else -1):.1f} %"
+        rows.append([ROW_NAMES[name], f"{sense} {limit:g}", corner, f"{value:.3f}", margin, "holds" if ok else "miss"])
+    lines += ["Each binding row at its worst corner on the bias block:", "",
+              _table(["row", "limit", "worst corner", "value", "margin", ""], rows), ""]
+    rows = []
+    for corner in corners:
+        f = results[corner.name]
+        w = results[f"{corner.name}_low_supply"]
+        rows.append([corner.name, f"{f['window'][0]:.3f} to {f['window'][1]:.3f}",
+                     "{:.0f} / {:.0f}".format(*(margin * 1e3 for margin in f["step_margins"])),
+                     f"{w['window'][0]:.3f} to {w['window'][1]:.3f}",
+                     "{:.0f} / {:.0f}".format(*(margin * 1e3 for margin in w["step_margins"])),
+                     _number(w["sr_fall"], 2), _number(w["gain_db"]), _number(w["cmrr_db"])])
+    lines += [f"The tracking window at {kit.vdd:g} V and, with the rows run again, at {0.9 * kit.vdd:.2f} V:", "",
+              _table(["corner", f"window at {kit.vdd:g} V", "step margins mV", f"window at {0.9 * kit.vdd:.2f} V",
+                      "step margins mV", "SR- V/us", "gain dB", "CMRR dB"], rows), ""]
+    seed, value = measure.worst(samples, "min")
+    limit = bounds["cmrr_db"][1]
+    failing = sorted(seed for seed, value in samples.items() if value < limit)
+    verdict = (f"{len(failing)} fall under {limit:g} dB (seeds {', '.join(map(str, failing))})." if failing
+               else f"every sample holds {limit:g} dB.")
+    lines += [f"CMRR at tt over {len(samples)} mismatch samples on the bias block, whose devices take their mismatch "
+              f"too, seeds 1 to {len(samples)}: the worst is {value:.1f} dB (seed {seed}), and {verdict}", ""]
+    return lines
+
+
+def write(kit, core, corners, setup, results, samples, steps, stamp, bounds, attempts=(), real=None):
     """Returns (report text, tolerance CSV text); BOUNDS are the rows' limits as the kit's bounds() gives them."""
     title = {"sky130": "SKY130", "sg13g2": "SG13G2"}[kit.name]
     tail_ratio, sink_ratio = steps["ratios"]
@@ -251,6 +336,9 @@ def write(kit, core, corners, setup, results, samples, steps, stamp, bounds, att
         rows.append(cells)
     lines += [_table(["corner", "down", "up"], rows), ""]
 
+    if real is not None:
+        lines += _real_section(kit, corners, setup, real, found, bounds)
+
     second = disagreements(corners, results)
     lines += ["## Second simulations", "",
               f"CMRR at tt from the nodal solution of the first stage lies {predicted_tt['cmrr_db'] - tt['cmrr_db']:+.2f}"
@@ -311,6 +399,8 @@ def write(kit, core, corners, setup, results, samples, steps, stamp, bounds, att
         lines += [f"Every predicted figure lies within {AGREEMENT * 100:.0f} % of its second simulation.", ""]
 
     found_misses = misses(corners, results, samples, bounds)
+    if real is not None:
+        found_misses += real_misses(corners, setup, real, found, bounds)
     lines += ["## Misses", ""]
     lines += ([f"- {line}" for line in found_misses]
               or ["Every row holds at every corner, at both supplies, and in every mismatch sample."])

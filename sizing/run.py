@@ -1,6 +1,7 @@
 """make sizing: every case of one kit's core, then its report and tolerance table."""
 
 import argparse
+import dataclasses
 import subprocess
 import sys
 from pathlib import Path
@@ -12,7 +13,7 @@ SUPPLY_LOW = 0.9
 SUPPLY_HIGH = 1.1
 # the files that make sizing and make attempts write, which a run's commit stamp does not count as changes
 GENERATED = tuple(path for name in KITS for path in (f"doc/sizing_{name}.md", f"sizing/tolerance_{name}.csv",
-                                                       f"doc/gain_{name}.md"))
+                                                       f"doc/gain_{name}.md", f"doc/bias_{name}.md"))
 
 
 def commit(root, outputs):
@@ -47,6 +48,16 @@ def cases(corners, setup, kit):
     return found
 
 
+def real_cases(corners, kit):
+    """The five corners at the nominal supply and at 0.9 and 1.1 VDD, on the bias block's own currents."""
+    found = []
+    for corner in corners:
+        found.append((f"{corner.name}", corner, kit.vdd, 1.0, True))
+        found.append((f"{corner.name}_low_supply", corner, SUPPLY_LOW * kit.vdd, 1.0, True))
+        found.append((f"{corner.name}_high_supply", corner, SUPPLY_HIGH * kit.vdd, 1.0, False))
+    return found
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m sizing", description="Size a kit's op-amp core.")
     parser.add_argument("kit")
@@ -56,11 +67,9 @@ def main(argv=None):
     root = Path(arguments.root)
     try:
         kit = find_kit(arguments.kit)
-        if arguments.bias == "real":
-            bias = Path("netlist", kit.name, "bias.spice")
-            if not (root / bias).is_file():
-                raise SizingError(f"BIAS=real needs the bias block {bias}, which is not written yet")
-            raise SizingError("BIAS=real does not yet feed the core from its bias block")
+        bias = root / "netlist" / kit.name / "bias.spice"
+        if arguments.bias == "real" and not bias.is_file():
+            raise SizingError(f"BIAS=real needs the bias block {bias.relative_to(root)}, which is not written yet")
         corners = kit.corners(root)
         bounds = kit.bounds(root)
         setup = study.settings(root / "sizing" / f"law_{kit.name}.toml", corners)
@@ -72,6 +81,13 @@ def main(argv=None):
         results = study.run_cases(kit, core, setup, cases(corners, setup, kit), folder / "cases")
         tt = next(corner for corner in corners if corner.name == "tt")
         samples = study.mismatch(kit, core, tt, setup, folder / "mismatch")
+        real = None
+        if arguments.bias == "real":
+            if core.gates:
+                raise SizingError("BIAS=real does not yet drive the cascode gates from a bias block")
+            on_block = dataclasses.replace(setup, bias=bias)
+            real = (study.run_cases(kit, core, on_block, real_cases(corners, kit), folder / "real"),
+                    study.mismatch(kit, core, tt, on_block, folder / "real_mismatch"))
 
         ratio_tail = units(core, "xm5") / units(core, "xmb")
         ratio_sink = units(core, "xm7") / units(core, "xmb")
@@ -85,13 +101,16 @@ def main(argv=None):
             "ratios": (ratio_tail, ratio_sink),
         }
         attempts = study.attempts(root / "sizing" / f"attempts_{kit.name}.toml")
-        text, table = report.write(kit, core, corners, setup, results, samples, steps, stamp, bounds, attempts)
+        text, table = report.write(kit, core, corners, setup, results, samples, steps, stamp, bounds, attempts,
+                                   real)
     except SizingError as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 1
     (root / outputs[0]).write_text(text)
     (root / outputs[1]).write_text(table)
     misses = report.misses(corners, results, samples, bounds)
+    if real is not None:
+        misses += report.real_misses(corners, setup, real, report.tolerance(corners, results, bounds), bounds)
     print(f"sizing: wrote {outputs[0]} and {outputs[1]}; {len(misses)} miss(es)")
     for line in misses:
         print(f"  miss: {line}")

@@ -41,7 +41,10 @@ def _copy(core, copy, inverting, iref, setup, fraction):
     ideal currents that stand in for the bias block's mirrors and scale with the law like the reference."""
     gates = [f"{port}_{copy}" for port in core.gates]
     nodes = [f"inp_{copy}", inverting, f"out_{copy}", f"vdd_{copy}", "0", f"nb_{copy}", *gates]
-    lines = [f"vdd_{copy} vdd_{copy} 0 {{vdd}}", f"ib_{copy} vdd_{copy} nb_{copy} {iref:.6e}",
+    # the real block's spare output sinks from the bench's supply, so the supply current is the op-amp's own
+    reference = (f"xb_{copy} vdd_{copy} 0 nb_{copy} vdd_{copy} bias" if setup.bias is not None
+                 else f"ib_{copy} vdd_{copy} nb_{copy} {iref:.6e}")
+    lines = [f"vdd_{copy} vdd_{copy} 0 {{vdd}}", reference,
              f"x{copy} {' '.join(nodes)} {core.name}", f"cl_{copy} out_{copy} 0 10p"]
     if core.gates:
         lines.append(f"xg_{copy} vdd_{copy} 0 {' '.join(gates)} {core.generator.name}")
@@ -54,10 +57,12 @@ def _copy(core, copy, inverting, iref, setup, fraction):
     return lines
 
 
-def _includes(core):
+def _includes(core, setup):
     lines = [f".include {core.path.resolve()}"]
     if core.generator is not None:
         lines.append(f".include {core.generator.path.resolve()}")
+    if setup.bias is not None:
+        lines.append(f".include {Path(setup.bias).resolve()}")
     return lines
 
 
@@ -69,7 +74,7 @@ def bench(kit, core, corner, vdd, fraction, setup):
     """The three-copy deck of one operating case: operating point, loop gain, CMRR and slew."""
     iref, vcm = setup.iref_ua * 1e-6 * fraction, setup.vcm
     low, high = vcm - STEP_V / 2, vcm + STEP_V / 2
-    lines = [_title(kit, core, corner, vdd, fraction, "benches"), header(kit, corner, vdd), *_includes(core), ""]
+    lines = [_title(kit, core, corner, vdd, fraction, "benches"), header(kit, corner, vdd), *_includes(core, setup), ""]
     for copy, inverting in (("l", "inn_l"), ("c", "inn_c"), ("s", "out_s")):
         lines += _copy(core, copy, inverting, iref, setup, fraction)
     hold = RISE_AT_US - FALL_AT_US - EDGE_NS * 1e-3
@@ -107,7 +112,8 @@ def sweep(kit, core, corner, vdd, fraction, setup):
     vectors = ["v(inp_w)", "v(out_w)"]
     for name, item in core.transistors(kit).items():
         vectors += [kit.param(f"xw.{name}", item.model, key) for key in ("vds", kit.vdsat)]
-    lines = [_title(kit, core, corner, vdd, fraction, "window sweep"), header(kit, corner, vdd), *_includes(core), ""]
+    lines = [_title(kit, core, corner, vdd, fraction, "window sweep"), header(kit, corner, vdd),
+             *_includes(core, setup), ""]
     lines += _copy(core, "w", "out_w", iref, setup, fraction)
     lines += [f"vin_w inp_w 0 {vcm:g}", "", ".control", "save " + " ".join(vectors),
               f"dc vin_w 0 {vdd:g} {SWEEP_STEP_V:g}", "write dc.raw " + " ".join(vectors),
@@ -120,7 +126,7 @@ def cmrr_deck(kit, core, corner, vdd, fraction, setup, seed):
     iref = setup.iref_ua * 1e-6 * fraction
     return "\n".join([
         f"* mismatch sample {seed} of {core.name} on {kit.name} at {corner.name}",
-        header(kit, corner, vdd, mismatch=True, seed=seed), *_includes(core),
+        header(kit, corner, vdd, mismatch=True, seed=seed), *_includes(core, setup),
         *_copy(core, "c", "inn_c", iref, setup, fraction),
         f"vcm_c cm_c 0 {setup.vcm:g}", "vac_cp inp_c cm_c dc 0 ac 1", "vac_cn inn_c out_c dc 0 ac 1",
         ".control", "ac lin 1 10 10", "let cmrr_db = -db(v(out_c))", "print cmrr_db",

@@ -22,6 +22,8 @@ class Settings:
     iref_ua: float
     bias_ua: float
     gates: dict = field(default_factory=dict)
+    # the bias block's netlist, which feeds nbias in place of the ideal reference
+    bias: Path | None = None
 
 
 def _number(value):
@@ -85,11 +87,16 @@ def evaluate(kit, core, corner, vdd, fraction, setup, folder, window=True):
     for name, item in transistors.items():
         op[name] = {key: values[kit.param(f"xl.{name}", item.model, key).lower()] for key in spice.OP_PARAMS}
         op[name]["vdsat"] = values[kit.param(f"xl.{name}", item.model, kit.vdsat).lower()]
-    # the reference and the gate currents flow from the bench's supply; the rest of the bias block is added
-    beside_reference = (setup.bias_ua - setup.iref_ua) * 1e-6 * fraction
-    idd = -values["i(vdd_l)"] + beside_reference - sum(map(abs, setup.gates.values())) * 1e-6 * fraction
+    if setup.bias is not None:
+        beside_reference = 0.0
+        idd = -values["i(vdd_l)"]
+    else:
+        # the reference and the gate currents flow from the bench's supply; the rest of the bias block is added
+        beside_reference = (setup.bias_ua - setup.iref_ua) * 1e-6 * fraction
+        idd = -values["i(vdd_l)"] + beside_reference - sum(map(abs, setup.gates.values())) * 1e-6 * fraction
     figures = {"corner": corner.name, "vdd": vdd, "fraction": fraction, "op": op, "cc": values[cap],
                "rz": sum(values[name] for name in resistors), "idd_ua": idd * 1e6, "power_mw": idd * vdd * 1e3}
+    figures["reference_ua"] = abs(op["xmb"]["id"]) * 1e6
     figures["sat_margin_mv"] = min(abs(item["vds"]) - abs(item["vdsat"]) for item in op.values()) * 1e3
     figures["sat_device"] = min(op, key=lambda name: abs(op[name]["vds"]) - abs(op[name]["vdsat"]))
 

@@ -1,5 +1,7 @@
 # The committed cores of both kits at their laws, five corners at the nominal supply, every row with its window
 
+import dataclasses
+
 import pytest
 
 from sizing import netlist, report, study
@@ -8,18 +10,25 @@ from sizing.kits import ROOT, kit
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
 
 
-def run_core(name, folder):
+def run_core(name, folder, real=False):
     chosen = kit(name)
     corners = chosen.corners()
     setup = study.settings(ROOT / f"sizing/law_{name}.toml", corners)
+    if real:
+        setup = dataclasses.replace(setup, bias=ROOT / f"netlist/{name}/bias.spice")
     core = netlist.read(ROOT / f"netlist/{name}/opamp_core.spice", chosen, setup.gates)
-    cases = [(corner.name, corner, corner.vdd, setup.law[corner.name], True) for corner in corners]
+    cases = [(corner.name, corner, corner.vdd, 1.0 if real else setup.law[corner.name], True) for corner in corners]
     return study.run_cases(chosen, core, setup, cases, folder)
 
 
 @pytest.fixture(scope="module", params=["sky130", "sg13g2"])
 def core_figures(request, tmp_path_factory):
     return request.param, run_core(request.param, tmp_path_factory.mktemp(request.param))
+
+
+@pytest.fixture(scope="module")
+def block_figures(tmp_path_factory):
+    return run_core("sky130", tmp_path_factory.mktemp("sky130_on_bias_block"), real=True)
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -47,3 +56,28 @@ def test_cmrr_from_gm_and_gds_matches_the_cmrr_bench_at_tt(core_figures):
 @pytest.mark.parametrize("corner", CORNERS)
 def test_saturated_range_from_the_operating_point_matches_the_sweep(core_figures, corner):
     assert report.saturated_difference(core_figures[1][corner]) <= report.SATURATED_AGREEMENT_V
+
+
+
+def tolerance_band(name, corner):
+    """The law's band at CORNER from the committed tolerance table."""
+    law = study.settings(ROOT / f"sizing/law_{name}.toml", kit(name).corners()).law[corner]
+    steps = {}
+    for line in (ROOT / f"sizing/tolerance_{name}.csv").read_text().splitlines():
+        fields = line.split(",")
+        if fields[0] == corner:
+            steps[fields[1]] = int(fields[2])
+    return law * (1 - steps["down"] / 100), law * (1 + steps["up"] / 100)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_every_row_holds_on_the_bias_block(block_figures, corner):
+    judged = study.rows(block_figures[corner], kit("sky130").bounds())
+    assert not {row: value for row, (value, ok) in judged.items() if not ok}
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_bias_block_fraction_lies_inside_the_tolerance_band(block_figures, corner):
+    fraction = report.block_fractions(kit("sky130").corners(), block_figures)[corner]
+    low, high = tolerance_band("sky130", corner)
+    assert low <= fraction <= high

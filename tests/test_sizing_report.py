@@ -170,7 +170,6 @@ def test_no_attempts_file_gives_none(tmp_path):
 
 @pytest.mark.parametrize("words, message", [
     (["nokit"], "unknown kit 'nokit'"),
-    (["sky130", "--bias", "real"], "BIAS=real needs the bias block netlist/sky130/bias.spice"),
     (["sg13g2", "--bias", "real"], "BIAS=real needs the bias block netlist/sg13g2/bias.spice"),
 ])
 def test_command_fails_with_a_clear_message(words, message):
@@ -179,3 +178,47 @@ def test_command_fails_with_a_clear_message(words, message):
     assert done.returncode == 1
     assert done.stdout == ""
     assert re.search(message, done.stderr), done.stderr
+
+
+# the rows on the bias block
+
+def real_results(fractions, **failing):
+    """Every case of run.real_cases passing, with the reference at FRACTIONS of 10 uA."""
+    found = {}
+    for key, corner, vdd, fraction, window in run.real_cases(CORNERS, SKY130):
+        found[key] = passing(reference_ua=10.0 * fractions.get(corner.name, 1.0), **failing.get(key, {}))
+    return found
+
+
+LAW = study.settings(ROOT / "sizing/law_sky130.toml", CORNERS).law
+FIVE = {(corner.name, direction): (5, []) for corner in CORNERS for direction in ("down", "up")}
+
+
+@pytest.mark.parametrize("corner, factor, outside", [
+    ("ss_cold", 0.9499, True), ("ss_cold", 0.9501, False), ("ff_hot", 1.0501, True), ("ff_hot", 1.0499, False),
+])
+def test_a_block_fraction_just_past_the_band_is_a_miss(corner, factor, outside):
+    fractions = {name: LAW[name] for name in LAW}
+    fractions[corner] = LAW[corner] * factor
+    lines = report.real_misses(CORNERS, study.settings(ROOT / "sizing/law_sky130.toml", CORNERS),
+                               (real_results(fractions), {1: 75.0}), FIVE, BOUNDS)
+    assert bool([line for line in lines if corner in line and "band" in line]) == outside
+
+
+def test_a_row_that_fails_on_the_block_is_a_miss_of_its_own():
+    found = real_results(LAW, ss_hot={"sr_fall": 14.9})
+    lines = report.real_misses(CORNERS, study.settings(ROOT / "sizing/law_sky130.toml", CORNERS),
+                               (found, {1: 59.0}), FIVE, BOUNDS)
+    assert lines == ["on the bias block, ss_hot at 1.80 V: SR- (V/us)",
+                     "on the bias block, CMRR under 60 dB in mismatch samples 1"]
+
+
+def test_block_fractions_need_a_reference_at_tt():
+    with pytest.raises(SizingError):
+        report.block_fractions(CORNERS, real_results({"tt": 0.0}))
+
+
+def test_band_takes_each_direction_from_its_own_step():
+    found = dict(FIVE)
+    found[("ss_hot", "down")] = (2, ["sr_fall"])
+    assert report.band(0.93, found, "ss_hot") == pytest.approx((0.93 * 0.98, 0.93 * 1.05))

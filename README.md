@@ -5,13 +5,14 @@ guard rings and, later, mirror, MIM and resistor arrays. We prove them on a two-
 block, drawn on SKY130 and on SG13G2 from the same generator code. A generator reads device sizes from the block's
 SPICE schematic and every layer and rule from a kit file under layout/kit/, so no primitive names a kit.
 
-At present the SKY130 kit file, two test cells of the common-centroid pair and the sized op-amp cores of both kits
-are built. Everything else of the plan stands in signoff/pending, which CI prints.
+At present the SKY130 kit file, two test cells of the common-centroid pair, the sized op-amp cores of both kits, and
+the SKY130 bias block with the op-amp's top netlist and its startup and supply testbenches are built. Everything else
+of the plan stands in signoff/pending, which CI prints.
 
 ## On a fresh machine
 
 ```sh
-make          # every layout of both kits into build/ (Magic in batch with the kit's magicrc)
+make          # every layout and testbench deck of both kits into build/ (Magic and xschem in batch)
 make test     # pytest, then signoff run on both kits' configurations, then the cell sizes and signoff/pending
 ```
 
@@ -33,14 +34,32 @@ signed off yet.
 `make sizing` sizes the op-amp core of both kits. It recomputes the hand analysis of section 2 of the reference
 report, applies the design review's corrections, and then runs ngspice on netlist/KIT/opamp_core.spice at the five
 corners of the locked limits, with the bias current fed from an ideal source scaled by the committed law
-(sizing/law_KIT.toml, fractions of tt). The SG13G2 core has cascode gate ports, which its kit-device generator
+(sizing/law_KIT.toml, fractions of tt). Where the kit's bias block exists (netlist/KIT/bias.spice), the same rows are
+then run on the core fed by that block, and the report gives the block's fractions beside the law. The SG13G2 core has cascode gate ports, which its kit-device generator
 (netlist/sg13g2/cascode_gates.spice) drives from currents scaled by the same law. It writes doc/sizing_KIT.md, a
 generated report that names the commit it ran on, and sizing/tolerance_KIT.csv, the largest step of the law at which
 every row holds, which the bias study reads. A run takes two to three minutes a kit on 8 cores. `make attempts` runs
 the recorded sizing attempts of the SG13G2 core (sizing/attempts/) again into doc/gain_sg13g2.md, in about three
 minutes. make uses .venv/bin/python once `.ci/run` has made it, and otherwise python3, which then needs numpy and
-spicelib. `make sizing BIAS=real` will run the same rows on the core fed by its bias block, and fails until that block
-exists.
+spicelib. `make sizing BIAS=ideal` leaves the runs on the bias block out.
+
+## Bias block and testbenches
+
+The SKY130 bias block (netlist/sky130/bias.spice) sums a PTAT loop and a Vgs/R loop into nbias, each with its own
+start-up, and mirrors nbias to the spare output. netlist/sky130/opamp.spice joins it to the core. `make bias-study`
+runs the block alone at the five corners and at 0.9 and 1.1 VDD, its start-up at 0.9 VDD at the cold corners, the
+PTAT hand check and each loop's step response, and writes doc/bias_sky130.md, a generated report that names its
+commit.
+
+The testbenches are xschem schematics under bench/KIT/, drawn with the kit's device symbols and the project's symbols
+in xschem/ (bias.sym and opamp.sym, each of which netlists to one instance line, since signoff supplies the cells).
+make netlists each into build/KIT/bench/NAME.spice with xschem in batch, and signoff runs those decks as the
+[[bench]] entries of the kit's configuration.
+
+| bench | cell | set-up | prints |
+|---|---|---|---|
+| startup | bias | supply ramps of 1 us and 1 ms from 0 V, every node at 0 V, one fixed largest time step; nbias read through a kit-device mirror, each loop through a kit device on its PMOS gate | started, and each reading after each ramp |
+| supply | opamp | follower at Vcm with 10 pF, the spare output drawn from the supply | idd_ua, power_mw |
 
 ## Layout
 
@@ -51,9 +70,11 @@ exists.
 | layout/prim/ | mos_row, pair_cc, guard_ring, route: one proc a file |
 | layout/tests/pair_cc.tcl | test cell of a pair in its guard ring, sized from its schematic |
 | layout/build.tcl | Magic batch driver that draws one cell and writes .mag and GDS |
-| netlist/sky130/ | hand-written SPICE schematics of the test cells and of the op-amp core |
+| netlist/sky130/ | hand-written SPICE schematics of the test cells, the op-amp core, the bias block and the op-amp |
+| bench/sky130/ | xschem testbenches |
+| xschem/ | the project's xschem symbols and the xschemrc that make uses |
 | netlist/sg13g2/ | the SG13G2 op-amp core and its cascode gate generators |
-| sizing/ | the sizing script (Python), its law and the recorded attempts of each kit |
+| sizing/ | the sizing script and the bias study (Python), the law and the recorded attempts of each kit |
 | signoff/ | sign-off configurations, locked limits and the pending list |
 | tools/cell_size.py | width, height and area of a GDS cell |
 | doc/ | design review table and primitive sizes |
