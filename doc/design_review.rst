@@ -5,14 +5,14 @@ The design review of the architecture gives eleven findings (R1 to R11), made by
 work. A second reading of the plan and the specification, filed later as an issue, added two cases (S1 and S2 below).
 The review of the SKY130 core feasibility run and of the SKY130 sizing change adds R22 to R28, which the sizing
 script covers. The reviews of the SG13G2 core plans add R13 to R15, R17 to R21 and R29, which the SG13G2 sizing
-covers.
+covers. The review of the bias block's plan adds R16 and R30 to R32, which the SKY130 bias study and startup
+testbench cover.
 Each finding is listed with its failing case, its severity, the fix or the reason for none, and what covers it. Where
 the covering test or run does not exist yet, the row names its key in signoff/pending, so the gap is printed by every
 CI run until it is closed.
 
-Nothing in the second reading was simulated, and neither case could be run here because the bias block, the
-benches and the crossing study are not built yet. Both are therefore written into the plan's rules for those parts
-and listed as pending.
+Nothing in the second reading was simulated when it was filed. S1 is now run on the SKY130 bias block by the startup
+testbench and its one-loop fault. S2 waits for the crossing study and stays listed as pending.
 
 .. list-table::
    :header-rows: 1
@@ -39,7 +39,10 @@ and listed as pending.
      - high
      - One spread, a strongest-to-weakest current ratio of at most 1.5. The tail is 66 uA at the weakest corner with
        a wider pair and Cc = 2.7 pF, for 0.88 mW at the strongest corner. SR+ is given up as a stretch row.
-     - bias bench spread figure and spec:power; pending as ``howlgen:bias_spread`` and ``opamp_*:spec:power``
+     - the SKY130 bias study's spread, 1.366 from ff_hot over ss_cold (doc/bias_sky130.md), and
+       spec:power on the schematic, 0.827 mW at ff_hot with the bias block (signoff run on 7815ba9); the SG13G2
+       spread is pending as ``howlgen:bias_spread:sg13g2`` and spec:power on the drawn op-amps as
+       ``opamp_*:spec:power``
    * - R3
      - GBW was budgeted as gm1/(2 pi Cc) at typical, but the row measures the loop's unity-gain frequency, and
        ss_hot combines the 125 C gm loss, Cc high and the weakest current. A 35 MHz typical design gives 18 to 23 MHz
@@ -107,8 +110,10 @@ and listed as pending.
      - high
      - The row holds every bias output to at least half its typical current after a 1 us and a 1 ms ramp, and a
        fault that removes the start-up device must fail spec:startup.
-     - spec:startup and its fault; pending as ``opamp_*:spec:startup``, ``howlgen:bench:*/startup`` and
-       ``howlgen:fault:startup_removed``
+     - spec:startup on the SKY130 schematic at the five corners (bench/sky130/startup.sch, absolute floors of half
+       the tt readings), and signoff's faults check, where startup_removed reads started = 0 at all five corners;
+       the drawn block is pending as ``opamp_sky130:spec:startup``, and SG13G2 as ``howlgen:bench:sg13g2/startup``
+       and ``howlgen:fault:sg13g2/startup_removed``
    * - R11
      - SG13G2 CMRR sits near 60 dB with these gm/gds. At tt the matched CMRR is about 60 dB at gm/gds of 45 and about
        57 dB with a 2 % mismatch, so the worst of 40 samples can fail.
@@ -126,9 +131,13 @@ and listed as pending.
        114 uA and SR- is near 11 V/us.
      - high
      - The startup bench must also require the PTAT and the CTAT branch current each to reach half its own typical
-       value after both ramps, beside the existing test of the outputs. Not built yet, since the bias block and its
-       bench do not exist.
-     - pending as ``howlgen:startup_branches`` and ``howlgen:bench:*/startup``
+       value after both ramps, beside the existing test of the outputs. The SKY130 bench reads each loop through a
+       kit PMOS on the loop's gate net (vpp, vpc), which the layout must label in its top cell. With the Vgs/R
+       loop's start-up left out, the output still carries half its typical current (5.6 of 10.9 uA at tt in the
+       exploration runs), so only the loop reading catches it.
+     - signoff's faults check: startup_one_branch reads started = 0 at all five corners on the schematic;
+       tests/test_benches.py checks that the bench probes only nets of the block; SG13G2 pending as
+       ``howlgen:bench:sg13g2/startup`` and ``howlgen:fault:sg13g2/startup_one_branch``
    * - S2
      - The crossings run only the shortest bench of each block. At SS, -40 C and 1.62 V on SKY130 the input window
        is about 0.88 to 1.21 V, so no Vcm fits the 0.3 V slew step with 50 mV at each end, yet the DC bench at
@@ -252,7 +261,47 @@ and listed as pending.
      - The core is sized at the reference's own fractions (1.076, 0.825, 0.957, 1.280), the gate currents fall to
        5 uA each, and the tolerance table gives every corner 5 % or more in both directions.
      - the SG13G2 sizing report's law and tolerance tables and sizing/tolerance_sg13g2.csv; the bias study is
-       pending as ``howlgen:cell:sg13g2/bias`` and ``howlgen:sizing:bias_real``
+       pending as ``howlgen:cell:sg13g2/bias`` and ``howlgen:sizing:sg13g2/bias_real``
+   * - R16
+     - The PTAT hand value was written n Vt ln(K)/R1, which holds only with each bulk on its own source. With the
+       bulk on vss, K = 8 and R1 = 100 kOhm, the current was 11 % under n Vt ln(K)/R1 and 29 % over Vt ln(K)/R1.
+     - medium
+     - The hand value is Vt ln(K)/R1 with the wide device's bulk on vss, and I_PTAT R1 / T must stay within 10 %
+       over the five corners.
+     - the SKY130 bias study: at tt the current through R1 is 1.411 times Vt ln(K)/R1 (K = 8, R1 = 27.3 kOhm from a
+       second simulation of the resistor, 1.0 to 1.5 required), and I_PTAT R1 / T runs from 247 to 266 uV/K, a
+       spread of 7.4 %; tests/test_bias_study.py checks the formula against numbers worked by hand and the ratio
+       on the committed block
+   * - R30
+     - The start-up faults may not be catchable, and the startup reading depended on the time step.
+     - medium
+     - The startup testbench fixes its largest time step at 20 ns and integrates by Gear's method, because with
+       the trapezoidal rule an ammeter's current after a start from 0 V carried an error of up to a quarter that
+       decayed over milliseconds while no node moved. Without their start-ups the SKY130 loops stay dead at tt and
+       at both cold corners. At 125 C the PTAT loop comes up by itself, and after the 1 ms ramp the Vgs/R loop
+       too, but the Vgs/R loop stays dead after the 1 us ramp, so both faults are caught at every corner.
+     - signoff's faults check: startup_removed and startup_one_branch each read started = 0 at all five corners;
+       tests/test_benches.py checks the fixed step and Gear; SG13G2 pending as ``howlgen:bench:sg13g2/startup``
+   * - R31
+     - Mirror ratios made by scaling the width land in different model bins on SKY130: a 4/1 and an 8/1
+       pfet_01v8 as a 1 : 2 mirror gave 1.63.
+     - high
+     - Every ratio, in the bias block, the core and the mirror array, is made of repeated unit devices of one W and
+       one L.
+     - the branch table of the SKY130 bias study (pfet units of 4/2, nfet units of 10/2, the PTAT pair at 1 : 8
+       units, every group of one size) and the core's mirror at 1 : 6 : 29 units of 10/2; the mirror array's LVS
+       sizes are pending as ``howlgen:prim:*/mirror_array``
+   * - R32
+     - The Vgs/R loop with a PMOS diode stacked over the NMOS has no headroom at ss_cold, and the level shift that
+       fixes it made the loop ring.
+     - medium
+     - On SKY130 the stack needs |Vgs| of the PMOS diode (1.37 V at 2.5 uA at ss_cold) plus Vgs of the NMOS
+       (0.69 V), more than 1.8 V. MPd's gate is driven through an nfet follower from its drain instead. That loop
+       rang (58 % overshoot for a 50 nA step at tt with a 10/10 nfet on y), and at 0.9 VDD without a capacitor it
+       ran as a relaxation oscillator. Two 10/10 nfet capacitors on d slow the path that feeds y back in phase.
+     - the SKY130 bias study's step table: overshoot 0.0 % (PTAT) and 0.2 to 0.7 % (Vgs/R) at the five corners,
+       with the transient's final change within 0.05 % of two DC operating points; SG13G2 pending as
+       ``howlgen:cell:sg13g2/bias``
 
 Sizing of the SKY130 core
 -------------------------
@@ -328,6 +377,47 @@ M6 cascode) did not close the gap, and both cases stay listed. Power at 1.32 V i
 
 The committed core's figures are from `make sizing` on commit 5ebb7ac (doc/sizing_sg13g2.md), and the attempts from
 `make attempts` on the same commit (doc/gain_sg13g2.md).
+
+Bias block of SKY130
+--------------------
+
+We did not rebuild the feasibility run's cells alone, since its netlists were not given. Our loops use the same kit
+devices where the issue names them (units of 10/2, K = 8, the wide device's bulk on vss, one 10/2 nfet across R2),
+and their own branch currents compare with its cells as follows (doc/bias_sky130.md). The PTAT loop gives 1.112,
+0.745, 0.951 and 1.414 of tt at ss_hot, ss_cold, ff_cold and ff_hot, against 1.104, 0.753, 0.955 and 1.394 given,
+and its ΔVgs is 1.41 times Vt ln K at tt, inside the 1.36 to 1.44 given. The Vgs/R loop gives 0.758, 1.038, 1.250
+and 0.910, against 0.774, 1.025, 1.238 and 0.934. Our loops run with real mirrors rather than equal currents found by
+a sweep, and our Vgs/R loop is not the feasibility run's, whose level shift was not described, so the two differ by
+up to 0.024 of tt.
+
+The stacked Vgs/R loop does not fit, as that run found. At ss_cold a 4/2 PMOS diode takes 1.37 V at 2.5 uA and the
+NMOS 0.69 V, more than 1.8 V together. MPd's gate is driven from its drain through an nfet follower, so its drain
+sits one nfet Vgs above the gate, and the loop then rang, as R32 records, until the capacitance went on d.
+
+In exploration runs of the committed block with every start-up device left out, neither loop started at tt or at
+the cold corners, at 1.62 or 1.8 V. At 125 C the PTAT loop came up by itself after both ramps, and the Vgs/R loop
+after the 1 ms ramp, where the feasibility run saw no loop start at any corner. We did not find which leakage starts
+them. Both faults are still caught at every corner, since the Vgs/R loop stays dead after the 1 us ramp. The feasibility block's pull-up carried 2.4 % of its loop at tt. Ours is a chain of ten 0.42/20 pfets whose
+gates sit on the loop's own NMOS gate, so the pull-up weakens as the loop comes up. It carries 0.23 % (PTAT) and
+0.32 % (Vgs/R) of the loop's branch at tt, and at most 1.44 % at ff_hot and 1.98 V.
+
+With two units of each loop in the output and a PTAT share of one half (about 2.5 uA a unit), the output was 0.940,
+0.888, 1.097 and 1.168 of tt. That is on the safe side of the law everywhere but ss_cold (0.1 % under), with 1 % left
+to the band at ff_hot. The feasibility run found a share of 0.42 to 0.46 safe, and ours sits higher because our Vgs/R
+cell falls further at ff_hot. We chose a share of 0.555 (R1 26.5 um, R2 265 um, 2.78 uA of PTAT and 2.20 uA of Vgs/R
+current a unit at tt), which gives 0.958, 0.874, 1.082 and 1.194 and keeps the output at least 1.9 % inside the band
+at 1.8 V, and inside it at 1.62 and 1.98 V. ss_cold now lies 1.7 % under the law, which the core's tolerance covers.
+On the block SR- is 16.75 V/us at ss_cold, and every row holds with 10 % or more except the DC gain, whose margin in
+dB (+4.2 dB at ff_hot) is the core's own.
+
+The block draws 32.8 uA at tt with the spare output, against 31.7 uA for the feasibility block and 50 uA allowed, and
+its output spreads 1.366 from ff_hot to ss_cold. The spare output reads 10.8 uA at tt, 8 % over its nominal 10 uA,
+because the bench holds its drain at VDD, far above the diode it copies. Its fraction at ff_hot and 1.62 V (1.154)
+lies just under the core's band. The study marks it but does not count it as a miss, since the band is the core's
+and the spare output feeds another block.
+
+The block's figures are from `make bias-study` on commit de5bb0d (doc/bias_sky130.md), the core's rows on the block
+from `make sizing` on de5bb0d (doc/sizing_sky130.md), and the startup and power items from `signoff run` on 7815ba9.
 
 Findings on the primitives
 --------------------------

@@ -34,14 +34,15 @@ signed off yet.
 `make sizing` sizes the op-amp core of both kits. It recomputes the hand analysis of section 2 of the reference
 report, applies the design review's corrections, and then runs ngspice on netlist/KIT/opamp_core.spice at the five
 corners of the locked limits, with the bias current fed from an ideal source scaled by the committed law
-(sizing/law_KIT.toml, fractions of tt). Where the kit's bias block exists (netlist/KIT/bias.spice), the same rows are
-then run on the core fed by that block, and the report gives the block's fractions beside the law. The SG13G2 core has cascode gate ports, which its kit-device generator
-(netlist/sg13g2/cascode_gates.spice) drives from currents scaled by the same law. It writes doc/sizing_KIT.md, a
-generated report that names the commit it ran on, and sizing/tolerance_KIT.csv, the largest step of the law at which
-every row holds, which the bias study reads. A run takes two to three minutes a kit on 8 cores. `make attempts` runs
-the recorded sizing attempts of the SG13G2 core (sizing/attempts/) again into doc/gain_sg13g2.md, in about three
-minutes. make uses .venv/bin/python once `.ci/run` has made it, and otherwise python3, which then needs numpy and
-spicelib. `make sizing BIAS=ideal` leaves the runs on the bias block out.
+(sizing/law_KIT.toml, fractions of tt). Where the kit's bias block exists (netlist/KIT/bias.spice), the same rows
+are then run on the core fed by that block, and the report gives the block's fractions beside the law. The SG13G2
+core has cascode gate ports, which its kit-device generator (netlist/sg13g2/cascode_gates.spice) drives from
+currents scaled by the same law. It writes doc/sizing_KIT.md, a generated report that names the commit it ran on,
+and sizing/tolerance_KIT.csv, the largest step of the law at which every row holds, which the bias study reads. On 8
+cores a run takes about four minutes for SKY130, whose rows also run on its bias block, and three for SG13G2.
+`make attempts` runs the recorded sizing attempts of the SG13G2 core (sizing/attempts/) again into doc/gain_sg13g2.md, in
+about three minutes. make uses .venv/bin/python once `.ci/run` has made it, and otherwise python3, which then needs
+numpy and spicelib. `make sizing BIAS=ideal` leaves the runs on the bias block out.
 
 ## Bias block and testbenches
 
@@ -49,7 +50,7 @@ The SKY130 bias block (netlist/sky130/bias.spice) sums a PTAT loop and a Vgs/R l
 start-up, and mirrors nbias to the spare output. netlist/sky130/opamp.spice joins it to the core. `make bias-study`
 runs the block alone at the five corners and at 0.9 and 1.1 VDD, its start-up at 0.9 VDD at the cold corners, the
 PTAT hand check and each loop's step response, and writes doc/bias_sky130.md, a generated report that names its
-commit.
+commit, in about 20 s on 8 cores.
 
 The testbenches are xschem schematics under bench/KIT/, drawn with the kit's device symbols and the project's symbols
 in xschem/ (bias.sym and opamp.sym, each of which netlists to one instance line, since signoff supplies the cells).
