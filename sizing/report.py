@@ -85,6 +85,20 @@ def misses(corners, results, samples, bounds, check_second=True):
     return found
 
 
+def _worst_rows(corners, results, bounds):
+    """The table of each binding row at its worst corner, with its margin in % or, for dB and mV rows, in its unit."""
+    rows = []
+    for name, (sense, limit) in bounds.items():
+        corner, value = measure.worst({c.name: results[c.name][name] for c in corners}, sense)
+        ok = value >= limit if sense == "min" else value <= limit
+        if name.endswith("_db") or limit == 0:
+            margin = f"{value - limit:+.1f} {'dB' if name.endswith('_db') else 'mV'}"
+        else:
+            margin = f"{(value - limit) / limit * 100 * (1 if sense == 'min' else -1):.1f} %"
+        rows.append([ROW_NAMES[name], f"{sense} {limit:g}", corner, f"{value:.3f}", margin, "holds" if ok else "miss"])
+    return _table(["row", "limit", "worst corner", "value", "margin", ""], rows)
+
+
 def band(fraction, found, corner):
     """The range of the law at CORNER over which every row held, from the tolerance table FOUND."""
     down, up = found[(corner, "down")][0], found[(corner, "up")][0]
@@ -136,17 +150,7 @@ def _real_section(kit, corners, setup, real, found, bounds):
     lines += [_table(["corner", "law", "band", "block's fraction", "reference uA", "gain dB", "UGF MHz", "PM deg",
                       "SR- V/us", "CMRR dB", "least vds - vdsat mV", f"supply uA at {kit.vdd:g} V",
                       f"power mW at {kit.vdd:g} V", f"power mW at {1.1 * kit.vdd:.2f} V"], rows), ""]
-    rows = []
-    for name, (sense, limit) in bounds.items():
-        corner, value = measure.worst({c.name: results[c.name][name] for c in corners}, sense)
-        ok = value >= limit if sense == "min" else value <= limit
-        if name.endswith("_db") or limit == 0:
-            margin = f"{value - limit:+.1f} {'dB' if name.endswith('_db') else 'mV'}"
-        else:
-            margin = f"{(value - limit) / limit * 100 * (1 if sense == 'min' else -1):.1f} %"
-        rows.append([ROW_NAMES[name], f"{sense} {limit:g}", corner, f"{value:.3f}", margin, "holds" if ok else "miss"])
-    lines += ["Each binding row at its worst corner on the bias block:", "",
-              _table(["row", "limit", "worst corner", "value", "margin", ""], rows), ""]
+    lines += ["Each binding row at its worst corner on the bias block:", "", _worst_rows(corners, results, bounds), ""]
     rows = []
     for corner in corners:
         f = results[corner.name]
@@ -285,16 +289,7 @@ def write(kit, core, corners, setup, results, samples, steps, stamp, bounds, att
 
     lines += ["Each binding row at its worst corner, with its margin against the limit (we aim for 10 %, and give "
               "the margin of a row in dB or mV in its own unit):", ""]
-    rows = []
-    for name, (sense, limit) in bounds.items():
-        corner, value = measure.worst({c.name: results[c.name][name] for c in corners}, sense)
-        ok = value >= limit if sense == "min" else value <= limit
-        if name.endswith("_db") or limit == 0:
-            margin = f"{value - limit:+.1f} {'dB' if name.endswith('_db') else 'mV'}"
-        else:
-            margin = f"{(value - limit) / limit * 100 * (1 if sense == 'min' else -1):.1f} %"
-        rows.append([ROW_NAMES[name], f"{sense} {limit:g}", corner, f"{value:.3f}", margin, "holds" if ok else "miss"])
-    lines += [_table(["row", "limit", "worst corner", "value", "margin", ""], rows), ""]
+    lines += [_worst_rows(corners, results, bounds), ""]
 
     lines += [f"## Tracking window at {0.9 * kit.vdd:.2f} V", "",
               "Every row is run and judged again at 0.9 VDD with the same Vcm and step, at every corner, and at 1.1 "

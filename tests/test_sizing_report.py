@@ -222,3 +222,9 @@ def test_band_takes_each_direction_from_its_own_step():
     found = dict(FIVE)
     found[("ss_hot", "down")] = (2, ["sr_fall"])
     assert report.band(0.93, found, "ss_hot") == pytest.approx((0.93 * 0.98, 0.93 * 1.05))
+
+
+def test_worst_row_table_names_the_failing_corner_and_its_margin():
+    table = report._worst_rows(CORNERS, results(ss_cold={"sr_fall": 14.9}, ff_hot={"power_mw": 0.95}), BOUNDS)
+    assert "| SR- (V/us) | min 15 | ss_cold | 14.900 | -0.7 % | miss |" in table
+    assert "| power (mW) | max 1 | ff_hot | 0.950 | 5.0 % | holds |" in table
