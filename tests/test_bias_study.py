@@ -277,3 +277,14 @@ def test_floor_off_half_its_reading_is_a_miss(factor, missed):
     found = {"nbias": 5.4e-6 * factor, "spare": 5.41e-6, "ptat": 1.39e-6, "ctat": 1.12e-6}
     lines = bias.floor_misses(found, READINGS)
     assert [line.split(" floor")[0] for line in lines] == (["the startup testbench's nbias"] if missed else [])
+
+
+# the whole study on the committed block, so that a figure once met fails CI when missed
+
+def test_committed_block_meets_every_figure_of_the_study(tmp_path):
+    inputs = bias.read_inputs(ROOT, "sky130")
+    bench = (ROOT / "build/sky130/bench/startup.spice").read_text()
+    figures = bias.judge(inputs, bias.run_all(inputs, bench, tmp_path), bench)
+    assert figures["misses"] == []
+    assert figures["ratio"] <= bias.SPREAD_LIMIT
+    assert all(found["started"] == 1 for found in figures["startups"].values())
