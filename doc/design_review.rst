@@ -39,7 +39,8 @@ testbench and its one-loop fault. S2 waits for the crossing study and stays list
      - high
      - One spread, a strongest-to-weakest current ratio of at most 1.5. The tail is 66 uA at the weakest corner with
        a wider pair and Cc = 2.7 pF, for 0.88 mW at the strongest corner. SR+ is given up as a stretch row.
-     - the SKY130 bias study's spread, 1.366 from ff_hot over ss_cold (doc/bias_sky130.md), and
+     - the SKY130 bias study's spread, 1.366 from ff_hot over ss_cold (doc/bias_sky130.md, and in CI by
+       tests/test_bias_study.py, which runs the whole study and expects no miss), and
        spec:power on the schematic, 0.827 mW at ff_hot with the bias block (signoff run on 7815ba9); the SG13G2
        spread is pending as ``howlgen:bias_spread:sg13g2`` and spec:power on the drawn op-amps as
        ``opamp_*:spec:power``
@@ -300,8 +301,8 @@ testbench and its one-loop fault. S2 waits for the crossing study and stays list
        rang (58 % overshoot for a 50 nA step at tt with a 10/10 nfet on y), and at 0.9 VDD without a capacitor it
        ran as a relaxation oscillator. Two 10/10 nfet capacitors on d slow the path that feeds y back in phase.
      - the SKY130 bias study's step table: overshoot 0.0 % (PTAT) and 0.2 to 0.7 % (Vgs/R) at the five corners,
-       with the transient's final change within 0.05 % of two DC operating points; SG13G2 pending as
-       ``howlgen:cell:sg13g2/bias``
+       with the transient's final change within 0.05 % of two DC operating points, run in CI by
+       tests/test_bias_study.py; SG13G2 pending as ``howlgen:cell:sg13g2/bias``
 
 Sizing of the SKY130 core
 -------------------------
