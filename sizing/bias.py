@@ -19,7 +19,7 @@ from time import monotonic
 
 import numpy as np
 
-from . import netlist, spice, study
+from . import measure, netlist, report, spice, study
 from .kits import ROOT, SizingError, kit as find_kit, read_toml
 from .run import GENERATED, commit
 
@@ -199,12 +199,6 @@ def tolerance(path, corners):
     return found
 
 
-def band(law, steps):
-    """The band of currents the core holds at one corner: LAW moved by its (down %, up %) STEPS."""
-    down, up = steps
-    return law * (1 - down / 100), law * (1 + up / 100)
-
-
 def inside(fraction, limits):
     low, high = limits
     return low <= fraction <= high
@@ -221,16 +215,6 @@ def spread(values, names):
     if min(picked) <= 0:
         raise SizingError("a corner gives no current, so the spread has no weakest corner")
     return max(picked) / min(picked)
-
-
-def fractions(values, names, reference="tt"):
-    """{case: value over its value at REFERENCE} for every case of NAMES; a missing one raises SizingError."""
-    missing = [name for name in [reference, *names] if name not in values]
-    if missing:
-        raise SizingError(f"no result at {', '.join(missing)}")
-    if values[reference] <= 0:
-        raise SizingError(f"the current at {reference} is not positive, so no fraction of it exists")
-    return {name: values[name] / values[reference] for name in names}
 
 
 def thermal_voltage(celsius):
@@ -516,22 +500,13 @@ def floors(bench):
     found = {}
     for match in re.finditer(r"^\.param\s+(\w+)_floor\s*=\s*(\S+)\s*$", bench, re.M):
         try:
-            found[match[1]] = spice_number(match[2])
+            found[match[1]] = netlist.number(match[2])
         except ValueError:
             raise SizingError(f"the startup testbench's floor '{match[0].strip()}' is not a number") from None
     expected = sorted({name.split("_")[0] for name in STARTUP_READINGS})
     if sorted(found) != expected:
         raise SizingError(f"the startup testbench must give exactly the floors {', '.join(expected)}")
     return found
-
-
-def spice_number(text):
-    """A SPICE number with an optional scale suffix (f p n u m k meg g); anything else raises ValueError."""
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?", text.strip().lower())
-    if not match:
-        raise ValueError(text)
-    scales = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-    return float(match[1]) * scales.get(match[2], 1.0)
 
 
 def floor_misses(found, readings):
@@ -589,11 +564,12 @@ def judge(inputs, results, bench):
     # fractions of tt
     table = {}
     for label, key in (("output", "inb"), ("spare output", "ispare"), ("supply", "idd")):
-        table[label] = fractions({case: figures[key] for case, figures in cases.items()}, list(cases), ("tt", 1.0))
+        values = {case: figures[key] for case, figures in cases.items()}
+        table[label] = measure.fractions(values, list(cases), ("tt", 1.0))
     for group in branches:
         values = {case: current(group, figures["ids"]) for case, figures in cases.items()}
-        table[group.name] = fractions(values, list(cases), ("tt", 1.0))
-    bands = {name: band(inputs.setup.law[name], inputs.steps[name]) for name in names}
+        table[group.name] = measure.fractions(values, list(cases), ("tt", 1.0))
+    bands = {name: measure.band(inputs.setup.law[name], *inputs.steps[name]) for name in names}
     for label in BINDING:
         misses += band_misses(label, table[label], bands, kit.vdd)
 
@@ -661,12 +637,6 @@ def judge(inputs, results, bench):
 
 # report
 
-def _table(header, rows):
-    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
-    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
-    return "\n".join(lines)
-
-
 def _size(value):
     return f"{value:g}"
 
@@ -704,7 +674,7 @@ def write(inputs, figures, stamp):
         flowing = current(group, reference["ids"])
         rows.append([group.name, group.model, sizes + (" (mixed)" if len(group.sizes) > 1 else ""), group.units,
                      group.arrangement, "none (capacitor)" if flowing is None else _current(flowing)])
-    lines += [_table(["group", "model", "W/L um", "units", "arrangement", "current at tt"], rows), ""]
+    lines += [report._table(["group", "model", "W/L um", "units", "arrangement", "current at tt"], rows), ""]
     mixed = [group.name for group in figures["groups"] if len(group.sizes) > 1]
     if mixed:
         lines += [f"Groups {', '.join(mixed)} mix device sizes, so their ratios are not counts of units, a miss "
@@ -728,7 +698,7 @@ def write(inputs, figures, stamp):
             rows.append([label, *[f"{values[(name, scale)]:.3f}"
                                   f"{mark(values[(name, scale)], figures['bands'][name], label in BINDING)}"
                                   for name in names]])
-        lines += [f"At {scale * kit.vdd:.2f} V:", "", _table(["current", *names], rows), ""]
+        lines += [f"At {scale * kit.vdd:.2f} V:", "", report._table(["current", *names], rows), ""]
 
     ratio = figures["ratio"]
     outputs = {name: cases[(name, 1.0)]["inb"] for name in names}
@@ -739,7 +709,7 @@ def write(inputs, figures, stamp):
               f"{'' if ratio <= SPREAD_LIMIT else ', a miss'}.", ""]
     rows = [[name, f"{outputs[name] * 1e6:.3f}", f"{cases[(name, 1.0)]['ispare'] * 1e6:.3f}",
              f"{cases[(name, 1.0)]['idd'] * 1e6:.2f}"] for name in names]
-    lines += [_table(["corner", "output uA", "spare output uA", "supply uA"], rows), ""]
+    lines += [report._table(["corner", "output uA", "spare output uA", "supply uA"], rows), ""]
 
     supply = reference["idd"] * 1e6
     summed, difference = figures["sums"][("tt", 1.0)]
@@ -763,14 +733,14 @@ def write(inputs, figures, stamp):
         rows.append([corner, *[f"{found[name]:.3f}" for name in STARTUP_READINGS],
                      f"{found['started']:g}{'' if found['started'] == 1 else ' (miss)'}"])
     header = [" ".join(name.split("_")[:2]) + " uA" for name in STARTUP_READINGS]
-    lines += [_table(["corner", *header, "started"], rows), ""]
+    lines += [report._table(["corner", *header, "started"], rows), ""]
 
     lines += [f"The testbench's floors are half of its readings at tt and {kit.vdd:g} V, which the study reads "
               f"again (a floor more than {FLOOR_AGREEMENT * 100:g} % off is a miss):", ""]
     tt_run = figures["startup_tt"]
     rows = [[name, f"{tt_run[f'{name}_fast_ua']:.3f}", f"{floor * 1e6:.3f}"]
             for name, floor in sorted(figures["floors"].items())]
-    lines += [_table(["reading", f"at tt, {kit.vdd:g} V, uA", "floor uA"], rows), ""]
+    lines += [report._table(["reading", f"at tt, {kit.vdd:g} V, uA", "floor uA"], rows), ""]
 
     lines += [f"Once its loop runs, each start-up's pull-up chain carries this share of the loop's branch current "
               f"({ptat['branch']} for the PTAT loop, {vgs_r['branch']} for the Vgs/R loop), which must stay under "
@@ -782,7 +752,7 @@ def write(inputs, figures, stamp):
                         + [f"{figures['shares'][(which, name, scale)] * 100:.2f}"
                            f"{'' if figures['shares'][(which, name, scale)] < STARTUP_SHARE_LIMIT else ' (miss)'}"
                            for name in names])
-    lines += [_table(["loop", "supply V", *[f"{name} %" for name in names]], rows), ""]
+    lines += [report._table(["loop", "supply V", *[f"{name} %" for name in names]], rows), ""]
 
     lines += ["## PTAT voltage", "",
               f"The voltage across R1 ({ptat['resistor']}, on node {ptat['node']}) is I_PTAT R1, which should be "
@@ -791,7 +761,7 @@ def write(inputs, figures, stamp):
     rows = [[corner.name, f"{corner.temp:g}", f"{cases[(corner.name, 1.0)]['vnode'] * 1e3:.2f}",
              f"{figures['per_kelvin'][corner.name] * 1e6:.2f}"] for corner in inputs.corners]
     verdict = "" if figures["ptat_spread"] <= PTAT_SPREAD_LIMIT else ", a miss"
-    lines += [_table(["corner", "temperature C", "I_PTAT R1 mV", "I_PTAT R1 / T uV/K"], rows), "",
+    lines += [report._table(["corner", "temperature C", "I_PTAT R1 mV", "I_PTAT R1 / T uV/K"], rows), "",
               f"The spread (largest over smallest, less 1) is {figures['ptat_spread'] * 100:.1f} %, against "
               f"{PTAT_SPREAD_LIMIT * 100:g} % for finding R16{verdict}.", ""]
 
@@ -810,7 +780,7 @@ def write(inputs, figures, stamp):
             ["simulated over hand", f"{hand['ratio']:.3f}{verdict}"],
             [f"Vgs of {ptat['unit']} less Vgs of {ptat['wide']} (mV)", f"{hand['dvgs'] * 1e3:.3f}"],
             ["that over Vt ln(K)", f"{hand['dvgs_ratio']:.3f}"]]
-    lines += [_table(["quantity", "value"], rows), ""]
+    lines += [report._table(["quantity", "value"], rows), ""]
 
     lines += ["## Loop stability", "",
               f"A current step of {STEP_A * 1e9:g} nA with 1 ns edges is injected at {STEP_AT_S * 1e6:g} us into "
@@ -833,7 +803,7 @@ def write(inputs, figures, stamp):
     for which in LOOPS:
         header += [f"{LOOP_NAMES[which]} change mV", f"{LOOP_NAMES[which]} overshoot %",
                    f"{LOOP_NAMES[which]} settling ns"]
-    lines += [_table(header, rows), "",
+    lines += [report._table(header, rows), "",
               "As a second simulation, two DC operating points at tt without and with the same current into the "
               f"node must give the transient's final change within {STEP_AGREEMENT * 100:g} %.", ""]
     rows = []
@@ -842,7 +812,7 @@ def write(inputs, figures, stamp):
         verdict = "" if abs(difference) <= STEP_AGREEMENT else " (miss)"
         rows.append([LOOP_NAMES[which], f"{transient * 1e3:+.4f}", f"{dc * 1e3:+.4f}",
                      f"{difference * 100:+.2f}{verdict}"])
-    lines += [_table(["loop", "transient change mV", "DC change mV", "difference %"], rows), ""]
+    lines += [report._table(["loop", "transient change mV", "DC change mV", "difference %"], rows), ""]
 
     lines += ["## Misses", ""]
     lines += [f"- {line}" for line in figures["misses"]] or ["None."]

@@ -149,6 +149,21 @@ def worst(values, sense):
     return corner, values[corner]
 
 
+def band(law, down, up):
+    """The range of currents the core holds at one corner: LAW moved down and up by the tolerance steps in %."""
+    return law * (1 - down / 100), law * (1 + up / 100)
+
+
+def fractions(values, names, reference="tt"):
+    """{case: value over its value at REFERENCE} for every case of NAMES; a missing one raises SizingError."""
+    missing = [name for name in [reference, *names] if name not in values]
+    if missing:
+        raise SizingError(f"no result at {', '.join(map(str, missing))}")
+    if values[reference] <= 0:
+        raise SizingError(f"the current at {reference} is not positive, so no fraction of it exists")
+    return {name: values[name] / values[reference] for name in names}
+
+
 def tolerance(holds):
     """The largest step (in %) at which every row holds, given {step: every row holds} for steps 1 to 5.
 

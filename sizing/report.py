@@ -1,7 +1,6 @@
 """The sizing report (Markdown) and the tolerance table (CSV) of one kit."""
 
 from . import hand, measure, spice, study
-from .kits import SizingError
 
 ROW_NAMES = {
     "gain_db": "loop gain at 1 Hz (dB)", "ugf_mhz": "unity-gain frequency (MHz)", "pm_deg": "phase margin (deg)",
@@ -101,16 +100,13 @@ def _worst_rows(corners, results, bounds):
 
 def band(fraction, found, corner):
     """The range of the law at CORNER over which every row held, from the tolerance table FOUND."""
-    down, up = found[(corner, "down")][0], found[(corner, "up")][0]
-    return fraction * (1 - down / 100), fraction * (1 + up / 100)
+    return measure.band(fraction, found[(corner, "down")][0], found[(corner, "up")][0])
 
 
 def block_fractions(corners, results):
     """{corner: the reference current into nbias as a fraction of its tt value}, on the bias block."""
-    tt = results["tt"]["reference_ua"]
-    if tt <= 0:
-        raise SizingError("the bias block gives no reference current at tt")
-    return {corner.name: results[corner.name]["reference_ua"] / tt for corner in corners}
+    names = [corner.name for corner in corners]
+    return measure.fractions({name: results[name]["reference_ua"] for name in names}, names)
 
 
 def real_misses(corners, setup, real, found, bounds):

@@ -74,6 +74,8 @@ def main(argv=None):
         bounds = kit.bounds(root)
         setup = study.settings(root / "sizing" / f"law_{kit.name}.toml", corners)
         core = netlist.read(root / "netlist" / kit.name / "opamp_core.spice", kit, setup.gates)
+        if arguments.bias == "real" and core.gates:
+            raise SizingError("BIAS=real does not yet drive the cascode gates from a bias block")
         outputs = (f"doc/sizing_{kit.name}.md", f"sizing/tolerance_{kit.name}.csv")
         stamp = commit(root, GENERATED)
         folder = root / "build" / "sizing" / kit.name
@@ -83,8 +85,6 @@ def main(argv=None):
         samples = study.mismatch(kit, core, tt, setup, folder / "mismatch")
         real = None
         if arguments.bias == "real":
-            if core.gates:
-                raise SizingError("BIAS=real does not yet drive the cascode gates from a bias block")
             on_block = dataclasses.replace(setup, bias=bias)
             real = (study.run_cases(kit, core, on_block, real_cases(corners, kit), folder / "real"),
                     study.mismatch(kit, core, tt, on_block, folder / "real_mismatch"))

@@ -74,7 +74,8 @@ def bench(kit, core, corner, vdd, fraction, setup):
     """The three-copy deck of one operating case: operating point, loop gain, CMRR and slew."""
     iref, vcm = setup.iref_ua * 1e-6 * fraction, setup.vcm
     low, high = vcm - STEP_V / 2, vcm + STEP_V / 2
-    lines = [_title(kit, core, corner, vdd, fraction, "benches"), header(kit, corner, vdd), *_includes(core, setup), ""]
+    lines = [_title(kit, core, corner, vdd, fraction, "benches"), header(kit, corner, vdd),
+             *_includes(core, setup), ""]
     for copy, inverting in (("l", "inn_l"), ("c", "inn_c"), ("s", "out_s")):
         lines += _copy(core, copy, inverting, iref, setup, fraction)
     hold = RISE_AT_US - FALL_AT_US - EDGE_NS * 1e-3
@@ -182,6 +183,8 @@ def printed(log, names):
                 raise SizingError(f"garbled ngspice line: '{line.strip()}'") from None
             if not math.isfinite(value):
                 raise SizingError(f"ngspice printed a value that is not finite: '{line.strip()}'")
+            if match[1].lower() in found:
+                raise SizingError(f"ngspice printed {match[1]} twice, so it is not clear which value counts")
             found[match[1].lower()] = value
     missing = [name for name in names if name not in found]
     if missing:

@@ -7,7 +7,7 @@ import shutil
 import numpy as np
 import pytest
 
-from sizing import bias
+from sizing import bias, measure
 from sizing.kits import ROOT, SizingError, kit
 
 SKY130 = kit("sky130")
@@ -30,11 +30,11 @@ def root(tmp_path):
 
 # band
 
-LIMITS = bias.band(0.930, (5, 5))
+LIMITS = measure.band(0.930, 5, 5)
 
 
 def test_band_moves_the_law_by_each_step():
-    assert bias.band(1.217, (3, 5)) == pytest.approx((1.217 * 0.97, 1.217 * 1.05))
+    assert measure.band(1.217, 3, 5) == pytest.approx((1.217 * 0.97, 1.217 * 1.05))
 
 
 @pytest.mark.parametrize("fraction, expected", [
@@ -80,7 +80,7 @@ def test_missing_corner_in_the_results_fails_naming_it():
     with pytest.raises(SizingError, match="no result at corner ff_hot"):
         bias.spread(partial, NAMES)
     with pytest.raises(SizingError, match="ff_hot"):
-        bias.fractions(partial, NAMES)
+        measure.fractions(partial, NAMES)
 
 
 # inputs

@@ -4,7 +4,7 @@ import dataclasses
 
 import pytest
 
-from sizing import netlist, report, study
+from sizing import bias, measure, netlist, report, study
 from sizing.kits import ROOT, kit
 
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
@@ -61,13 +61,9 @@ def test_saturated_range_from_the_operating_point_matches_the_sweep(core_figures
 
 def tolerance_band(name, corner):
     """The law's band at CORNER from the committed tolerance table."""
-    law = study.settings(ROOT / f"sizing/law_{name}.toml", kit(name).corners()).law[corner]
-    steps = {}
-    for line in (ROOT / f"sizing/tolerance_{name}.csv").read_text().splitlines():
-        fields = line.split(",")
-        if fields[0] == corner:
-            steps[fields[1]] = int(fields[2])
-    return law * (1 - steps["down"] / 100), law * (1 + steps["up"] / 100)
+    corners = kit(name).corners()
+    law = study.settings(ROOT / f"sizing/law_{name}.toml", corners).law[corner]
+    return measure.band(law, *bias.tolerance(ROOT / f"sizing/tolerance_{name}.csv", corners)[corner])
 
 
 @pytest.mark.parametrize("corner", CORNERS)

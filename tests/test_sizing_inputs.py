@@ -34,6 +34,11 @@ def test_printed_garbled_value_fails_quoting_the_line(line, words):
         spice.printed(f"id = 1e-5\n{line}\n", ["id", "gm"])
 
 
+def test_printed_name_given_twice_fails():
+    with pytest.raises(SizingError, match="printed gm twice"):
+        spice.printed("gm = 1e-3\nid = 1e-5\ngm = 2e-3\n", ["id", "gm"])
+
+
 def test_printed_missing_name_fails_naming_it():
     with pytest.raises(SizingError, match=re.escape("printed no value for gm")):
         spice.printed("id = 1e-5\n", ["id", "gm"])
