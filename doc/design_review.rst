@@ -39,7 +39,7 @@ testbench and its one-loop fault. S2 waits for the crossing study and stays list
      - high
      - One spread, a strongest-to-weakest current ratio of at most 1.5. The tail is 66 uA at the weakest corner with
        a wider pair and Cc = 2.7 pF, for 0.88 mW at the strongest corner. SR+ is given up as a stretch row.
-     - the SKY130 bias study's spread, 1.366 from ff_hot over ss_cold (doc/bias_sky130.md, and in CI by
+     - the SKY130 bias study's spread, 1.366 from ff_hot over ss_cold (make bias-study on de5bb0d, and in CI by
        tests/test_bias_study.py, which runs the whole study and expects no miss), and
        spec:power on the schematic, 0.827 mW at ff_hot with the bias block (signoff run on 7815ba9); the SG13G2
        spread is pending as ``howlgen:bias_spread:sg13g2`` and spec:power on the drawn op-amps as
@@ -112,7 +112,8 @@ testbench and its one-loop fault. S2 waits for the crossing study and stays list
      - The row holds every bias output to at least half its typical current after a 1 us and a 1 ms ramp, and a
        fault that removes the start-up device must fail spec:startup.
      - spec:startup on the SKY130 schematic at the five corners (bench/sky130/startup.sch, absolute floors of half
-       the tt readings), and signoff's faults check, where startup_removed reads started = 0 at all five corners;
+       the tt readings), and signoff's faults check, where startup_removed reads started = 0 at all five corners
+       (signoff run on 7815ba9);
        the drawn block is pending as ``opamp_sky130:spec:startup``, and SG13G2 as ``howlgen:bench:sg13g2/startup``
        and ``howlgen:fault:sg13g2/startup_removed``
    * - R11
@@ -136,7 +137,8 @@ testbench and its one-loop fault. S2 waits for the crossing study and stays list
        kit PMOS on the loop's gate net (vpp, vpc), which the layout must label in its top cell. With the Vgs/R
        loop's start-up left out, the output still carries half its typical current (5.6 of 10.9 uA at tt in the
        exploration runs), so only the loop reading catches it.
-     - signoff's faults check: startup_one_branch reads started = 0 at all five corners on the schematic;
+     - signoff's faults check: startup_one_branch reads started = 0 at all five corners on the schematic (signoff
+       run on 7815ba9);
        tests/test_benches.py checks that the bench probes only nets of the block; SG13G2 pending as
        ``howlgen:bench:sg13g2/startup`` and ``howlgen:fault:sg13g2/startup_one_branch``
    * - S2
@@ -269,10 +271,10 @@ testbench and its one-loop fault. S2 waits for the crossing study and stays list
      - medium
      - The hand value is Vt ln(K)/R1 with the wide device's bulk on vss, and I_PTAT R1 / T must stay within 10 %
        over the five corners.
-     - the SKY130 bias study: at tt the current through R1 is 1.411 times Vt ln(K)/R1 (K = 8, R1 = 27.3 kOhm from a
-       second simulation of the resistor, 1.0 to 1.5 required), and I_PTAT R1 / T runs from 247 to 266 uV/K, a
-       spread of 7.4 %; tests/test_bias_study.py checks the formula against numbers worked by hand and the ratio
-       on the committed block
+     - the SKY130 bias study (make bias-study on de5bb0d): at tt the current through R1 is 1.411 times Vt ln(K)/R1 (K =
+       8, R1 = 27.3 kOhm from a second simulation of the resistor, 1.0 to 1.5 required), and I_PTAT R1 / T runs from 247
+       to 266 uV/K, a spread of 7.4 %; tests/test_bias_study.py checks the formula against numbers worked by hand and
+       the ratio on the committed block
    * - R30
      - The start-up faults may not be catchable, and the startup reading depended on the time step.
      - medium
@@ -281,17 +283,18 @@ testbench and its one-loop fault. S2 waits for the crossing study and stays list
        decayed over milliseconds while no node moved. Without their start-ups the SKY130 loops stay dead at tt and
        at both cold corners. At 125 C the PTAT loop comes up by itself, and after the 1 ms ramp the Vgs/R loop
        too, but the Vgs/R loop stays dead after the 1 us ramp, so both faults are caught at every corner.
-     - signoff's faults check: startup_removed and startup_one_branch each read started = 0 at all five corners;
-       tests/test_benches.py checks the fixed step and Gear; SG13G2 pending as ``howlgen:bench:sg13g2/startup``
+     - signoff's faults check: startup_removed and startup_one_branch each read started = 0 at all five corners
+       (signoff run on 7815ba9); tests/test_benches.py checks the fixed step and Gear; SG13G2 pending as
+       ``howlgen:bench:sg13g2/startup``
    * - R31
      - Mirror ratios made by scaling the width land in different model bins on SKY130: a 4/1 and an 8/1
        pfet_01v8 as a 1 : 2 mirror gave 1.63.
      - high
      - Every ratio, in the bias block, the core and the mirror array, is made of repeated unit devices of one W and
        one L.
-     - the branch table of the SKY130 bias study (pfet units of 4/2, nfet units of 10/2, the PTAT pair at 1 : 8
-       units, every group of one size) and the core's mirror at 1 : 6 : 29 units of 10/2; the mirror array's LVS
-       sizes are pending as ``howlgen:prim:*/mirror_array``
+     - the branch table of the SKY130 bias study on de5bb0d (pfet units of 4/2, nfet units of 10/2, the PTAT pair at 1 :
+       8 units, every group of one size) and the core's mirror at 1 : 6 : 29 units of 10/2; the mirror array's LVS sizes
+       are pending as ``howlgen:prim:*/mirror_array``
    * - R32
      - The Vgs/R loop with a PMOS diode stacked over the NMOS has no headroom at ss_cold, and the level shift that
        fixes it made the loop ring.
@@ -300,8 +303,8 @@ testbench and its one-loop fault. S2 waits for the crossing study and stays list
        (0.69 V), more than 1.8 V. MPd's gate is driven through an nfet follower from its drain instead. That loop
        rang (58 % overshoot for a 50 nA step at tt with a 10/10 nfet on y), and at 0.9 VDD without a capacitor it
        ran as a relaxation oscillator. Two 10/10 nfet capacitors on d slow the path that feeds y back in phase.
-     - the SKY130 bias study's step table: overshoot 0.0 % (PTAT) and 0.2 to 0.7 % (Vgs/R) at the five corners,
-       with the transient's final change within 0.05 % of two DC operating points, run in CI by
+     - the SKY130 bias study's step table (make bias-study on de5bb0d): overshoot 0.0 % (PTAT) and 0.2 to 0.7 % (Vgs/R)
+       at the five corners, with the transient's final change within 0.05 % of two DC operating points, run in CI by
        tests/test_bias_study.py; SG13G2 pending as ``howlgen:cell:sg13g2/bias``
 
 Sizing of the SKY130 core
@@ -366,10 +369,10 @@ formula beside it.
 
 Two things in the runs needed a change of the benches. With the trapezoidal rule, the SG13G2 slew copy at ss_cold
 rang at the numerical noise level once settled and cut the time step to 23 ps, so one corner took 7.5 minutes. The
-bench deck now integrates with Gear's method, which moved no figure of c3 at the five corners by more than one
-unit of its last printed digit (SR- at ff_hot from 26.48 to 26.47 V/us). Some SG13G2 cores also gave a singular first iteration at the node between Rz and Cc,
-which ngspice recovered from by gmin stepping with a warning that the runs count as a failure. A shunt of 1 TOhm on
-every node of every sizing deck removes it.
+bench deck now integrates with Gear's method, which moved no figure of c3 at the five corners by more than one unit
+of its last printed digit (SR- at ff_hot from 26.48 to 26.47 V/us). Some SG13G2 cores also gave a singular first
+iteration at the node between Rz and Cc, which ngspice recovered from by gmin stepping with a warning that the runs
+count as a failure. A shunt of 1 TOhm on every node of every sizing deck removes it.
 
 At 1.08 V the step's top end lies 4 mV inside the tracking window at ss_hot and 27 mV at ff_hot, against 50 mV.
 The window there runs from 0.311 to 0.714 V at ss_hot and from 0.350 to 0.806 V at ss_cold, so ss_hot needs Vcm at
@@ -395,12 +398,13 @@ The stacked Vgs/R loop does not fit, as that run found. At ss_cold a 4/2 PMOS di
 NMOS 0.69 V, more than 1.8 V together. MPd's gate is driven from its drain through an nfet follower, so its drain
 sits one nfet Vgs above the gate, and the loop then rang, as R32 records, until the capacitance went on d.
 
-In exploration runs of the committed block with every start-up device left out, neither loop started at tt or at
-the cold corners, at 1.62 or 1.8 V. At 125 C the PTAT loop came up by itself after both ramps, and the Vgs/R loop
-after the 1 ms ramp, where the feasibility run saw no loop start at any corner. We did not find which leakage starts
-them. Both faults are still caught at every corner, since the Vgs/R loop stays dead after the 1 us ramp. The feasibility block's pull-up carried 2.4 % of its loop at tt. Ours is a chain of ten 0.42/20 pfets whose
-gates sit on the loop's own NMOS gate, so the pull-up weakens as the loop comes up. It carries 0.23 % (PTAT) and
-0.32 % (Vgs/R) of the loop's branch at tt, and at most 1.44 % at ff_hot and 1.98 V.
+In exploration runs of the committed block with every start-up device left out, neither loop started at tt or at the
+cold corners, at 1.62 or 1.8 V. At 125 C the PTAT loop came up by itself after both ramps, and the Vgs/R loop after
+the 1 ms ramp, where the feasibility run saw no loop start at any corner. We did not find which leakage starts them.
+Both faults are still caught at every corner, since the Vgs/R loop stays dead after the 1 us ramp. The feasibility
+block's pull-up carried 2.4 % of its loop at tt. Ours is a chain of ten 0.42/20 pfets whose gates sit on the loop's
+own NMOS gate, so the pull-up weakens as the loop comes up. It carries 0.23 % (PTAT) and 0.32 % (Vgs/R) of the
+loop's branch at tt, and at most 1.44 % at ff_hot and 1.98 V.
 
 With two units of each loop in the output and a PTAT share of one half (about 2.5 uA a unit), the output was 0.940,
 0.888, 1.097 and 1.168 of tt. That is on the safe side of the law everywhere but ss_cold (0.1 % under), with 1 % left
