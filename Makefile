@@ -9,8 +9,9 @@ XSCHEM ?= xschem
 KITS := sky130 sg13g2
 
 sky130_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+sg13g2_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 sky130_PAIRS := pair_cc_n pair_cc_p pair_cc_load pair_cc_sink
-sg13g2_PAIRS :=
+sg13g2_PAIRS := pair_cc_n pair_cc_p pair_cc_load pair_cc_sink pair_cc_small
 
 PAIRS := $(foreach kit,$(KITS),$(foreach cell,$($(kit)_PAIRS),build/$(kit)/$(cell).gds))
 LAYOUT_SOURCES := $(wildcard layout/*.tcl layout/lib/*.tcl layout/prim/*.tcl layout/kit/*.tcl)
@@ -41,9 +42,7 @@ all: $(KITS)
 
 sky130: $(filter build/sky130/%,$(PAIRS) $(BENCHES))
 
-# the SG13G2 kit file and cells come later; nothing to draw yet
-sg13g2:
-	@echo "sg13g2: no cells yet (see signoff/pending)"
+sg13g2: $(filter build/sg13g2/%,$(PAIRS) $(BENCHES))
 
 # pair test cells
 build/%.gds: netlist/%.spice layout/tests/pair_cc.tcl $(LAYOUT_SOURCES)

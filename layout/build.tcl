@@ -13,8 +13,9 @@ if {[catch {
     if {[file tail $out] ne $cell} {
         error "output $out is not named after cell $cell"
     }
-    foreach file {lib/kit.tcl lib/netlist.tcl lib/pattern.tcl prim/route.tcl prim/mos_row.tcl prim/pair_cc.tcl prim/guard_ring.tcl} {
-        source [file join $root layout $file]
+    # every library file and primitive; each only defines procedures, so the order does not matter
+    foreach file [lsort [concat [glob [file join $root layout lib *.tcl]] [glob [file join $root layout prim *.tcl]]]] {
+        source $file
     }
     kit::load $env(HOWLGEN_KIT)
     if {[tech name] ne [kit::get tech]} {

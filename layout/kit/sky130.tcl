@@ -59,7 +59,9 @@ kit::define sky130 {
         m1.space 0.14
         m1.area 0.083
         via1.width 0.26
+        via1.m1.enc 0
         via1.m1.enc.end 0.03
+        via1.m2.enc 0
         via1.m2.enc.end 0.03
         m2.width 0.14
         m2.space 0.14

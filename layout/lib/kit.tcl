@@ -58,7 +58,25 @@ proc kit::Section {section key what} {
     return [dict get $table $key]
 }
 
-proc kit::rule {key} { return [kit::Section rules $key rule] }
+# a rule's value; a kit file may give a rule as {value name}, with the name of the same rule in the kit's own deck
+proc kit::rule {key} {
+    set entry [kit::Section rules $key rule]
+    set value [lindex $entry 0]
+    if {[llength $entry] > 2 || ![string is double -strict $value]} {
+        error "kit [kit::name] gives rule '$key' as '$entry', not a number with an optional name"
+    }
+    return $value
+}
+
+# a rule's key for messages, with the kit's own name for it where the kit file gives one
+proc kit::cite {key} {
+    set entry [kit::Section rules $key rule]
+    if {[llength $entry] == 2} {
+        return "$key ([lindex $entry 1])"
+    }
+    return $key
+}
+
 proc kit::layer {key} { return [kit::Section layers $key layer] }
 proc kit::stack {key} { return [kit::Section stacks $key "contact stack"] }
 
@@ -89,4 +107,10 @@ proc kit::is_device {model} {
 proc kit::snap {value} {
     set grid [kit::get grid]
     return [expr {round($value / $grid) * $grid}]
+}
+
+# round up to the kit's grid, for a length that a rule sets as a least value
+proc kit::ceil {value} {
+    set grid [kit::get grid]
+    return [expr {ceil($value / $grid - 1e-6) * $grid}]
 }

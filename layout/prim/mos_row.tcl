@@ -17,21 +17,22 @@ proc mos_row {type row nets w l} {
     set cont [kit::rule cont.width]
     set gate_space [kit::rule cont.gate.space]
     set enc_end [kit::rule diff.cont.enc.end]
-    set via [kit::rule via1.width]
     set metal [route::contact_metal]
+    set strap [expr {max([route::via1_wire m1], $cont + 2 * [dict get [lindex [kit::stack contact] end] side])}]
 
     # pitch along the row
     set sd [expr {max($cont + 2 * $gate_space, [kit::rule poly.space])}]
     set end [expr {max([kit::rule diff.gate.ext], $gate_space + $cont + [kit::rule diff.cont.enc])}]
     set pitch [expr {$l + $sd}]
     if {$w - 2 * $enc_end < $cont} {
-        error "W = $w um is too narrow for a diffusion contact"
+        error "W = $w um is too narrow for a diffusion contact, which needs at least [format %.3f [expr {$cont + 2 * $enc_end}]]\
+            um by [kit::cite cont.width] and [kit::cite diff.cont.enc.end]"
     }
     if {$l < [kit::rule poly.width]} {
-        error "L = $l um is below the kit's poly width"
+        error "L = $l um is under [kit::cite poly.width], [kit::rule poly.width] um"
     }
-    if {$pitch - $via < [kit::rule m1.space]} {
-        error "L = $l um leaves no room between the metal straps"
+    if {$pitch - $strap < [kit::rule m1.space]} {
+        error "L = $l um leaves less than [kit::cite m1.space] between the metal straps"
     }
 
     # gate contact height: clear of the diffusion and of every strap metal below it
@@ -44,7 +45,9 @@ proc mos_row {type row nets w l} {
     set pc_y0 [kit::snap [expr {$w + $gap}]]
     set head_half [expr {max($l, $cont + 2 * [kit::rule poly.cont.enc]) / 2.0}]
     if {$head_half > $l / 2.0 && $pitch - 2 * $head_half < [kit::rule poly.space]} {
-        error "L = $l um is too short for gate heads at this pitch"
+        set least [expr {[kit::rule poly.space] + 2 * $head_half - $sd}]
+        error "L = $l um is too short for gate heads at this pitch, which need at least [format %.3f $least] um by\
+            [kit::cite poly.space], [kit::cite cont.width] and [kit::cite poly.cont.enc]"
     }
     set head_y0 [expr {$pc_y0 - [kit::rule poly.cont.enc.end]}]
     set head_y1 [expr {$pc_y0 + $cont + [kit::rule poly.cont.enc.end]}]
@@ -83,7 +86,7 @@ proc mos_row {type row nets w l} {
             }
             set box [list [expr {$xc - $cont / 2.0}] $enc_end [expr {$xc + $cont / 2.0}] [expr {$w - $enc_end}]]
             lassign [route::contact diff.$type $box y] mx0 my0 mx1 my1
-            set half [expr {max($via, $mx1 - $mx0) / 2.0}]
+            set half [expr {max($strap, $mx1 - $mx0) / 2.0}]
             set column [list [expr {$xc - $half}] $my0 [expr {$xc + $half}] $my1]
             route::rect $metal {*}$column
             lappend columns $column

@@ -16,6 +16,8 @@ proc pair_cc {a b} {
     set l [dict get $a l]
     set via [kit::rule via1.width]
     set half [expr {$via / 2.0}]
+    set wire [expr {[route::via1_wire m1] / 2.0}]
+    set track [expr {[route::via1_wire m2] / 2.0}]
     set m1_end [kit::rule via1.m1.enc.end]
     set m2_end [kit::rule via1.m2.enc.end]
     set m1_space [kit::rule m1.space]
@@ -56,36 +58,45 @@ proc pair_cc {a b} {
     set last_column [dict get [lindex [dict get [lindex $placed 0] geometry regions] end] column]
     set x_min [lindex $first_column 0]
     set x_max [lindex $last_column 2]
-    set step [expr {$via + $m1_space}]
+    set step [expr {2 * $wire + $m1_space}]
     set left [dict create]
     set right [dict create]
     foreach k {0 1 2} net [list [dict get $a d] [dict get $a s] [dict get $a g]] {
-        dict set left $net [expr {$x_min - $m1_space - $half - $k * $step}]
+        dict set left $net [expr {$x_min - $m1_space - $wire - $k * $step}]
     }
     foreach k {0 1 2} net [list [dict get $b d] [dict get $b s] [dict get $b g]] {
-        dict set right $net [expr {$x_max + $m1_space + $half + $k * $step}]
+        dict set right $net [expr {$x_max + $m1_space + $wire + $k * $step}]
     }
 
     # tracks over each row and beside it, with vias to straps and gate pads
     set risers [dict create]
+    set gate_risers {}
     set ties {}
     foreach spec $placed {
         set geometry [dict get $spec geometry]
         route::frame 0 [dict get $spec y] [dict get $spec mirror]
         set nets [dict get $spec sd]
-        set lo [expr {$m1_end + $half}]
-        set hi [expr {$w - $m1_end - $half}]
+        # the tracks' vias keep their m1 inside the straps
+        lassign [dict get [lindex [dict get $geometry regions] 0] column] - strap_y0 - strap_y1
+        set lo [expr {$strap_y0 + $m1_end + $half}]
+        set hi [expr {$strap_y1 - $m1_end - $half}]
+        set spacing [expr {[route::via1_wire m2] + [kit::rule m2.space]}]
         set pitch [expr {($hi - $lo) / ([llength $nets] - 1)}]
-        if {$pitch < $via + [kit::rule m2.space]} {
-            error "W = $w um is too narrow for [llength $nets] tracks over the row"
+        if {$pitch < $spacing} {
+            set least [expr {$w - ($hi - $lo) + ([llength $nets] - 1) * $spacing}]
+            error "W = $w um is too narrow for [llength $nets] m2 tracks over the row, which need at least\
+                [format %.3f $least] um by [kit::cite via1.width], [kit::cite via1.m1.enc.end] and\
+                [kit::cite m2.space]"
         }
         set tracks {}
         foreach net $nets k {0 1 2} {
             lappend tracks $net [kit::snap [expr {$lo + $k * $pitch}]]
         }
         set pc_y0 [dict get $geometry pc_y0]
-        set t0 [kit::snap [expr {$pc_y0 + [kit::rule cont.width] / 2.0}]]
-        set t1 [expr {$t0 + $via + [kit::rule m2.space]}]
+        # the first gate track sits on the gate pads, and its vias' m1 keeps clear of the straps below them
+        set t0 [expr {max([kit::snap [expr {$pc_y0 + [kit::rule cont.width] / 2.0}]],
+            [kit::ceil [expr {$strap_y1 + $m1_space + $half + $m1_end}]])}]
+        set t1 [expr {$t0 + [route::via1_wire m2] + [kit::rule m2.space]}]
         lassign [dict get $spec gates] first_gate other_gate
         set gate_tracks [list $first_gate $t0]
         if {$other_gate ne $first_gate} {
@@ -115,9 +126,12 @@ proc pair_cc {a b} {
                 lappend ties [dict create side $side x $ex y0 $ey0 y1 $ey1]
                 continue
             }
+            # the riser from the gate pad runs past its track where the kit's least m1 area needs it
             set y [dict get $gate_tracks [dict get $devices $letter g]]
             set pad [dict get $finger pad]
-            route::rect m1 [expr {$xc - $half}] [lindex $pad 1] [expr {$xc + $half}] [expr {$y + $half + $m1_end}]
+            set y0 [expr {min([lindex $pad 1], $y - $half - $m1_end)}]
+            set y1 [expr {max($y + $half + $m1_end, $y0 + [kit::ceil [expr {[kit::rule m1.area] / (2 * $wire)}]])}]
+            lappend gate_risers [route::rect m1 [expr {$xc - $wire}] $y0 [expr {$xc + $wire}] $y1]
             route::via1 $xc $y y x
         }
 
@@ -134,7 +148,7 @@ proc pair_cc {a b} {
                     set x1 [expr {max($x1, $x + $half + $m2_end)}]
                 }
             }
-            route::rect m2 $x0 [expr {$y - $half}] $x1 [expr {$y + $half}]
+            route::rect m2 $x0 [expr {$y - $track}] $x1 [expr {$y + $track}]
         }
     }
 
@@ -151,14 +165,18 @@ proc pair_cc {a b} {
             }
             set ys [dict get $risers $net]
             set reach [expr {$half + $m1_end}]
-            set box [route::rect m1 [expr {$x - $half}] [expr {[tcl::mathfunc::min {*}$ys] - $reach}] \
-                [expr {$x + $half}] [expr {[tcl::mathfunc::max {*}$ys] + $reach}]]
+            set box [route::rect m1 [expr {$x - $wire}] [expr {[tcl::mathfunc::min {*}$ys] - $reach}] \
+                [expr {$x + $wire}] [expr {[tcl::mathfunc::max {*}$ys] + $reach}]]
             if {![dict exists $labels $net]} {
                 dict set labels $net $box
             }
             set y_lo [expr {min($y_lo, [lindex $box 1])}]
             set y_hi [expr {max($y_hi, [lindex $box 3])}]
         }
+    }
+    foreach box $gate_risers {
+        set y_lo [expr {min($y_lo, [lindex $box 1])}]
+        set y_hi [expr {max($y_hi, [lindex $box 3])}]
     }
 
     # room for the ring: a dummy's gate tie fits between the outer riser and the ring
@@ -168,14 +186,14 @@ proc pair_cc {a b} {
     }
     set side_margin [expr {max([kit::rule diff.tap.space], $tie_room + [kit::rule cont.width] + [kit::rule polycont.tap.space])}]
     set end_margin [expr {max([kit::rule diff.tap.space], $m1_space)}]
-    set x_left [expr {[tcl::mathfunc::min {*}[dict values $left]] - $half - $side_margin}]
-    set x_right [expr {[tcl::mathfunc::max {*}[dict values $right]] + $half + $side_margin}]
+    set x_left [expr {[tcl::mathfunc::min {*}[dict values $left]] - $wire - $side_margin}]
+    set x_right [expr {[tcl::mathfunc::max {*}[dict values $right]] + $wire + $side_margin}]
     set box [list [kit::snap $x_left] [kit::snap [expr {$y_lo - $end_margin}]] \
         [kit::snap $x_right] [kit::snap [expr {$y_hi + $end_margin}]]]
 
     # risers on the bulk's net run on to the box's top and bottom edges, where the ring's metal starts
     foreach x $rail_risers {
-        route::rect m1 [expr {$x - $half}] [lindex $box 1] [expr {$x + $half}] [lindex $box 3]
+        route::rect m1 [expr {$x - $wire}] [lindex $box 1] [expr {$x + $wire}] [lindex $box 3]
     }
 
     return [dict create box $box labels $labels ties $ties rows [list $top $bottom]]

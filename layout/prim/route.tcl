@@ -78,14 +78,20 @@ proc route::contact_metal {} {
     return [dict get [lindex [kit::stack contact] end] metal]
 }
 
-# via from m1 to m2 centred at X Y, each metal enclosed along its own direction
+# via from m1 to m2 centred at X Y, each metal enclosed along its own direction by its end rule and across it by
+# its side rule
 proc route::via1 {x y m1dir m2dir} {
     set half [expr {[kit::rule via1.width] / 2.0}]
     set cut [list [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]]
     route::rect via1 {*}$cut
-    route::rect m1 {*}[route::grow $cut $m1dir 0 [kit::rule via1.m1.enc.end]]
-    route::rect m2 {*}[route::grow $cut $m2dir 0 [kit::rule via1.m2.enc.end]]
+    route::rect m1 {*}[route::grow $cut $m1dir [kit::rule via1.m1.enc] [kit::rule via1.m1.enc.end]]
+    route::rect m2 {*}[route::grow $cut $m2dir [kit::rule via1.m2.enc] [kit::rule via1.m2.enc.end]]
     return $cut
+}
+
+# width of a wire of metal LEVEL (m1 or m2) that just covers a via1 across it
+proc route::via1_wire {level} {
+    return [expr {[kit::rule via1.width] + 2 * [kit::rule via1.$level.enc]}]
 }
 
 # label TEXT on layer KEY over a box in cell coordinates, made a port
