@@ -10,7 +10,7 @@ KITS := sky130 sg13g2
 
 sky130_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 sg13g2_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-sky130_PAIRS := pair_cc_n pair_cc_p pair_cc_load pair_cc_sink
+sky130_PAIRS := pair_cc_n pair_cc_p pair_cc_load pair_cc_sink pair_cc_small
 sg13g2_PAIRS := pair_cc_n pair_cc_p pair_cc_load pair_cc_sink pair_cc_small
 
 PAIRS := $(foreach kit,$(KITS),$(foreach cell,$($(kit)_PAIRS),build/$(kit)/$(cell).gds))
