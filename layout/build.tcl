@@ -2,6 +2,7 @@
 # Any Tcl error ends Magic with exit status 1, so make sees a failed layout.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+set label [expr {[info exists env(HOWLGEN_CELL)] ? $env(HOWLGEN_CELL) : "build"}]
 if {[catch {
     foreach name {KIT CELL SCRIPT OUT} {
         if {![info exists env(HOWLGEN_$name)]} {
@@ -31,7 +32,7 @@ if {[catch {
     save [file tail $out]
     gds write [file tail $out].gds
 } message]} {
-    puts stderr "howlgen: $env(HOWLGEN_CELL): $message"
+    puts stderr "howlgen: $label: $message"
     puts stderr $::errorInfo
     exit 1
 }

@@ -88,7 +88,7 @@ def test_kit_file_with_an_unknown_finger_convention_fails(tcl):
     assert outcome == (False, "kit file for nokit gives fingers 'nf', not m or ng")
 
 
-# SG13G2, whose layers and rules are not written yet
+# SG13G2
 
 def test_sg13g2_names_its_tech_unit_and_grid(tcl):
     outcome = tcl("list [kit::name] [kit::get tech] [kit::get unit] [kit::get grid]", kit="sg13g2")
@@ -105,23 +105,24 @@ def test_sg13g2_devices(tcl, model, device):
     assert tcl(f"kit::device {model}", kit="sg13g2") == (True, device)
 
 
-@pytest.mark.parametrize("lookup, message", [
-    ("kit::rule poly.width", "kit sg13g2 has no rule 'poly.width'"),
-    ("kit::layer m1", "kit sg13g2 has no layer 'm1'"),
-    ("kit::stack contact", "kit sg13g2 has no contact stack 'contact'"),
+@pytest.mark.parametrize("rule, value", [
+    ("poly.width", 0.13),
+    ("diff.space", 0.21),
+    ("m1.space", 0.18),
+    ("via1.width", 0.2),
+    ("via1.m1.enc", 0.005),
 ])
-def test_sg13g2_lookups_fail_naming_the_kit(tcl, lookup, message):
-    assert tcl(lookup, kit="sg13g2") == (False, message)
+def test_sg13g2_rule_returns_the_value_of_its_magic_drc_section(tcl, rule, value):
+    outcome = tcl(f"kit::rule {rule}", kit="sg13g2")
+    assert outcome.ok, outcome.text
+    assert float(outcome.text) == value
 
 
-# each generator's first lookup; no Magic call comes before it
-@pytest.mark.parametrize("command, rule", [
-    ("mos_row n DAD {vss vss vss vss} 1 1", "cont.width"),
-    ("guard_ring n {0 0 10 10}", "cont.width"),
-    ("set core [netlist::read [file join $root netlist sg13g2 opamp_core.spice] opamp_core]\n"
-     "pair_cc [netlist::mos $core xm3] [netlist::mos $core xm4]", "via1.width"),
-])
-def test_sg13g2_generators_stop_at_their_first_lookup(tcl, command, rule):
-    sources = "".join(f"source [file join $root layout prim {name}.tcl]\n"
-                      for name in ("route", "mos_row", "pair_cc", "guard_ring"))
-    assert tcl(sources + command, kit="sg13g2") == (False, f"kit sg13g2 has no rule '{rule}'")
+@pytest.mark.parametrize("key, layer", [("m1", "metal1"), ("tap.p", "psubdiff"), ("cont.diff.n", "ndiffc")])
+def test_sg13g2_layers(tcl, key, layer):
+    assert tcl(f"kit::layer {key}", kit="sg13g2") == (True, layer)
+
+
+def test_sg13g2_contact_lands_on_metal1_with_no_local_interconnect(tcl):
+    outcome = tcl("list [llength [kit::stack contact]] {*}[lindex [kit::stack contact] 0]", kit="sg13g2")
+    assert outcome == (True, "1 metal m1 side 0 end 0.05")

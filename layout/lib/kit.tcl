@@ -114,3 +114,8 @@ proc kit::ceil {value} {
     set grid [kit::get grid]
     return [expr {ceil($value / $grid - 1e-6) * $grid}]
 }
+
+# VALUE under LEAST by more than rounding, for a size checked against a rule
+proc kit::under {value least} {
+    return [expr {$value < $least - 1e-9}]
+}

@@ -24,14 +24,14 @@ proc mos_row {type row nets w l} {
     set sd [expr {max($cont + 2 * $gate_space, [kit::rule poly.space])}]
     set end [expr {max([kit::rule diff.gate.ext], $gate_space + $cont + [kit::rule diff.cont.enc])}]
     set pitch [expr {$l + $sd}]
-    if {$w - 2 * $enc_end < $cont} {
+    if {[kit::under [expr {$w - 2 * $enc_end}] $cont]} {
         error "W = $w um is too narrow for a diffusion contact, which needs at least [format %.3f [expr {$cont + 2 * $enc_end}]]\
             um by [kit::cite cont.width] and [kit::cite diff.cont.enc.end]"
     }
-    if {$l < [kit::rule poly.width]} {
+    if {[kit::under $l [kit::rule poly.width]]} {
         error "L = $l um is under [kit::cite poly.width], [kit::rule poly.width] um"
     }
-    if {$pitch - $strap < [kit::rule m1.space]} {
+    if {[kit::under [expr {$pitch - $strap}] [kit::rule m1.space]]} {
         error "L = $l um leaves less than [kit::cite m1.space] between the metal straps"
     }
 
@@ -44,7 +44,7 @@ proc mos_row {type row nets w l} {
     }
     set pc_y0 [kit::snap [expr {$w + $gap}]]
     set head_half [expr {max($l, $cont + 2 * [kit::rule poly.cont.enc]) / 2.0}]
-    if {$head_half > $l / 2.0 && $pitch - 2 * $head_half < [kit::rule poly.space]} {
+    if {$head_half > $l / 2.0 && [kit::under [expr {$pitch - 2 * $head_half}] [kit::rule poly.space]]} {
         set least [expr {[kit::rule poly.space] + 2 * $head_half - $sd}]
         error "L = $l um is too short for gate heads at this pitch, which need at least [format %.3f $least] um by\
             [kit::cite poly.space], [kit::cite cont.width] and [kit::cite poly.cont.enc]"

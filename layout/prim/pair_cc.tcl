@@ -82,7 +82,7 @@ proc pair_cc {a b} {
         set hi [expr {$strap_y1 - $m1_end - $half}]
         set spacing [expr {[route::via1_wire m2] + [kit::rule m2.space]}]
         set pitch [expr {($hi - $lo) / ([llength $nets] - 1)}]
-        if {$pitch < $spacing} {
+        if {[kit::under $pitch $spacing]} {
             set least [expr {$w - ($hi - $lo) + ([llength $nets] - 1) * $spacing}]
             error "W = $w um is too narrow for [llength $nets] m2 tracks over the row, which need at least\
                 [format %.3f $least] um by [kit::cite via1.width], [kit::cite via1.m1.enc.end] and\
