@@ -5,9 +5,9 @@ guard rings and, later, mirror, MIM and resistor arrays. We prove them on a two-
 block, drawn on SKY130 and on SG13G2 from the same generator code. A generator reads device sizes from the block's
 SPICE schematic and every layer and rule from a kit file under layout/kit/, so no primitive names a kit.
 
-At present the SKY130 kit file, two test cells of the common-centroid pair, the sized op-amp cores of both kits, and
-the SKY130 bias block with the op-amp's top netlist and its startup and supply testbenches are built. Everything else
-of the plan stands in signoff/pending, which CI prints.
+At present the kit files of both kits, five test cells of the common-centroid pair in its guard ring on each kit, the
+sized op-amp cores of both kits, and the SKY130 bias block with the op-amp's top netlist and its startup and supply
+testbenches are built. Everything else of the plan stands in signoff/pending, which CI prints.
 
 ## On a fresh machine
 
@@ -80,19 +80,19 @@ make netlists each into build/KIT/bench/NAME.spice with xschem in batch, and sig
 
 | path | contents |
 |---|---|
-| layout/kit/sky130.tcl | Magic layer names, rules and device models of SKY130 |
+| layout/kit/sky130.tcl, layout/kit/sg13g2.tcl | Magic layer names, rules, contact stack, device models and finger convention of each kit |
 | layout/lib/ | kit lookup, SPICE netlist reader, finger patterns |
-| layout/prim/ | mos_row, pair_cc, guard_ring, route: one proc a file |
+| layout/prim/ | mos_row, pair_cc, guard_ring, route: one proc a file, all sourced by layout/build.tcl |
 | layout/tests/pair_cc.tcl | test cell of a pair in its guard ring, sized from its schematic |
 | layout/build.tcl | Magic batch driver that draws one cell and writes .mag and GDS |
 | netlist/sky130/ | hand-written SPICE schematics of the test cells, the op-amp core, the bias block and the op-amp |
+| netlist/sg13g2/ | the SG13G2 test cells, op-amp core and its cascode gate generators |
 | bench/sky130/ | xschem testbenches |
 | xschem/ | the project's xschem symbols and the xschemrc that make uses |
-| netlist/sg13g2/ | the SG13G2 op-amp core and its cascode gate generators |
 | sizing/ | the sizing script and the bias study (Python), the law and the recorded attempts of each kit |
 | signoff/ | sign-off configurations, locked limits and the pending list |
 | tools/cell_size.py | width, height and area of a GDS cell |
-| doc/ | design review table and primitive sizes |
+| doc/ | design review table, the primitives with their least sizes and cell sizes, generated reports |
 | tests/ | pytest tests of the Tcl libraries, the sizing script and the tools |
 
 A cell is drawn by hand with, for example:
@@ -101,6 +101,8 @@ A cell is drawn by hand with, for example:
 HOWLGEN_KIT=sky130 HOWLGEN_CELL=pair_cc_n HOWLGEN_SCRIPT=layout/tests/pair_cc.tcl HOWLGEN_OUT=build/sky130/pair_cc_n \
     magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/build.tcl
 ```
+
+On SG13G2 the kit is sg13g2 and Magic takes the kit's $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc.
 
 ## Not done
 
