@@ -59,6 +59,11 @@ def test_length_just_under_the_least_is_refused_naming_the_rule(tcl, kit, messag
     assert tcl(pair(kit, LEAST[kit]["w"], l), kit=kit) == (False, message)
 
 
+def test_sky130_length_under_its_poly_width_is_refused_naming_the_rule(tcl):
+    assert tcl(pair("sky130", LEAST["sky130"]["w"], 0.145), kit="sky130") == (
+        False, "L = 0.145 um is under poly.width, 0.15 um")
+
+
 @pytest.mark.parametrize("kit, message", [
     ("sky130", "W = 0.285 um is too narrow for a diffusion contact, which needs at least 0.290 um by "
                "cont.width and diff.cont.enc.end"),

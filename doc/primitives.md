@@ -7,6 +7,13 @@ width and m the finger count, and on SG13G2 W is the device's total width and ng
 the whole device). Under both, the reader hands the generators a finger's W and the finger count, and it refuses a
 parameter that the kit's convention does not read, such as nf on SKY130 or mult on SG13G2.
 
+A kit file gives each rule as the value in the Magic DRC section of the kit's tech file, and on SG13G2 also the
+name of the same rule in the kit's KLayout deck (`poly.width {0.13 Gat.a}`), which the generators' messages quote.
+The two kits differ in more than numbers. SKY130 contacts land on local interconnect and reach metal 1 through a
+second cut, while SG13G2 contacts land on Metal1 directly, so the kit file's contact stack has two levels on SKY130
+and one on SG13G2. Magic draws an SG13G2 via1 as the 0.19 um cut with 5 nm of metal round it, so metal 1 must enclose
+it by 5 nm more on every side (`via1.m1.enc`), where SKY130 needs nothing on the sides.
+
 ## mos_row
 
 A row is a string of fingers, one letter a device and D for a dummy, for example DABBAD. Neighbouring fingers share
@@ -24,7 +31,10 @@ Device A's risers on m1 sit at the left end and B's at the right, so both halves
 With two fingers a device the rows are AB over BA, which is common-centroid across the two rows.
 
 When both gates sit on one net, as in a mirror load, a single gate track serves both devices, and a diode's drain
-and gate share one riser. A diffusion region on the bulk's net must be tied to the ring, or a load's sources on vdd
+and gate share one riser. The first gate track sits on the gate pads, or higher where its vias' metal 1 would
+otherwise come closer than the m1 spacing to the straps below, which happens on SG13G2 at short L. A gate's riser
+from its pad runs on past its track where it would be under the kit's least m1 area (SG13G2's 0.09 um2 needs 0.43 um
+of a 0.21 um riser), and the pair's box grows to take it in. A diffusion region on the bulk's net must be tied to the ring, or a load's sources on vdd
 float. Where the bulk is a terminal of the pair (the source of a load on vdd or of a sink on vss), every region on
 that net, the dummy islands' included, gets a via onto the net's track, and the net's risers run on to the top and
 bottom edges of the box that the pair returns, which is where the ring's metal starts. Where the bulk is no terminal,
@@ -36,17 +46,49 @@ A tap ring around a given box: p-tap for an NMOS pair, n-tap in an n-well for a 
 along its length and carries the contact stack's metals up to m1. The dummies' gates run on poly under the risers to
 a contact just inside the ring, and their metal joins the ring there.
 
+## Least sizes
+
+pair_cc refuses a size it cannot draw before it paints anything, and each message names the rules that set the
+limit. The least sizes below are those of the test cells pair_cc_small, which pass signoff's drc, lvs and pex on each
+kit. W is a finger's width. On SG13G2 it is the netlist's W over ng, which must lie on the 5 nm grid.
+
+| kit | least finger W (um) | set by | least L (um) | set by |
+|---|---|---|---|---|
+| SKY130 | 1.12 | three m2 tracks over each row (via1.width, via1.m1.enc.end, m2.space) | 0.20 | gate heads at the finger pitch (poly.space, cont.width, poly.cont.enc) |
+| SG13G2 | 1.15 | three m2 tracks over each row (V1.a, V1.c1, M2.b) | 0.13 | poly.width (Gat.a) |
+
+SKY130's own least L of 0.15 um is refused, because a gate head wide enough for its contact then comes closer than
+the poly spacing to the next finger's head. The sizes under the least are refused with these messages.
+
+| kit | size | message |
+|---|---|---|
+| SKY130 | W under 0.29 um | W = 0.285 um is too narrow for a diffusion contact, which needs at least 0.290 um by cont.width and diff.cont.enc.end |
+| SKY130 | W from 0.29 to 1.12 um | W = 1.115 um is too narrow for 3 m2 tracks over the row, which need at least 1.120 um by via1.width, via1.m1.enc.end and m2.space |
+| SKY130 | L under 0.15 um | L = 0.145 um is under poly.width, 0.15 um |
+| SKY130 | L from 0.15 to 0.20 um | L = 0.195 um is too short for gate heads at this pitch, which need at least 0.200 um by poly.space, cont.width and poly.cont.enc |
+| SG13G2 | W under 0.30 um | W = 0.295 um is too narrow for a diffusion contact, which needs at least 0.300 um by cont.width (Cnt.a) and diff.cont.enc.end (Cnt.c) |
+| SG13G2 | W from 0.30 to 1.15 um | W = 1.145 um is too narrow for 3 m2 tracks over the row, which need at least 1.150 um by via1.width (V1.a), via1.m1.enc.end (V1.c1) and m2.space (M2.b) |
+| SG13G2 | L under 0.13 um | L = 0.125 um is under poly.width (Gat.a), 0.13 um |
+| SG13G2 | a finger W off the grid | netlist:line: transistor xa has W a finger of 1.1525 um (W over ng=2), off the kit's 0.005 um grid |
+| both | an odd finger count | a common-centroid pair splits each device over two rows, so its finger count must be even, not 3 |
+
+A kit file that lacks a rule or layer which a generator reads fails at that lookup with the kit's and the rule's
+name (`kit sg13g2 has no rule 'poly.endcap'`), and a kit with no kit file fails before Magic draws anything
+(`unknown kit 'nokit': there is no kit file layout/kit/nokit.tcl`).
+
 ## Test cells
 
-| cell | devices | ring |
-|---|---|---|
-| pair_cc_n | 2 x nfet_01v8, W = 2 um, L = 0.5 um, 4 fingers a device | p-tap |
-| pair_cc_p | 2 x pfet_01v8, W = 4 um, L = 1 um, 2 fingers a device | n-tap in n-well |
-| pair_cc_load | the core's mirror load, 2 x pfet_01v8, W = 8 um, L = 0.5 um, 6 fingers a device, sources on vdd | n-tap in n-well |
-| pair_cc_sink | 2 x nfet_01v8, W = 10 um, L = 2 um, 2 fingers a device, sources on vss | p-tap |
+| cell | SKY130 devices | SG13G2 devices | ring |
+|---|---|---|---|
+| pair_cc_n | nfet_01v8, W = 2 um, L = 0.5 um, 4 fingers a device | the core's input pair, sg13_lv_nmos 80/2 um, 10 fingers a device | p-tap |
+| pair_cc_p | pfet_01v8, W = 4 um, L = 1 um, 2 fingers a device | the core's load size, sg13_lv_pmos 20/0.3 um, 2 fingers a device | n-tap in n-well |
+| pair_cc_load | the core's mirror load, pfet_01v8 8/0.5 um a finger, 6 fingers a device, sources on vdd | the core's mirror load, sg13_lv_pmos 20/0.3 um, 2 fingers a device, sources on vdd | n-tap in n-well |
+| pair_cc_sink | nfet_01v8, W = 10 um, L = 2 um, 2 fingers a device, sources on vss | the core's mirror unit twice, sg13_lv_nmos 16/4 um, 2 fingers a device, sources on vss | p-tap |
+| pair_cc_small | nfet_01v8 at the least size, 1.12/0.2 um, 2 fingers a device | sg13_lv_nmos at the least size, 2.3/0.13 um, 2 fingers a device | p-tap |
 
-The first two give the common source a port of its own. The last two put it on the bulk rail, which is the case of
-the op-amp's load and of every mirror.
+SKY130 sizes are a finger's, SG13G2 sizes the device's total. pair_cc_n, pair_cc_p and pair_cc_small give the
+common source a port of its own. pair_cc_load and pair_cc_sink put it on the bulk rail, which is the case of the
+op-amp's load and of every mirror.
 
 The sizes below are those that CI printed on a fresh clone at commit 623b487 (.ci/run, whose `make test` runs
 `signoff run signoff/opamp_sky130.toml` and tools/cell_size.py). The width and height are the GDS bounding box,
@@ -68,5 +110,3 @@ shape on every layer, in a KLayout comparison of each layer's merged region.
 | pair_cc_load | 12.440 | 19.240 | 239.346 | 67.29 |
 | pair_cc_sink | 15.210 | 23.930 | 363.975 | 41.28 |
 
-The SG13G2 kit file names its devices and finger convention but holds no layers or rules yet, so no SG13G2 test
-cell is drawn (see signoff/pending).
