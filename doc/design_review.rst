@@ -8,7 +8,7 @@ script covers. The reviews of the SG13G2 core plans add R13 to R15, R17 to R21 a
 covers. The review of the bias block's plan adds R16 and R30 to R32, which the SKY130 bias study and startup
 testbench cover. The review of the layout plan and of the landed cores adds R37, R38, R41 and R42, and the same
 repair issue added two defects without a number there (S3, the set-up on a fresh machine, and S4, the two long
-report writers).
+report writers). The SG13G2 kit file's work adds R33 and five defects found on the way (S5 to S9).
 Each finding is listed with its failing case, its severity, the fix or the reason for none, and what covers it. Where
 the covering test or run does not exist yet, the row names its key in signoff/pending, so the gap is printed by every
 CI run until it is closed.
@@ -320,9 +320,8 @@ testbench and its one-loop fault. S2 waits for the crossing study and stays list
        onto the net's m2 track, and the net's m1 risers run on to the edge of the pair's box, where the ring's metal
        starts. pair_cc_n and pair_cc_p are drawn exactly as before, shape for shape on every layer. mos_row,
        guard_ring and route leave no other region untied; a mirror array built on mos_row must tie its own.
-     - signoff's drc, lvs and pex on the new test cells pair_cc_load (the core's load) and pair_cc_sink (nfet 10/2,
-       sources on vss), which fail lvs on the old generator; the SG13G2 cells are pending as
-       ``howlgen:prim:sg13g2/pair_cc_load`` and ``howlgen:prim:sg13g2/pair_cc_sink``
+     - signoff's drc, lvs and pex on the test cells pair_cc_load (the core's load) and pair_cc_sink (sources on
+       vss) of both kits; the SKY130 ones fail lvs on the old generator
    * - R38
      - The netlist reader took m as the finger count and ignored ng, which is how the SG13G2 netlists give
        fingers, and it skipped .include. SG13G2 xm1 (w=80u ng=10) read as one 80 um finger, the pair's rows were
@@ -336,8 +335,8 @@ testbench and its one-loop fault. S2 waits for the crossing study and stays list
        and convention only.
      - tests/test_netlist.py reads back the finger count and total W of every transistor of both cores, the SKY130
        bias block and the SG13G2 cascode gate generator against an independent parse of each line, and reads the
-       SKY130 top netlist; 35 of its 81 new cases fail on the old reader; the SG13G2 kit's layers and rules are
-       pending as ``howlgen:kit:sg13g2``
+       SKY130 top netlist; 35 of its 81 new cases fail on the old reader; signoff's lvs on the SG13G2 test cells,
+       whose fingers the generator takes from ng
    * - R41
      - The sizing decks broke the follower's loop with a large inductor and injected at the inverting gate, which
        takes M1's gate off the output node and drops the signal that runs backwards through the pair, so the loop
@@ -397,6 +396,48 @@ testbench and its one-loop fault. S2 waits for the crossing study and stays list
        writers gave the same text, line for line.
      - tests/test_sizing_report.py holds the sizing report's sections once each and in order, with and without the
        bias block
+   * - S5
+     - route.tcl painted a via's metal 1 with no enclosure across its direction, and pair_cc drew every m1 riser one
+       via wide. That is true of SKY130, whose via1 in Magic carries its whole side enclosure, but SG13G2's Magic
+       DRC section asks for 5 nm of metal 1 round the via1 on every side (V1.c less M2.c), so a SKY130 fact sat in
+       two primitives. Found by reading both kits' DRC sections before the SG13G2 kit file was written.
+     - medium
+     - The kit files give the side enclosures (via1.m1.enc, via1.m2.enc; 0 on SKY130, 5 nm and 0 on SG13G2), and
+       a wire that covers a via is route::via1_wire wide. The SKY130 cells are drawn as before, shape for shape on
+       every layer in a KLayout comparison of each layer's merged region.
+     - signoff's drc on the SG13G2 test cells; tests/test_least_sizes.py fails the drawing when the kit file lacks
+       either rule
+   * - S6
+     - A gate riser from its pad to a gate track on the first track is a metal 1 island of its own. On SKY130 it
+       met the least m1 area by 0.2 % (0.0832 against 0.083 um2). On SG13G2 it was 0.21 by 0.29 um (0.061 um2),
+       and signoff's drc failed M1.d (0.09 um2) on all five SG13G2 cells, 2 to 10 times each.
+     - medium
+     - The riser runs on past its track until it meets the kit's m1.area, and the pair's box takes it in, so the
+       ring keeps its distance. SKY130 risers already meet it and are unchanged.
+     - signoff's drc on the SG13G2 test cells
+   * - S7
+     - At L = 0.13 um on SG13G2 the first gate track's vias, which reach 15 nm further than the gate pad, came
+       within 0.171 um of the corners of the neighbouring straps, under the 0.18 um of M1.b. The row's gap is set
+       from the pad alone. signoff's drc failed pair_cc_small with 12 such corners; the longer cells passed, since
+       their straps lie far from the gates.
+     - medium
+     - The first gate track moves up where its vias' metal 1 would come closer than the m1 spacing to the straps'
+       top. On SKY130 the track already clears them and does not move.
+     - signoff's drc on pair_cc_small of SG13G2, at the least L
+   * - S8
+     - The size checks compared floating-point sums exactly, so a pair drawn at exactly the least width (1.15 um
+       written as such) was refused as 1.150 um being under 1.150 um. The netlist reader's snap to the grid hid
+       it on SG13G2, but a SKY130 finger W is taken as written.
+     - low
+     - Every size check allows 1e-9 um of rounding (kit::under).
+     - tests/test_least_sizes.py draws a pair at exactly the least size on both kits and refuses one 5 nm under
+   * - S9
+     - With HOWLGEN_CELL unset, layout/build.tcl's error handler read the same unset variable, so Magic printed
+       "Error parsing" and exited 0. make caught the missing GDS only through its own test of the output file.
+     - low
+     - The handler names the cell only where the variable exists.
+     - tests/test_least_sizes.py runs the build without a cell and with the kit nokit, and expects exit status 1
+       and the message
 
 Sizing of the SKY130 core
 -------------------------
