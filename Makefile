@@ -10,6 +10,7 @@ KITS := sky130 sg13g2
 
 sky130_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 sky130_PAIRS := pair_cc_n pair_cc_p pair_cc_load pair_cc_sink
+sg13g2_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 sg13g2_PAIRS :=
 
 PAIRS := $(foreach kit,$(KITS),$(foreach cell,$($(kit)_PAIRS),build/$(kit)/$(cell).gds))
@@ -21,7 +22,14 @@ XSCHEM_SOURCES := xschem/xschemrc $(wildcard xschem/*.sym)
 SIZING_KITS := sky130 sg13g2
 BIAS ?= real
 
-.PHONY: all test clean sizing attempts venv $(KITS)
+KLAYOUT ?= klayout
+LVS_DECK := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/sg13g2.lvs
+SG13G2_NETLIST ?= netlist/sg13g2
+SG13G2_LVS_RUNS ?= build/sg13g2/lvs_klayout
+LVS_KLAYOUT = $(PYTHON) tools/lvs_klayout.py --deck $(LVS_DECK) --klayout $(KLAYOUT) --layouts build/sg13g2 \
+	--netlists $(SG13G2_NETLIST) --runs $(SG13G2_LVS_RUNS) $(sg13g2_PAIRS)
+
+.PHONY: all test clean sizing attempts venv lvs-klayout $(KITS)
 
 # The Python packages of requirements.txt go into .venv, made again whenever requirements.txt is newer than the
 # mark that the last install left. This is the one set-up path: .ci/run calls it through make test. A PYTHON given
@@ -54,6 +62,11 @@ build/%.gds: netlist/%.spice layout/tests/pair_cc.tcl $(LAYOUT_SOURCES)
 		> $(basename $@).log 2>&1 || { cat $(basename $@).log; exit 1; }
 	@test -s $@
 
+# the kit's KLayout LVS deck on every SG13G2 cell, beside signoff's own LVS; SG13G2_NETLIST names another folder
+# of CELL.spice to judge the same layouts against
+lvs-klayout: $(filter build/sg13g2/%,$(PAIRS)) $(foreach cell,$(sg13g2_PAIRS),$(SG13G2_NETLIST)/$(cell).spice) $(SETUP)
+	$(LVS_KLAYOUT)
+
 # testbench decks of each kit
 # xschem fails without a writable HOME and keeps its recent files there, so it gets a scratch one under build.
 # A symbol it can't find only leaves an IS MISSING comment in the deck, so that comment fails the rule.
@@ -67,7 +80,8 @@ build/$(1)/bench/%.spice: bench/$(1)/%.sch $(XSCHEM_SOURCES)
 endef
 $(foreach kit,$(KITS),$(eval $(call BENCH_RULE,$(kit))))
 
-# every stage runs, and the pending list is printed, even when an earlier one fails
+# every stage runs, and the pending list is printed, even when an earlier one fails. The KLayout LVS stage runs
+# the command of make lvs-klayout, not make itself, since make -n would run a recipe that calls $(MAKE).
 test: all $(SETUP)
 	@status=0; \
 	echo "== pytest"; \
@@ -76,6 +90,8 @@ test: all $(SETUP)
 		echo "== signoff run $$config"; \
 		signoff run $$config || status=1; \
 	done; \
+	echo "== make lvs-klayout"; \
+	$(LVS_KLAYOUT) || status=1; \
 	echo "== cell sizes"; \
 	$(PYTHON) tools/cell_size.py $(PAIRS) || status=1; \
 	echo "== signoff/pending"; \

@@ -1,0 +1,2 @@
+* test case: one half of an include cycle
+.include cycle_b.spice

@@ -1,0 +1,2 @@
+* test case: the other half of an include cycle
+.include cycle_a.spice

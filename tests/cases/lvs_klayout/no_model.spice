@@ -1,0 +1,4 @@
+* test case: an instance line with its name alone
+.subckt bare d
+xa
+.ends
