@@ -13,7 +13,8 @@ of the plan stands in signoff/pending, which CI prints.
 
 ```sh
 make          # every layout and testbench deck of both kits into build/ (Magic and xschem in batch)
-make test     # pytest, then signoff run on both kits' configurations, then the cell sizes and signoff/pending
+make test     # pytest, signoff run on both kits' configurations, make lvs-klayout, the cell sizes and signoff/pending
+make lvs-klayout  # the SG13G2 kit's KLayout LVS deck on every SG13G2 cell
 ```
 
 Before anything that runs Python (`make test`, `make sizing`, `make attempts` and `make bias-study`), make installs
@@ -21,8 +22,8 @@ the packages of requirements.txt (pytest, the KLayout module, numpy and spicelib
 python3, and installs them again whenever requirements.txt is newer than that install. `make venv` does only this
 step, and a PYTHON given on the command line (`make test PYTHON=python3`) is used as it is, without .venv. `.ci/run`
 installs any missing Debian package (make, tcl, python3-venv) and then calls `make test`, so a fresh clone is set up
-the same way as a fresh machine. It fails when pytest or either signoff run fails. pytest also runs the committed
-core of each kit at its law at the five corners, so a change that breaks one of its rows fails CI.
+the same way as a fresh machine. It fails when pytest, either signoff run or the KLayout LVS fails. pytest also runs
+the committed core of each kit at its law at the five corners, so a change that breaks one of its rows fails CI.
 
 ## Sign-off
 
@@ -31,6 +32,38 @@ specification's rows. Its configurations are signoff/opamp_sky130.toml and signo
 includes the locked limits file of its kit unchanged. The last line of a run is its verdict, and only SIGNOFF PASS
 means signed off. SIGNOFF OPEN means that everything which failed is listed in signoff/pending, so the block is not
 signed off yet.
+
+### KLayout LVS on SG13G2
+
+signoff's LVS (Magic extraction and netgen) is the sign-off on both kits. The specification also asks for KLayout LVS
+on SG13G2, so `make lvs-klayout` runs the kit's own deck ($PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs/sg13g2.lvs,
+read from the kit and never copied) on every cell of `sg13g2_PAIRS` against netlist/sg13g2/CELL.spice, the schematic
+that signoff compares. `make test` runs the same command as its own stage.
+
+The deck reads kit transistors only as M lines and takes an X line for an empty black box, while ngspice needs the X
+lines. tools/lvs_klayout.py therefore writes an M-form copy of the netlist into the cell's run folder, in which every
+X line of sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos or sg13_hv_pmos becomes an M line (`xa d g s b sg13_lv_nmos w=80u
+l=2u ng=10` is written as `Mxa d g s b ...`). X lines of our own subcircuits and of rppd and cap_cmim stay as they
+are, each .include is inlined from its path relative to the including file, and inline comments are left out, since
+the deck reads neither `$` comments nor a comment line inside a card. The deck compares total W and L after it has
+merged the fingers, so ng is not checked. A dummy whose drain, source and bulk are one net is dropped by the deck and
+must not be in the schematic, while any other dummy must be listed.
+
+KLayout exits 0 when the netlists differ, so a cell passes only when the log of its own run holds the deck's line
+`INFO : Congratulations! Netlists match.` and KLayout exits 0. A mismatch line, a non-zero exit, a log with no verdict
+or with both verdicts, a missing layout, netlist or log, and a run past 900 s each fail the cell, and make fails when
+any cell fails or when no cell is listed. The tool prints one line a cell (`lvs-klayout: pair_cc_n: match in 3.3 s`,
+or the reason with the log's path). `make lvs-klayout SG13G2_NETLIST=DIR` judges the same layouts against the netlists
+in DIR, which is how the tests change one width and expect a mismatch. On the five SG13G2 pair test cells the deck
+takes 3.3 to 3.9 s a cell on one core, 18 s in all.
+
+| file in build/sg13g2/lvs_klayout/CELL/ | contents |
+|---|---|
+| CELL.cdl | the M-form copy that the deck reads |
+| CELL.log | the deck's log, with its verdict line |
+| CELL.lvsdb | KLayout's LVS database, for the netlist browser |
+| CELL_extracted.cir | the netlist that the deck extracted from the layout |
+| klayout.out | KLayout's own output, with its errors |
 
 ## Sizing
 
@@ -92,6 +125,7 @@ make netlists each into build/KIT/bench/NAME.spice with xschem in batch, and sig
 | sizing/ | the sizing script and the bias study (Python), the law and the recorded attempts of each kit |
 | signoff/ | sign-off configurations, locked limits and the pending list |
 | tools/cell_size.py | width, height and area of a GDS cell |
+| tools/lvs_klayout.py | the SG13G2 kit's KLayout LVS deck on each cell, with the M-form copy of its netlist |
 | doc/ | design review table and primitive sizes |
 | tests/ | pytest tests of the Tcl libraries, the sizing script and the tools |
 
