@@ -1,8 +1,8 @@
 """tools/lvs_klayout.py: the M-form copy, the verdict reader, and the kit's deck on the smallest SG13G2 cell."""
 
 import importlib.util
+import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -293,8 +293,10 @@ def test_tool_with_no_klayout_fails(tmp_path):
 # Makefile
 
 def make(*words, timeout=60):
+    # a make above pytest (make test PYTHON=...) passes its variables down in MAKEFLAGS, so they are dropped
+    environment = {key: value for key, value in os.environ.items() if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
     return subprocess.run(["make", "--no-print-directory", *words, f"PYTHON={sys.executable}"], cwd=ROOT,
-                          capture_output=True, text=True, timeout=timeout)
+                          env=environment, capture_output=True, text=True, timeout=timeout)
 
 
 def test_make_with_no_sg13g2_cells_fails(tmp_path):
