@@ -396,6 +396,21 @@ testbench and its one-loop fault. S2 waits for the crossing study and stays list
        writers gave the same text, line for line.
      - tests/test_sizing_report.py holds the sizing report's sections once each and in order, with and without the
        bias block
+   * - R33
+     - `make lvs-klayout` as first planned would have passed a mismatch and never matched the project's netlists.
+       A probe of the kit's deck on a Magic-painted NMOS and PMOS showed that KLayout exits 0 on "Netlists don't
+       match" (a schematic W of 3u against a 2u layout), reads X lines of kit devices as empty black boxes, takes
+       relative paths from the GDS file's folder, and fails on fully shorted dummies listed in the schematic.
+     - high
+     - tools/lvs_klayout.py passes a cell only on the deck's match line in the log of its own emptied run folder
+       with exit status 0, and fails on the mismatch line, both lines, no verdict, an empty or missing log, a
+       non-zero exit and a missing layout or netlist. It feeds the deck an M-form copy of the netlist with its
+       includes inlined and every path absolute. The pair cells list no dummies, and every drawn dummy sits wholly
+       on the bulk rail. The deck compares total W and L after merging fingers, so like signoff's lvs it does not
+       see a wrong ng (R38). rppd and cap_cmim X lines are not yet converted, which the op-amp will need.
+     - tests/test_lvs_klayout.py changes one width of pair_cc_small's netlist in a copy and expects
+       `make lvs-klayout` to fail, and checks the copy writer and the verdict reader on their garbled and missing
+       inputs; the stage ``make lvs-klayout`` of ``make test`` on all five SG13G2 test cells
    * - S5
      - route.tcl painted a via's metal 1 with no enclosure across its direction, and pair_cc drew every m1 riser one
        via wide. That is true of SKY130, whose via1 in Magic carries its whole side enclosure, but SG13G2's Magic

@@ -25,7 +25,10 @@ def copy(tmp_path):
 
 
 def planned(folder, *words):
-    done = subprocess.run(["make", "-n", *words], cwd=folder, capture_output=True, text=True, timeout=60)
+    # a make above pytest (make test PYTHON=...) passes its variables down in MAKEFLAGS, so they are dropped
+    environment = {key: value for key, value in os.environ.items() if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    done = subprocess.run(["make", "-n", *words], cwd=folder, capture_output=True, text=True, timeout=60,
+                          env=environment)
     assert done.returncode == 0, done.stdout + done.stderr
     return done.stdout
 
