@@ -90,23 +90,23 @@ SKY130 sizes are a finger's, SG13G2 sizes the device's total. pair_cc_n, pair_cc
 common source a port of its own. pair_cc_load and pair_cc_sink put it on the bulk rail, which is the case of the
 op-amp's load and of every mirror.
 
-The sizes below are those that CI printed on a fresh clone at commit 623b487 (.ci/run, whose `make test` runs
-`signoff run signoff/opamp_sky130.toml` and tools/cell_size.py). The width and height are the GDS bounding box,
-implants included, and their product equals the area that signoff printed. Both cells passed drc, lvs and pex in
-that run, and the wiring capacitance is signoff's pex figure.
+The sizes below are those that CI printed on a fresh clone at commit 4a56e99 (.ci/run, whose `make test` runs
+`signoff run` on both kits' configurations, `make lvs-klayout` and tools/cell_size.py). The width and height are the
+GDS bounding box, implants included, and their product equals the area that signoff printed. Every cell passed drc,
+lvs and pex in that run, every SG13G2 cell matched in the kit's KLayout LVS deck, and the wiring capacitance is
+signoff's pex figure. The SKY130 cells other than pair_cc_small print the same figures as in the runs on 623b487 and
+4093ffa, and their GDS equal those of commit cd79385, before the SG13G2 kit file, shape for shape on every layer in a
+KLayout comparison of each layer's merged region.
 
-| cell | width (um) | height (um) | area (um2) | wiring (fF) |
-|---|---|---|---|---|
-| pair_cc_n | 10.770 | 7.930 | 85.406 | 18.44 |
-| pair_cc_p | 11.320 | 12.040 | 136.293 | 40.21 |
-
-The two cells with their sources on the rail are from the CI run on a fresh clone at commit 4093ffa (.ci/run, with
-the same signoff run and tools/cell_size.py), in which all four cells passed drc, lvs and pex. That run printed the
-figures above for pair_cc_n and pair_cc_p again, and their GDS equal those drawn before the bulk-net tie, shape for
-shape on every layer, in a KLayout comparison of each layer's merged region.
-
-| cell | width (um) | height (um) | area (um2) | wiring (fF) |
-|---|---|---|---|---|
-| pair_cc_load | 12.440 | 19.240 | 239.346 | 67.29 |
-| pair_cc_sink | 15.210 | 23.930 | 363.975 | 41.28 |
-
+| kit | cell | width (um) | height (um) | area (um2) | wiring (fF) |
+|---|---|---|---|---|---|
+| SKY130 | pair_cc_n | 10.770 | 7.930 | 85.406 | 18.44 |
+| SKY130 | pair_cc_p | 11.320 | 12.040 | 136.293 | 40.21 |
+| SKY130 | pair_cc_load | 12.440 | 19.240 | 239.346 | 67.29 |
+| SKY130 | pair_cc_sink | 15.210 | 23.930 | 363.975 | 41.28 |
+| SKY130 | pair_cc_small | 8.010 | 6.170 | 49.422 | 11.18 |
+| SG13G2 | pair_cc_n | 33.850 | 19.580 | 662.783 | 109.01 |
+| SG13G2 | pair_cc_p | 8.430 | 24.000 | 202.320 | 36.73 |
+| SG13G2 | pair_cc_load | 8.430 | 23.460 | 197.768 | 32.20 |
+| SG13G2 | pair_cc_sink | 22.810 | 19.580 | 446.620 | 64.33 |
+| SG13G2 | pair_cc_small | 7.330 | 5.880 | 43.100 | 13.52 |
