@@ -48,29 +48,41 @@ a contact just inside the ring, and their metal joins the ring there.
 
 ## Least sizes
 
-pair_cc refuses a size it cannot draw before it paints anything, and each message names the rules that set the
-limit. The least sizes below are those of the test cells pair_cc_small, which pass signoff's drc, lvs and pex on each
+pair_cc refuses a size it cannot draw, and each message names the rules that set the limit. The build then stops
+with exit status 1 and writes no GDS. The least sizes below are those of the test cells pair_cc_small, which pass signoff's drc, lvs and pex on each
 kit. W is a finger's width. On SG13G2 it is the netlist's W over ng, which must lie on the 5 nm grid.
 
-| kit | least finger W (um) | set by | least L (um) | set by |
-|---|---|---|---|---|
-| SKY130 | 1.12 | three m2 tracks over each row (via1.width, via1.m1.enc.end, m2.space) | 0.20 | gate heads at the finger pitch (poly.space, cont.width, poly.cont.enc) |
-| SG13G2 | 1.15 | three m2 tracks over each row (V1.a, V1.c1, M2.b) | 0.13 | poly.width (Gat.a) |
-
 SKY130's own least L of 0.15 um is refused, because a gate head wide enough for its contact then comes closer than
-the poly spacing to the next finger's head. The sizes under the least are refused with these messages.
+the poly spacing to the next finger's head. An odd finger count is refused on both kits ("a common-centroid pair
+splits each device over two rows, so its finger count must be even, not 3").
 
-| kit | size | message |
+### SKY130
+
+| size | least that draws clean | set by |
 |---|---|---|
-| SKY130 | W under 0.29 um | W = 0.285 um is too narrow for a diffusion contact, which needs at least 0.290 um by cont.width and diff.cont.enc.end |
-| SKY130 | W from 0.29 to 1.12 um | W = 1.115 um is too narrow for 3 m2 tracks over the row, which need at least 1.120 um by via1.width, via1.m1.enc.end and m2.space |
-| SKY130 | L under 0.15 um | L = 0.145 um is under poly.width, 0.15 um |
-| SKY130 | L from 0.15 to 0.20 um | L = 0.195 um is too short for gate heads at this pitch, which need at least 0.200 um by poly.space, cont.width and poly.cont.enc |
-| SG13G2 | W under 0.30 um | W = 0.295 um is too narrow for a diffusion contact, which needs at least 0.300 um by cont.width (Cnt.a) and diff.cont.enc.end (Cnt.c) |
-| SG13G2 | W from 0.30 to 1.15 um | W = 1.145 um is too narrow for 3 m2 tracks over the row, which need at least 1.150 um by via1.width (V1.a), via1.m1.enc.end (V1.c1) and m2.space (M2.b) |
-| SG13G2 | L under 0.13 um | L = 0.125 um is under poly.width (Gat.a), 0.13 um |
-| SG13G2 | a finger W off the grid | netlist:line: transistor xa has W a finger of 1.1525 um (W over ng=2), off the kit's 0.005 um grid |
-| both | an odd finger count | a common-centroid pair splits each device over two rows, so its finger count must be even, not 3 |
+| finger W | 1.12 um | three m2 tracks over each row (via1.width, via1.m1.enc.end, m2.space) |
+| L | 0.20 um | gate heads at the finger pitch (poly.space, cont.width, poly.cont.enc) |
+
+| size refused | message |
+|---|---|
+| W under 0.29 um | W = 0.285 um is too narrow for a diffusion contact, which needs at least 0.290 um by cont.width and diff.cont.enc.end |
+| W from 0.29 to 1.12 um | W = 1.115 um is too narrow for 3 m2 tracks over the row, which need at least 1.120 um by via1.width, via1.m1.enc.end and m2.space |
+| L under 0.15 um | L = 0.145 um is under poly.width, 0.15 um |
+| L from 0.15 to 0.20 um | L = 0.195 um is too short for gate heads at this pitch, which need at least 0.200 um by poly.space, cont.width and poly.cont.enc |
+
+### SG13G2
+
+| size | least that draws clean | set by |
+|---|---|---|
+| finger W | 1.15 um | three m2 tracks over each row (V1.a, V1.c1, M2.b) |
+| L | 0.13 um | poly.width (Gat.a) |
+
+| size refused | message |
+|---|---|
+| W under 0.30 um | W = 0.295 um is too narrow for a diffusion contact, which needs at least 0.300 um by cont.width (Cnt.a) and diff.cont.enc.end (Cnt.c) |
+| W from 0.30 to 1.15 um | W = 1.145 um is too narrow for 3 m2 tracks over the row, which need at least 1.150 um by via1.width (V1.a), via1.m1.enc.end (V1.c1) and m2.space (M2.b) |
+| L under 0.13 um | L = 0.125 um is under poly.width (Gat.a), 0.13 um |
+| a finger W off the grid | netlist:line: transistor xa has W a finger of 1.1525 um (W over ng=2), off the kit's 0.005 um grid |
 
 A kit file that lacks a rule or layer which a generator reads fails at that lookup with the kit's and the rule's
 name (`kit sg13g2 has no rule 'poly.endcap'`), and a kit with no kit file fails before Magic draws anything
