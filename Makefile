@@ -13,8 +13,8 @@ sg13g2_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 sky130_PAIRS := pair_cc_n pair_cc_p pair_cc_load pair_cc_sink pair_cc_small
 sg13g2_PAIRS := pair_cc_n pair_cc_p pair_cc_load pair_cc_sink pair_cc_small
 
-sky130_MIRRORS :=
-sg13g2_MIRRORS :=
+sky130_MIRRORS := mirror_ratio8 mirror_bias
+sg13g2_MIRRORS := mirror_ratio8 mirror_bias
 
 PAIRS := $(foreach kit,$(KITS),$(foreach cell,$($(kit)_PAIRS),build/$(kit)/$(cell).gds))
 MIRRORS := $(foreach kit,$(KITS),$(foreach cell,$($(kit)_MIRRORS),build/$(kit)/$(cell).gds))
@@ -31,7 +31,7 @@ LVS_DECK := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/sg13g2.lvs
 SG13G2_NETLIST ?= netlist/sg13g2
 SG13G2_LVS_RUNS ?= build/sg13g2/lvs_klayout
 LVS_KLAYOUT = $(PYTHON) tools/lvs_klayout.py --deck $(LVS_DECK) --klayout $(KLAYOUT) --layouts build/sg13g2 \
-	--netlists $(SG13G2_NETLIST) --runs $(SG13G2_LVS_RUNS) $(sg13g2_PAIRS)
+	--netlists $(SG13G2_NETLIST) --runs $(SG13G2_LVS_RUNS) $(sg13g2_PAIRS) $(sg13g2_MIRRORS)
 
 .PHONY: all test clean sizing attempts venv lvs-klayout $(KITS)
 
@@ -51,22 +51,29 @@ $(VENV_DONE): requirements.txt
 
 all: $(KITS)
 
-sky130: $(filter build/sky130/%,$(PAIRS) $(BENCHES))
+sky130: $(filter build/sky130/%,$(PAIRS) $(MIRRORS) $(BENCHES))
 
-sg13g2: $(filter build/sg13g2/%,$(PAIRS) $(BENCHES))
+sg13g2: $(filter build/sg13g2/%,$(PAIRS) $(MIRRORS) $(BENCHES))
 
-# pair test cells
-build/%.gds: netlist/%.spice layout/tests/pair_cc.tcl $(LAYOUT_SOURCES)
+# test cells, each drawn from its schematic by its primitive's script under layout/tests
+define DRAW
 	@mkdir -p $(dir $@)
 	HOWLGEN_KIT=$(word 2,$(subst /, ,$@)) HOWLGEN_CELL=$(basename $(notdir $@)) \
-	HOWLGEN_SCRIPT=layout/tests/pair_cc.tcl HOWLGEN_OUT=$(basename $@) \
+	HOWLGEN_SCRIPT=$(1) HOWLGEN_OUT=$(basename $@) \
 	$(MAGIC) -dnull -noconsole -rcfile $($(word 2,$(subst /, ,$@))_RC) layout/build.tcl < /dev/null \
 		> $(basename $@).log 2>&1 || { cat $(basename $@).log; exit 1; }
 	@test -s $@
+endef
+
+$(PAIRS): build/%.gds: netlist/%.spice layout/tests/pair_cc.tcl $(LAYOUT_SOURCES)
+	$(call DRAW,layout/tests/pair_cc.tcl)
+
+$(MIRRORS): build/%.gds: netlist/%.spice layout/tests/mirror_array.tcl $(LAYOUT_SOURCES)
+	$(call DRAW,layout/tests/mirror_array.tcl)
 
 # the kit's KLayout LVS deck on every SG13G2 cell, beside signoff's own LVS; SG13G2_NETLIST names another folder
 # of CELL.spice to judge the same layouts against
-lvs-klayout: $(filter build/sg13g2/%,$(PAIRS)) $(foreach cell,$(sg13g2_PAIRS),$(SG13G2_NETLIST)/$(cell).spice) $(SETUP)
+lvs-klayout: $(filter build/sg13g2/%,$(PAIRS) $(MIRRORS)) $(foreach cell,$(sg13g2_PAIRS) $(sg13g2_MIRRORS),$(SG13G2_NETLIST)/$(cell).spice) $(SETUP)
 	$(LVS_KLAYOUT)
 
 # testbench decks of each kit
@@ -95,7 +102,7 @@ test: all $(SETUP)
 	echo "== make lvs-klayout"; \
 	$(LVS_KLAYOUT) || status=1; \
 	echo "== cell sizes"; \
-	$(PYTHON) tools/cell_size.py $(PAIRS) || status=1; \
+	$(PYTHON) tools/cell_size.py $(PAIRS) $(MIRRORS) || status=1; \
 	echo "== signoff/pending"; \
 	cat signoff/pending; \
 	exit $$status

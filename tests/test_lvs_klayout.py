@@ -300,7 +300,7 @@ def make(*words, timeout=60):
 
 
 def test_make_with_no_sg13g2_cells_fails(tmp_path):
-    done = make("lvs-klayout", "sg13g2_PAIRS=", f"SG13G2_LVS_RUNS={tmp_path}")
+    done = make("lvs-klayout", "sg13g2_PAIRS=", "sg13g2_MIRRORS=", f"SG13G2_LVS_RUNS={tmp_path}")
     assert done.returncode != 0
     assert "nothing is judged" in done.stderr
 
@@ -320,7 +320,7 @@ def lvs_on_smallest(tmp_path, netlist_text):
     netlists = tmp_path / "netlists"
     netlists.mkdir()
     (netlists / f"{SMALLEST}.spice").write_text(netlist_text)
-    return make("lvs-klayout", f"sg13g2_PAIRS={SMALLEST}", f"SG13G2_NETLIST={netlists}",
+    return make("lvs-klayout", f"sg13g2_PAIRS={SMALLEST}", "sg13g2_MIRRORS=", f"SG13G2_NETLIST={netlists}",
                 f"SG13G2_LVS_RUNS={tmp_path / 'runs'}", timeout=900)
 
 

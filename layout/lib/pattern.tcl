@@ -119,3 +119,144 @@ proc pattern::regions {row terminals rail} {
     }
     return [list $drawn $result]
 }
+
+# letter of the Nth device of a mirror; D stays the dummy's
+proc pattern::letter {index} {
+    set letters ABCEFGHIJKLMNOPQRSTUVWXYZ
+    if {$index >= [string length $letters]} {
+        error "a mirror array takes at most [string length $letters] devices"
+    }
+    return [string index $letters $index]
+}
+
+# Unit slots of a mirror array: ROWS rows of COLUMNS slots, bottom row first, a device letter or D in each, so that
+# every device's units have their centroid on the array's centre. Units come in pairs on slots that are each
+# other's image through the centre. A device with an odd count takes the centre slot, a second one a triple of
+# slots whose centroid is the centre, {(-2, 0) (1, 1) (1, -1)} in slots from the centre, and a third the triple's
+# image; with only one triple taken, its image holds dummies. Pairs go out from the centre, each to the device furthest behind its share,
+# so that every device spreads over the array and the dummies fill the outermost slots.
+proc pattern::mirror_slots {counts rows columns} {
+    foreach value [list $rows $columns] {
+        if {![string is integer -strict $value] || $value < 1} {
+            error "a mirror array needs a whole number of rows and columns, not $rows by $columns"
+        }
+    }
+    set odd {}
+    set total 0
+    set index 0
+    foreach count $counts {
+        if {![string is integer -strict $count] || $count < 1} {
+            error "device [pattern::letter $index] has $count units, not a whole number of one or more"
+        }
+        incr total $count
+        if {$count % 2} {
+            lappend odd $index
+        }
+        incr index
+    }
+    if {[llength $odd] > 3} {
+        error "a mirror array holds at most three devices with an odd unit count, not [llength $odd]"
+    }
+    if {$total > $rows * $columns} {
+        error "$total units do not fit $rows by $columns slots"
+    }
+    if {[llength $odd] > 0 && ($rows % 2 == 0 || $columns % 2 == 0)} {
+        error "a device with an odd unit count needs the centre slot, so the rows and columns must be odd, not $rows by $columns"
+    }
+    if {[llength $odd] > 1 && ($rows < 3 || $columns < 5)} {
+        error "two or more devices with an odd unit count need at least 3 rows of 5 slots, not $rows by $columns"
+    }
+
+    # slots by offset from the centre, in half slots so that every offset is a whole number
+    set grid [dict create]
+    set free [dict create]
+    for {set r 0} {$r < $rows} {incr r} {
+        for {set c 0} {$c < $columns} {incr c} {
+            dict set free [list [expr {2 * $c - $columns + 1}] [expr {2 * $r - $rows + 1}]] 1
+        }
+    }
+    set remaining {}
+    foreach count $counts {
+        lappend remaining $count
+    }
+    set triples [list {{-4 0} {2 2} {2 -2}} {{4 0} {-2 -2} {-2 2}}]
+    foreach index $odd place [list {{0 0}} {*}$triples] {
+        if {$index eq ""} {
+            break
+        }
+        foreach slot $place {
+            dict set grid $slot [pattern::letter $index]
+            dict unset free $slot
+            lset remaining $index [expr {[lindex $remaining $index] - 1}]
+        }
+    }
+    # one triple taken leaves its image without partners
+    if {[llength $odd] == 2} {
+        foreach slot [lindex $triples 1] {
+            dict set grid $slot D
+            dict unset free $slot
+        }
+    }
+    if {[dict exists $free {0 0}]} {
+        dict set grid {0 0} D
+        dict unset free {0 0}
+    }
+
+    # the pairs, innermost first; a tie in distance goes to the lower row, then the left slot
+    set pairs {}
+    dict for {slot -} $free {
+        lassign $slot x y
+        if {$y > 0 || ($y == 0 && $x > 0)} {
+            lappend pairs [list [expr {$x * $x + $y * $y}] $y $x]
+        }
+    }
+    set pairs [lsort -integer -index 2 $pairs]
+    set pairs [lsort -integer -index 1 $pairs]
+    set pairs [lsort -integer -index 0 $pairs]
+    set shares {}
+    foreach count $remaining {
+        lappend shares [expr {$count / 2}]
+    }
+    set placed [lrepeat [llength $counts] 0]
+    foreach pair $pairs {
+        lassign $pair - y x
+        set best -1
+        set lag 0.0
+        set index 0
+        foreach share $shares done $placed {
+            if {$done < $share} {
+                set behind [expr {1.0 - double($done) / $share}]
+                if {$best < 0 || $behind > $lag + 1e-12} {
+                    set best $index
+                    set lag $behind
+                }
+            }
+            incr index
+        }
+        foreach slot [list [list $x $y] [list [expr {-$x}] [expr {-$y}]]] {
+            if {$best < 0} {
+                dict set grid $slot D
+            } else {
+                dict set grid $slot [pattern::letter $best]
+            }
+        }
+        if {$best >= 0} {
+            lset placed $best [expr {[lindex $placed $best] + 1}]
+        }
+    }
+    foreach share $shares done $placed {
+        if {$done < $share} {
+            error "$total units with their dummies do not fit $rows by $columns slots"
+        }
+    }
+
+    set result {}
+    for {set r 0} {$r < $rows} {incr r} {
+        set row ""
+        for {set c 0} {$c < $columns} {incr c} {
+            append row [dict get $grid [list [expr {2 * $c - $columns + 1}] [expr {2 * $r - $rows + 1}]]]
+        }
+        lappend result $row
+    }
+    return $result
+}
