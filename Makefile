@@ -32,8 +32,9 @@ SG13G2_NETLIST ?= netlist/sg13g2
 SG13G2_LVS_RUNS ?= build/sg13g2/lvs_klayout
 LVS_KLAYOUT = $(PYTHON) tools/lvs_klayout.py --deck $(LVS_DECK) --klayout $(KLAYOUT) --layouts build/sg13g2 \
 	--netlists $(SG13G2_NETLIST) --runs $(SG13G2_LVS_RUNS) $(sg13g2_PAIRS) $(sg13g2_MIRRORS)
+GUARD_RING = $(PYTHON) checks/guard_ring.py $(PAIRS) $(MIRRORS)
 
-.PHONY: all test clean sizing attempts venv lvs-klayout $(KITS)
+.PHONY: all test clean sizing attempts venv lvs-klayout guard-ring $(KITS)
 
 # The Python packages of requirements.txt go into .venv, made again whenever requirements.txt is newer than the
 # mark that the last install left. This is the one set-up path: .ci/run calls it through make test. A PYTHON given
@@ -76,6 +77,10 @@ $(MIRRORS): build/%.gds: netlist/%.spice layout/tests/mirror_array.tcl $(LAYOUT_
 lvs-klayout: $(filter build/sg13g2/%,$(PAIRS) $(MIRRORS)) $(foreach cell,$(sg13g2_PAIRS) $(sg13g2_MIRRORS),$(SG13G2_NETLIST)/$(cell).spice) $(SETUP)
 	$(LVS_KLAYOUT)
 
+# closed tap ring of the right type, with its contacts and metal, round every pair and mirror cell of both kits
+guard-ring: $(PAIRS) $(MIRRORS) $(SETUP)
+	$(GUARD_RING)
+
 # testbench decks of each kit
 # xschem fails without a writable HOME and keeps its recent files there, so it gets a scratch one under build.
 # A symbol it can't find only leaves an IS MISSING comment in the deck, so that comment fails the rule.
@@ -89,8 +94,8 @@ build/$(1)/bench/%.spice: bench/$(1)/%.sch $(XSCHEM_SOURCES)
 endef
 $(foreach kit,$(KITS),$(eval $(call BENCH_RULE,$(kit))))
 
-# every stage runs, and the pending list is printed, even when an earlier one fails. The KLayout LVS stage runs
-# the command of make lvs-klayout, not make itself, since make -n would run a recipe that calls $(MAKE).
+# every stage runs, and the pending list is printed, even when an earlier one fails. The KLayout LVS and guard-ring
+# stages run the commands of their targets, not make itself, since make -n would run a recipe that calls $(MAKE).
 test: all $(SETUP)
 	@status=0; \
 	echo "== pytest"; \
@@ -101,6 +106,8 @@ test: all $(SETUP)
 	done; \
 	echo "== make lvs-klayout"; \
 	$(LVS_KLAYOUT) || status=1; \
+	echo "== guard ring"; \
+	$(GUARD_RING) || status=1; \
 	echo "== cell sizes"; \
 	$(PYTHON) tools/cell_size.py $(PAIRS) $(MIRRORS) || status=1; \
 	echo "== signoff/pending"; \

@@ -13,8 +13,10 @@ testbenches are built. Everything else of the plan stands in signoff/pending, wh
 
 ```sh
 make          # every layout and testbench deck of both kits into build/ (Magic and xschem in batch)
-make test     # pytest, signoff run on both kits' configurations, make lvs-klayout, the cell sizes and signoff/pending
+make test     # pytest, signoff run on both kits' configurations, make lvs-klayout, make guard-ring, the cell sizes
+              # and signoff/pending
 make lvs-klayout  # the SG13G2 kit's KLayout LVS deck on every SG13G2 cell
+make guard-ring   # our guard-ring check on every pair and mirror cell of both kits
 ```
 
 Before anything that runs Python (`make test`, `make sizing`, `make attempts` and `make bias-study`), make installs
@@ -22,8 +24,9 @@ the packages of requirements.txt (pytest, the KLayout module, numpy and spicelib
 python3, and installs them again whenever requirements.txt is newer than that install. `make venv` does only this
 step, and a PYTHON given on the command line (`make test PYTHON=python3`) is used as it is, without .venv. `.ci/run`
 installs any missing Debian package (make, tcl, python3-venv) and then calls `make test`, so a fresh clone is set up
-the same way as a fresh machine. It fails when pytest, either signoff run or the KLayout LVS fails. pytest also runs
-the committed core of each kit at its law at the five corners, so a change that breaks one of its rows fails CI.
+the same way as a fresh machine. It fails when pytest, either signoff run, the KLayout LVS or the guard-ring check
+fails. pytest also runs the committed core of each kit at its law at the five corners, so a change that breaks one of
+its rows fails CI.
 
 ## Sign-off
 
@@ -64,6 +67,45 @@ takes 3.3 to 3.9 s a cell on one core, 18 s in all.
 | CELL.lvsdb | KLayout's LVS database, for the netlist browser |
 | CELL_extracted.cir | the netlist that the deck extracted from the layout |
 | klayout.out | KLayout's own output, with its errors |
+
+## Guard-ring check
+
+Extraction does not see a guard ring that is open, missing or of the wrong tap type, so `make guard-ring` runs our
+own check, checks/guard_ring.py, on every GDS of `PAIRS` and `MIRRORS` (build/KIT/CELL.gds, where the folder names
+the kit), and `make test` runs the same command as its own stage. An empty list fails. The check reads the GDS with
+the KLayout module and flattens its one top cell. A gate is poly over transistor diffusion, and every gate of the
+cell must lie in one hole of one polygon of tap. Each metal of the contact stack must close round the gates in the
+same way where it lies over that tap. The tap must be a p-tap outside the n-well round NMOS gates or an n-tap in the
+n-well round PMOS gates, and a cell with gates of both types fails, since each type would need its own ring.
+
+The cuts of each contact level (over the tap and over both layers that they join) may leave no stretch of the ring
+uncovered longer than two of their pitches, counted along both sides round a corner. Magic writes a contact area as
+an array at the kit's pitch and can drop one cut where two of its contact tiles meet, which leaves a pitch and a
+spacing between cuts. Two missing cuts leave two pitches and a spacing, so the limit lies between the two. The
+longest stretch in the cells built now is 0.345 um, at a corner of the SG13G2 mirror_ratio8.
+
+| kit | tap | metals over the tap | cuts (pitch, limit) |
+|---|---|---|---|
+| SKY130 | tap 65/44, under psdm 94/20 for a p-tap, or under nsdm 93/44 in nwell 64/20 for an n-tap | li1 67/20, met1 68/20 | licon1 66/44 (0.34 um, 0.68 um), mcon 67/44 (0.36 um, 0.72 um) |
+| SG13G2 | Activ 1/0 that is not the transistors' own, under pSD 14/0 for a p-tap, or in NWell 31/0 without pSD for an n-tap | Metal1 8/0 | Cont 6/0 (0.34 um, 0.68 um) |
+
+The layer numbers are those of each kit's KLayout layer properties and the pitches those of its Magic cifoutput, and
+the tests read both files of the kit and compare. On SG13G2 the tap shares Activ with the transistors, so round NMOS
+gates the check takes as tap every Activ but the n+ outside NWell, and round PMOS gates every Activ but the p+ in it.
+
+The check prints one line a cell, for example
+`guard-ring: sky130/pair_cc_n: closed p-tap ring round 12 NMOS gates, outer box (-2.275, -1.605) to (8.245, 6.075) um`.
+A failing cell's line gives every fault with its place in um (`tap open at (4.705, 21.665) to (5.705, 22.075) um`),
+and the check then exits 1. To find where a ring is open, the check closes the ring's pieces in growing steps, up to
+a gap of 5.12 um, and a ring that does not close across that counts as missing. A missing or unreadable GDS, a folder
+that names no kit, more than one top cell and a cell with no gate each fail the cell.
+
+Two faults in tests/faults/ test the check. guard_ring_missing draws the pair test cell without its ring, and
+guard_ring_broken leaves a 1 um gap in the top side of the ring's tap, contacts and metal. pytest applies each to a
+copy of the project, builds pair_cc_n (missing) or pair_cc_sink and mirror_ratio8 (broken) of both kits there with
+make, and expects the check to fail on each faulty cell and to pass on the same cell of the unpatched copy. The tests
+also compare the ring's outer box that the check reads on the built pair_cc_n and mirror_ratio8 of each kit with the
+box that guard_ring returns, run in tclsh.
 
 ## Sizing
 
@@ -126,8 +168,9 @@ make netlists each into build/KIT/bench/NAME.spice with xschem in batch, and sig
 | signoff/ | sign-off configurations, locked limits and the pending list |
 | tools/cell_size.py | width, height and area of a GDS cell |
 | tools/lvs_klayout.py | the SG13G2 kit's KLayout LVS deck on each cell, with the M-form copy of its netlist |
+| checks/guard_ring.py | the guard-ring check on each cell's GDS |
 | doc/ | design review table, the primitives with their least sizes and cell sizes, generated reports |
-| tests/ | pytest tests of the Tcl libraries, the sizing script and the tools |
+| tests/ | pytest tests of the Tcl libraries, the sizing script, the tools and the checks, with their cases and faults |
 
 A cell is drawn by hand with, for example:
 
