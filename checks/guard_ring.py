@@ -177,43 +177,20 @@ def ring_of(cell, region, gates, label, missing):
     return band, None, f"{label} open at " + " and at ".join(cell.where(fill.bbox()) for fill in fills)
 
 
-def run_through(band, point, way):
-    """The box of BAND's piece on the line through POINT along WAY (x or y), or None off the band."""
-    reach = band.bbox()
-    if way == "x":
-        line = db.Box(reach.left, point.y, reach.right, point.y + 1)
-    else:
-        line = db.Box(point.x, reach.bottom, point.x + 1, reach.top)
-    for piece in (band & db.Region(line)).each():
-        if piece.bbox().contains(point):
-            return piece.bbox()
-    return None
+def grown(cover, band, reach):
+    """COVER grown by a diamond of radius REACH, within BAND."""
+    diamond = db.Polygon([db.Point(reach, 0), db.Point(0, reach), db.Point(-reach, 0), db.Point(0, -reach)])
+    return (cover.minkowski_sum(diamond) & band).merged()
 
 
-def stretch(fill, cover, band):
-    """The box between the cuts on either side of FILL along the ring, or the fill's own box near a corner."""
-    box = fill.bbox()
-    centre = box.center()
-    along_x = run_through(band, centre, "x")
-    along_y = run_through(band, centre, "y")
-    if along_x is None or along_y is None:
-        return box
-    reach = cover.bbox()
-    if along_x.width() > 2 * along_y.height():
-        row = [piece.bbox() for piece in
-               (cover & db.Region(db.Box(reach.left, along_y.bottom, reach.right, along_y.top))).each()]
-        before = [cut.right for cut in row if cut.center().x < centre.x]
-        after = [cut.left for cut in row if cut.center().x > centre.x]
-        if before and after:
-            return db.Box(max(before), along_y.bottom, min(after), along_y.top)
-    elif along_y.height() > 2 * along_x.width():
-        column = [piece.bbox() for piece in
-                  (cover & db.Region(db.Box(along_x.left, reach.bottom, along_x.right, reach.top))).each()]
-        before = [cut.top for cut in column if cut.center().y < centre.y]
-        after = [cut.bottom for cut in column if cut.center().y > centre.y]
-        if before and after:
-            return db.Box(along_x.left, max(before), along_x.right, min(after))
-    return box
+def least(closes, low, high):
+    """The least whole reach in (LOW, HIGH] at which CLOSES holds, or None."""
+    if not closes(high):
+        return None
+    while high - low > 1:
+        middle = (low + high) // 2
+        low, high = (low, middle) if closes(middle) else (middle, high)
+    return high
 
 
 def tap_type(kit, tap, nwell, p_implant, n_implant):
@@ -332,30 +309,33 @@ def judge(path):
         if fault:
             verdict.faults.append(fault)
 
-    # Each level's cuts are grown by half the limit, so that cuts no further apart than the limit join. The growth
-    # is a diamond, so that round a corner the distance counts along both sides.
+    # Each level's cuts are grown by a diamond of half the limit, so that two cuts no further apart than the limit
+    # join, counted along both sides round a corner. The shapes are doubled first so that half of any length is
+    # whole, and a diamond's radius there is the stretch it bridges in the cell's own units.
+    twice = db.ICplxTrans(2.0)
+    band_twice = band.transformed(twice)
+    gates_twice = gates.transformed(twice)
+    ceiling = round(2 * CLOSING_STEPS[-1] / cell.dbu)
     for cut in kit.cuts:
-        cover = cell.region(cut.layer) & layers[cut.below] & layers[cut.above]
+        cover = (cell.region(cut.layer) & layers[cut.below] & layers[cut.above]).transformed(twice)
         if cover.is_empty():
             verdict.faults.append(f"no {cut.layer.name} over the tap ring")
             continue
-        radius = round(cut.limit / 2 / cell.dbu)
-        diamond = db.Polygon([db.Point(radius, 0), db.Point(0, radius), db.Point(-radius, 0), db.Point(0, -radius)])
-        grown = (cover.minkowski_sum(diamond) & band).merged()
-        if best_hole(grown, gates) is not None:
+        limit = round(cut.limit / cell.dbu)
+        at_limit = grown(cover, band_twice, limit)
+        if best_hole(at_limit, gates_twice) is not None:
             continue
-        opened = opening(grown, gates, cell.dbu)
-        if opened is None:
-            verdict.faults.append(f"{cut.layer.name} covers the tap ring only in pieces more than "
-                                  f"{2 * CLOSING_STEPS[-1]:g} um apart")
+        longest = least(lambda reach: best_hole(grown(cover, band_twice, reach), gates_twice) is not None,
+                        limit, ceiling)
+        if longest is None:
+            verdict.faults.append(f"no {cut.layer.name} over more than {ceiling * cell.dbu:g} um of the ring")
             continue
-        stretches = []
-        for fill in opened[2]:
-            found = stretch(fill, cover, band)
-            length = max(found.width(), found.height()) * cell.dbu
-            stretches.append(f"{cell.where(found)} ({length:.3f} um)")
-        verdict.faults.append(f"no {cut.layer.name} over " + " and over ".join(stretches)
-                              + f", past the limit of {cut.limit} um")
+        fault = f"no {cut.layer.name} over {longest * cell.dbu:.3f} um of the ring, past the limit of {cut.limit} um"
+        opened = opening(at_limit, gates_twice, cell.dbu / 2)
+        if opened is not None:
+            half = db.ICplxTrans(0.5)
+            fault += ", at " + " and at ".join(cell.where(fill.bbox().transformed(half)) for fill in opened[2])
+        verdict.faults.append(fault)
 
     if not verdict.faults:
         left, bottom, right, top = verdict.outer

@@ -119,6 +119,16 @@ def test_ring_short_of_one_gate_fails(tmp_path, kit):
                      r"\(3\.500, \d\.\d+\) um", line), line
 
 
+# the hole that holds more gates is the ring's, whichever side of the strip it lies
+@pytest.mark.parametrize("divider, lone", [(1200, (0.5, 0.0, 1.0, 2.0)), (2500, (3.0, 0.0, 3.5, 2.0))],
+                         ids=["lone gate left", "lone gate right"])
+def test_ring_split_by_a_tap_strip_fails_on_the_lone_gate(tmp_path, divider, lone):
+    status, line, _ = line_of(tmp_path, "sky130", divider=divider)
+    assert status == 1
+    # the strip crosses the devices' nsdm, so the tap type fails too
+    assert f"1 of 3 gates lie outside the tap ring, the first at {box(*lone)}" in faults(line)
+
+
 @pytest.mark.parametrize("kit", KITS)
 def test_cell_without_a_gate_fails(tmp_path, kit):
     status, line, _ = line_of(tmp_path, kit, devices=None)
@@ -143,6 +153,16 @@ def test_cut_gap_at_the_limit_passes(tmp_path, kit, level, name, limit):
     assert status == 0, line
 
 
+def stretch_fault(line, kit, name, length, limit):
+    """The place that the one fault of LINE gives for a stretch of LENGTH without cut NAME."""
+    number = r"(-?\d+\.\d{3})"
+    found = re.fullmatch(rf"guard-ring: {kit}/cell: fails: no {name} over {length / 1000:.3f} um of the ring, past "
+                         rf"the limit of {limit / 1000:g} um, at \({number}, {number}\) to \({number}, {number}\) um",
+                         line)
+    assert found, line
+    return [float(value) for value in found.groups()]
+
+
 @pytest.mark.parametrize("kit, level, name, limit", CUT_GAPS)
 def test_cut_gap_just_past_the_limit_fails(tmp_path, kit, level, name, limit):
     status, line, outer = line_of(tmp_path, kit, cut_gap=(level, limit + 5))
@@ -150,12 +170,28 @@ def test_cut_gap_just_past_the_limit_fails(tmp_path, kit, level, name, limit):
     table = cells.KITS[kit]
     size = table.levels[level].size
     centre = cells.DIFFUSION[0] - cells.SPACE - table.width // 2
-    left = centre + (cells.GAP_AFTER - 1) * (size + table.levels[level].space) + size // 2
-    right = left + limit + 5
-    inner_bottom = cells.POLY_Y[0] - cells.SPACE
-    stretch = box(left / 1000, outer[1], right / 1000, inner_bottom / 1000)
-    assert line == (f"guard-ring: {kit}/cell: fails: no {name} over {stretch} ({(limit + 5) / 1000:.3f} um), past "
-                    f"the limit of {limit / 1000:g} um")
+    left = (centre + (cells.GAP_AFTER - 1) * (size + table.levels[level].space) + size // 2) / 1000
+    right = left + (limit + 5) / 1000
+    x0, y0, x1, y1 = stretch_fault(line, kit, name, limit + 5, limit)
+    assert left <= x0 <= x1 <= right
+    assert outer[1] <= y0 <= y1 <= (cells.POLY_Y[0] - cells.SPACE) / 1000
+
+
+# round a corner the stretch counts along both sides, so a cut left out there is judged by the sum
+
+@pytest.mark.parametrize("kit, level, name, limit", CUT_GAPS)
+def test_corner_stretch_at_the_limit_passes(tmp_path, kit, level, name, limit):
+    status, line, _ = line_of(tmp_path, kit, corner_gap=(level, limit))
+    assert status == 0, line
+
+
+@pytest.mark.parametrize("kit, level, name, limit", CUT_GAPS)
+def test_corner_stretch_just_past_the_limit_fails(tmp_path, kit, level, name, limit):
+    status, line, outer = line_of(tmp_path, kit, corner_gap=(level, limit + 5))
+    assert status == 1
+    x0, y0, x1, y1 = stretch_fault(line, kit, name, limit + 5, limit)
+    assert cells.DIFFUSION[2] / 1000 <= x0 <= x1 <= outer[2]
+    assert outer[1] <= y0 <= y1 <= cells.DIFFUSION[1] / 1000
 
 
 @pytest.mark.parametrize("order", ["good first", "faulty first"])

@@ -74,26 +74,38 @@ def centres(start, end, pitch, gap=None):
     return found
 
 
-def cuts(centre_box, level, gap=None):
-    """Cut boxes round the ring's centre line, each side from its first corner, the gap on the bottom side."""
+def cuts(centre_box, level, gap=None, corner=None):
+    """Cut boxes round the ring's centre line, each side from its first corner, the gap on the bottom side.
+
+    With CORNER, the bottom right corner's cut is left out and the bottom side's last cut ends CORNER short of the
+    right side's column of cuts, so that the stretch round the corner is CORNER and one cut spacing.
+    """
     x0, y0, x1, y1 = centre_box
     pitch = level.size + level.space
-    points = [(x, y0) for x in centres(x0, x1, pitch, None if gap is None else gap + level.size)]
-    points += [(x1, y) for y in centres(y0, y1, pitch)]
+    half = level.size // 2
+    bottom = centres(x0, x1, pitch, None if gap is None else gap + level.size)
+    right = centres(y0, y1, pitch)
+    if corner is not None:
+        end = x1 - half - corner
+        bottom = [x for x in bottom if x + half + level.space <= end - level.size] + [end - half]
+        right = right[1:]
+    points = [(x, y0) for x in bottom]
+    points += [(x1, y) for y in right]
     points += [(x, y1) for x in centres(x1, x0, pitch)]
     points += [(x0, y) for y in centres(y1, y0, pitch)]
-    half = level.size // 2
     return db.Region([db.Box(x - half, y - half, x + half, y + half) for x, y in points])
 
 
-def write(path, kit="sky130", devices="n", tap="p", tap_gap=0, metal_gap=0, cut_gap=None, short=False,
-          metals=True, both=False):
+def write(path, kit="sky130", devices="n", tap="p", tap_gap=0, metal_gap=0, cut_gap=None, corner_gap=None,
+          short=False, metals=True, both=False, divider=None):
     """Write one cell; returns the ring's outer box in um.
 
     devices: "n", "p" or None (no gate); tap: "p" or "n"; tap_gap, metal_gap: width in nm of a cut across the
     right side's tap or top metal; cut_gap: (level, nm) for an edge-to-edge gap between two cuts of that level on
-    the bottom side; short: the inner box ends one grid step inside the last gate; metals: False leaves out every
-    metal and cut; both: a PMOS copy of the devices above the NMOS ones, in an n-well of its own.
+    the bottom side; corner_gap: (level, nm) for the bottom right corner's stretch of that level along both sides;
+    short: the inner box ends one grid step inside the last gate; metals: False leaves out every
+    metal and cut; both: a PMOS copy of the devices above the NMOS ones, in an n-well of its own; divider: the
+    left edge in nm of a 0.2 um tap strip across the ring's hole, which splits it in two.
     """
     table = KITS[kit]
     layout = db.Layout()
@@ -132,6 +144,8 @@ def write(path, kit="sky130", devices="n", tap="p", tap_gap=0, metal_gap=0, cut_
     band = frame(outer, inner)
     opening = db.Region(db.Box(inner[2], GAP_Y, outer[2], GAP_Y + tap_gap)) if tap_gap else db.Region()
     paint(table.tap, band - opening)
+    if divider is not None:
+        paint(table.tap, db.Region(db.Box(divider, inner[1], divider + 200, inner[3])))
     implant = table.p_implant if tap == "p" else table.n_implant
     if implant is not None:
         paint(implant, frame(grow(outer, 100), grow(inner, -100)))
@@ -152,7 +166,8 @@ def write(path, kit="sky130", devices="n", tap="p", tap_gap=0, metal_gap=0, cut_
         centre_box = grow(inner, table.width // 2)
         for index, level in enumerate(table.levels):
             gap = cut_gap[1] if cut_gap is not None and cut_gap[0] == index else None
-            paint(level.cut, cuts(centre_box, level, gap))
+            corner = corner_gap[1] - level.space if corner_gap is not None and corner_gap[0] == index else None
+            paint(level.cut, cuts(centre_box, level, gap, corner))
 
     for (number, datatype), region in shapes.items():
         cell.shapes(layout.layer(number, datatype)).insert(region.merged())
