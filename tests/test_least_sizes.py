@@ -13,7 +13,7 @@ from conftest import ROOT
 STUB = """
 namespace eval magic {}
 foreach command {box paint label port} { proc magic::$command args {} }
-foreach name {route mos_row pair_cc guard_ring} { source [file join $root layout prim $name.tcl] }
+foreach name {route mos_row pair_cc mirror_array guard_ring} { source [file join $root layout prim $name.tcl] }
 """
 
 # least finger width and length of a pair on each kit, in um (the test cells pair_cc_small draw them)
@@ -84,7 +84,7 @@ def kit_entries(section):
 
 
 # rules the kit file gives that no primitive reads yet
-UNREAD_RULES = {"diff.width", "poly.diff.space", "m1.width", "m2.width", "m2.area", "well.width",
+UNREAD_RULES = {"diff.width", "m1.width", "m2.width", "m2.area", "well.width",
                 "well.diff.p.enc", "well.diff.n.space", "well.tap.p.space"}
 
 
@@ -98,12 +98,16 @@ def without(tmp_path, key):
     return path
 
 
-# the PMOS pair in its n-tap ring, with its dummies tied and a port, reads every rule and layer of the n-tap case
+# the PMOS pair in its n-tap ring, with its dummies tied and a port, and a PMOS mirror read every rule and layer
+# of the n-tap case
 PMOS_CELL = ("".join(f"set {name} [dict create name x{name} model sg13_lv_pmos type p w 2 l 0.5 fingers 2 "
                      f"d d{name} g g{name} s vdd b vdd]\n" for name in ("a", "b")) +
              "set core [pair_cc $a $b]\nset ring [guard_ring p [dict get $core box]]\n"
              "foreach tie [dict get $core ties] { route::tie $tie [dict get $ring inner] }\n"
-             "route::label vdd m1 [dict get $ring metal left]")
+             "route::label vdd m1 [dict get $ring metal left]\n"
+             "set c [dict create name xc model sg13_lv_pmos type p w 2 l 0.5 fingers 1 d ga g ga s vdd b vdd]\n"
+             "set d [dict create name xd model sg13_lv_pmos type p w 2 l 0.5 fingers 8 d dd g ga s vdd b vdd]\n"
+             "mirror_array [list $c $d]")
 
 
 def draw_without(tcl, tmp_path, key):

@@ -131,10 +131,11 @@ proc pattern::letter {index} {
 
 # Unit slots of a mirror array: ROWS rows of COLUMNS slots, bottom row first, a device letter or D in each, so that
 # every device's units have their centroid on the array's centre. Units come in pairs on slots that are each
-# other's image through the centre. A device with an odd count takes the centre slot, a second one a triple of
-# slots whose centroid is the centre, {(-2, 0) (1, 1) (1, -1)} in slots from the centre, and a third the triple's
-# image; with only one triple taken, its image holds dummies. Pairs go out from the centre, each to the device furthest behind its share,
-# so that every device spreads over the array and the dummies fill the outermost slots.
+# other's image through the centre. Of the devices with an odd count, the one with the fewest units takes the centre
+# slot, a second one a triple of slots whose centroid is the centre, {(-2, 0) (1, 1) (1, -1)} in slots from the
+# centre, and a third the triple's image; with only one triple taken, its image holds dummies. Pairs go out from the
+# centre, each to the device furthest behind its share, so that every device spreads over the array and the dummies
+# fill the outermost slots.
 proc pattern::mirror_slots {counts rows columns} {
     foreach value [list $rows $columns] {
         if {![string is integer -strict $value] || $value < 1} {
@@ -178,6 +179,12 @@ proc pattern::mirror_slots {counts rows columns} {
     set remaining {}
     foreach count $counts {
         lappend remaining $count
+    }
+    # the odd device with the fewest units takes the centre, since a triple needs three
+    set odd [lmap pair [lsort -integer -index 0 [lmap index $odd {list [lindex $counts $index] $index}]] {lindex $pair 1}]
+    if {[llength $odd] > 1 && [lindex $counts [lindex $odd 1]] < 3} {
+        error "devices [pattern::letter [lindex $odd 0]] and [pattern::letter [lindex $odd 1]] each have one unit,\
+            and only one unit can sit on the centre"
     }
     set triples [list {{-4 0} {2 2} {2 -2}} {{4 0} {-2 -2} {-2 2}}]
     foreach index $odd place [list {{0 0}} {*}$triples] {
