@@ -18,6 +18,8 @@ sg13g2_MIRRORS := mirror_ratio8 mirror_bias
 
 PAIRS := $(foreach kit,$(KITS),$(foreach cell,$($(kit)_PAIRS),build/$(kit)/$(cell).gds))
 MIRRORS := $(foreach kit,$(KITS),$(foreach cell,$($(kit)_MIRRORS),build/$(kit)/$(cell).gds))
+# the mirrors' devices as plain rows, drawn for their area only
+ROWS := $(MIRRORS:.gds=_rows.gds)
 LAYOUT_SOURCES := $(wildcard layout/*.tcl layout/lib/*.tcl layout/prim/*.tcl layout/kit/*.tcl)
 
 BENCHES := $(foreach kit,$(KITS),$(patsubst bench/$(kit)/%.sch,build/$(kit)/bench/%.spice,$(wildcard bench/$(kit)/*.sch)))
@@ -51,9 +53,9 @@ $(VENV_DONE): requirements.txt
 
 all: $(KITS)
 
-sky130: $(filter build/sky130/%,$(PAIRS) $(MIRRORS) $(BENCHES))
+sky130: $(filter build/sky130/%,$(PAIRS) $(MIRRORS) $(ROWS) $(BENCHES))
 
-sg13g2: $(filter build/sg13g2/%,$(PAIRS) $(MIRRORS) $(BENCHES))
+sg13g2: $(filter build/sg13g2/%,$(PAIRS) $(MIRRORS) $(ROWS) $(BENCHES))
 
 # test cells, each drawn from its schematic by its primitive's script under layout/tests
 define DRAW
@@ -70,6 +72,9 @@ $(PAIRS): build/%.gds: netlist/%.spice layout/tests/pair_cc.tcl $(LAYOUT_SOURCES
 
 $(MIRRORS): build/%.gds: netlist/%.spice layout/tests/mirror_array.tcl $(LAYOUT_SOURCES)
 	$(call DRAW,layout/tests/mirror_array.tcl)
+
+$(ROWS): build/%_rows.gds: netlist/%.spice layout/tests/mirror_rows.tcl $(LAYOUT_SOURCES)
+	$(call DRAW,layout/tests/mirror_rows.tcl)
 
 # the kit's KLayout LVS deck on every SG13G2 cell, beside signoff's own LVS; SG13G2_NETLIST names another folder
 # of CELL.spice to judge the same layouts against
@@ -102,7 +107,7 @@ test: all $(SETUP)
 	echo "== make lvs-klayout"; \
 	$(LVS_KLAYOUT) || status=1; \
 	echo "== cell sizes"; \
-	$(PYTHON) tools/cell_size.py $(PAIRS) $(MIRRORS) || status=1; \
+	$(PYTHON) tools/cell_size.py $(PAIRS) $(MIRRORS) $(ROWS) || status=1; \
 	echo "== signoff/pending"; \
 	cat signoff/pending; \
 	exit $$status
