@@ -296,8 +296,10 @@ testbench and its one-loop fault. S2 waits for the crossing study and stays list
      - Every ratio, in the bias block, the core and the mirror array, is made of repeated unit devices of one W and
        one L.
      - the branch table of the SKY130 bias study on de5bb0d (pfet units of 4/2, nfet units of 10/2, the PTAT pair at 1 :
-       8 units, every group of one size) and the core's mirror at 1 : 6 : 29 units of 10/2; the mirror array's LVS sizes
-       are pending as ``howlgen:prim:*/mirror_array``
+       8 units, every group of one size) and the core's mirror at 1 : 6 : 29 units of 10/2; signoff's lvs on the
+       mirror test cells of both kits (mirror_ratio8, and mirror_bias at the cores' 1 : 6 : 29 units of 10/2 um and
+       2 : 10 : 72 units of 8/4 um), which extract every unit at its unit size and match each device at its full
+       width, and the fault mirror_unit_lost, a unit cut from its drain track, which lvs must fail
    * - R32
      - The Vgs/R loop with a PMOS diode stacked over the NMOS has no headroom at ss_cold, and the level shift that
        fixes it made the loop ring.

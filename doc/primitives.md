@@ -40,6 +40,43 @@ that net, the dummy islands' included, gets a via onto the net's track, and the 
 bottom edges of the box that the pair returns, which is where the ring's metal starts. Where the bulk is no terminal,
 only the dummy islands sit on it, and they are tied through their gates as described under guard_ring.
 
+## mirror_array
+
+A mirror array holds a reference device and one or more outputs, all of one unit size (one W and one L a finger),
+in the ratio of their finger counts in the netlist, such as 1 : 8 or the core's 1 : 6 : 29. The units sit on a grid
+of slots, and every device's units have their centroid exactly on the grid's centre. Most units go in pairs on two
+slots that are each other's image through the centre, handed out from the centre outwards to whichever device is
+furthest behind its share, so that each device spreads over the whole array and any dummies fill the outermost
+slots. A device with an odd count cannot be made of pairs alone. The one with the fewest units takes the centre slot,
+and a second one takes three slots whose centroid is the centre, the slot two columns left of the centre and the
+slots one column right of it in the rows above and below. A third odd device takes that triple's image, and where only one triple is taken its image is
+filled with dummies. The SKY130 mirror at 1 : 6 : 29 is an example, with the diode on the centre and the sink's
+odd unit in a triple:
+
+```
+CBCCCDCCCBCCC
+CCCCCBABDCCCC
+CCCBCDCCCCCBC
+```
+
+Each unit stands on a diffusion island of its own, source on the left and drain on the right, so that any slot can
+hold any device without breaking the grid, and every unit sees the same diffusion around it. A shared diffusion
+would force a device's units into drain-sharing pairs, which cannot place an odd count on the centre. Every row has
+a dummy island at both ends, and a spare slot holds one too. A dummy's regions and gate are strapped together and sit
+on the bulk's track.
+
+Every row carries an m2 track for each drain and source net and one for the bulk, and a gate track for each gate net
+above its gate pads. m1 risers at the sides join each net's tracks over all rows, drains and sources alternating
+between the two sides, and the bulk's risers are the outermost on both and run on to the ring. A diode's drain and
+gate share a riser. Between each two rows lies a tap strip with contacts and metal 1 along it, tied through an m2
+track to the bulk's risers. Without the strips, signoff's drc failed the core mirrors on latch-up, since their
+centres lay more than 15 um (SKY130 LU.2) and 20 um (SG13G2 LU.b) from the ring. With them no unit lies further
+from a tap than a row's height.
+
+The array's shape is chosen from an estimate of a unit's width and a row's height, as near square as the slots
+allow, and among shapes as square the one with fewer dummies. The generator also reports each device's centroid
+against the centre, and tests/test_mirror_array.py checks them from the poly fingers that were painted.
+
 ## guard_ring
 
 A tap ring around a given box: p-tap for an NMOS pair, n-tap in an n-well for a PMOS pair. Each side is contacted
@@ -97,10 +134,12 @@ name (`kit sg13g2 has no rule 'poly.endcap'`), and a kit with no kit file fails 
 | pair_cc_load | the core's mirror load, pfet_01v8 8/0.5 um a finger, 6 fingers a device, sources on vdd | the core's mirror load, sg13_lv_pmos 20/0.3 um, 2 fingers a device, sources on vdd | n-tap in n-well |
 | pair_cc_sink | nfet_01v8, W = 10 um, L = 2 um, 2 fingers a device, sources on vss | the core's mirror unit twice, sg13_lv_nmos 16/4 um, 2 fingers a device, sources on vss | p-tap |
 | pair_cc_small | nfet_01v8 at the least size, 1.12/0.2 um, 2 fingers a device | sg13_lv_nmos at the least size, 2.3/0.13 um, 2 fingers a device | p-tap |
+| mirror_ratio8 | nfet_01v8, a diode of one 4/1 um unit and an output of eight, sources on vss | sg13_lv_nmos, a diode of one 2/1 um unit and an output of eight, sources on vss | p-tap |
+| mirror_bias | the core's bias mirror, 1 : 6 : 29 nfet_01v8 units of 10/2 um (the diode, M5 and M7) | the core's bias mirror, 2 : 10 : 72 sg13_lv_nmos units of 8/4 um | p-tap |
 
 SKY130 sizes are a finger's, SG13G2 sizes the device's total. pair_cc_n, pair_cc_p and pair_cc_small give the
-common source a port of its own. pair_cc_load and pair_cc_sink put it on the bulk rail, which is the case of the
-op-amp's load and of every mirror.
+common source a port of its own. pair_cc_load, pair_cc_sink and the mirrors put it on the bulk rail, which is the
+case of the op-amp's load and of every mirror.
 
 The sizes below are those that CI printed on a fresh clone at commit 4a56e99 (.ci/run, whose `make test` runs
 `signoff run` on both kits' configurations, `make lvs-klayout` and tools/cell_size.py). The width and height are the
