@@ -8,7 +8,8 @@ script covers. The reviews of the SG13G2 core plans add R13 to R15, R17 to R21 a
 covers. The review of the bias block's plan adds R16 and R30 to R32, which the SKY130 bias study and startup
 testbench cover. The review of the layout plan and of the landed cores adds R37, R38, R41 and R42, and the same
 repair issue added two defects without a number there (S3, the set-up on a fresh machine, and S4, the two long
-report writers). The SG13G2 kit file's work adds R33 and five defects found on the way (S5 to S9).
+report writers). The SG13G2 kit file's work adds R33 and five defects found on the way (S5 to S9), and the mirror array's two more
+(S10 and S11).
 Each finding is listed with its failing case, its severity, the fix or the reason for none, and what covers it. Where
 the covering test or run does not exist yet, the row names its key in signoff/pending, so the gap is printed by every
 CI run until it is closed.
@@ -455,6 +456,25 @@ testbench and its one-loop fault. S2 waits for the crossing study and stays list
      - The handler names the cell only where the variable exists.
      - tests/test_least_sizes.py runs the build without a cell and with the kit nokit, and expects exit status 1
        and the message
+   * - S10
+     - The first mirror array put its rows in one ring and nothing else. On the core mirrors signoff's drc failed
+       latch-up, 12 places of SKY130 LU.2 (N-diffusion further than 15 um from a p-tap) in the 1 : 6 : 29 array and
+       6 of SG13G2 LU.b (20 um) in the 2 : 10 : 72 array, all near the arrays' centres. The small 1 : 8 arrays
+       passed.
+     - high
+     - A tap strip with contacts and metal 1 lies between each two rows of the array, tied on m2 to the bulk's
+       risers, so that no unit lies further from a tap than a row's height.
+     - signoff's drc on mirror_bias of both kits
+   * - S11
+     - A mirror on shared diffusion cannot put every device's centroid on the centre when two devices have an odd
+       unit count, as the SKY130 core's 1 : 6 : 29 does. With a common source every drain region is shared by two
+       units of one device, so an odd count leaves a unit at a row end or a diffusion break, and an image through
+       the centre holds only one odd device.
+     - medium
+     - Each unit stands on an island of its own, so that slots form an even grid, and a second odd device takes a
+       triple of slots whose centroid is the centre. The fewest-unit odd device takes the centre slot.
+     - tests/test_mirror_array.py: exact centroids of the slots for one, two and three odd devices in both orders,
+       and from the painted poly of all four mirror cells
 
 Sizing of the SKY130 core
 -------------------------
