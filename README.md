@@ -1,12 +1,12 @@
 # howlgen
 
 howlgen is a set of Magic Tcl generators for analog layout primitives: rows of gate fingers, common-centroid pairs,
-guard rings and, later, mirror, MIM and resistor arrays. We prove them on a two-stage Miller op-amp with its own bias
+ratioed mirror arrays, guard rings and, later, MIM and resistor arrays. We prove them on a two-stage Miller op-amp with its own bias
 block, drawn on SKY130 and on SG13G2 from the same generator code. A generator reads device sizes from the block's
 SPICE schematic and every layer and rule from a kit file under layout/kit/, so no primitive names a kit.
 
-At present the kit files of both kits, five test cells of the common-centroid pair in its guard ring on each kit, the
-sized op-amp cores of both kits, and the SKY130 bias block with the op-amp's top netlist and its startup and supply
+At present the kit files of both kits, five test cells of the common-centroid pair and two of the mirror array in
+their guard rings on each kit, the sized op-amp cores of both kits, and the SKY130 bias block with the op-amp's top netlist and its startup and supply
 testbenches are built. Everything else of the plan stands in signoff/pending, which CI prints.
 
 ## On a fresh machine
@@ -115,8 +115,8 @@ make netlists each into build/KIT/bench/NAME.spice with xschem in batch, and sig
 |---|---|
 | layout/kit/sky130.tcl, layout/kit/sg13g2.tcl | Magic layer names, rules, contact stack, device models and finger convention of each kit |
 | layout/lib/ | kit lookup, SPICE netlist reader, finger patterns |
-| layout/prim/ | mos_row, pair_cc, guard_ring, route: one proc a file, all sourced by layout/build.tcl |
-| layout/tests/pair_cc.tcl | test cell of a pair in its guard ring, sized from its schematic |
+| layout/prim/ | mos_row, pair_cc, mirror_array, guard_ring, route: one proc a file, all sourced by layout/build.tcl |
+| layout/tests/ | test cell scripts, each drawing a pair or a mirror in its guard ring, sized from its schematic, and the mirrors' devices as plain rows for their area |
 | layout/build.tcl | Magic batch driver that draws one cell and writes .mag and GDS |
 | netlist/sky130/ | hand-written SPICE schematics of the test cells, the op-amp core, the bias block and the op-amp |
 | netlist/sg13g2/ | the SG13G2 test cells, op-amp core and its cascode gate generators |
