@@ -13,8 +13,8 @@ sg13g2_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 sky130_PAIRS := pair_cc_n pair_cc_p pair_cc_load pair_cc_sink pair_cc_small
 sg13g2_PAIRS := pair_cc_n pair_cc_p pair_cc_load pair_cc_sink pair_cc_small
 
-sky130_MIRRORS := mirror_ratio8 mirror_bias
-sg13g2_MIRRORS := mirror_ratio8 mirror_bias
+sky130_MIRRORS := mirror_ratio8 mirror_bias mirror_pmos
+sg13g2_MIRRORS := mirror_ratio8 mirror_bias mirror_pmos
 
 PAIRS := $(foreach kit,$(KITS),$(foreach cell,$($(kit)_PAIRS),build/$(kit)/$(cell).gds))
 MIRRORS := $(foreach kit,$(KITS),$(foreach cell,$($(kit)_MIRRORS),build/$(kit)/$(cell).gds))

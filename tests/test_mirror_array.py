@@ -100,7 +100,7 @@ foreach name {route mos_row mirror_array guard_ring} { source [file join $root l
 """
 
 
-CELLS = [(kit, cell) for kit in ("sky130", "sg13g2") for cell in ("mirror_ratio8", "mirror_bias")]
+CELLS = [(kit, cell) for kit in ("sky130", "sg13g2") for cell in ("mirror_ratio8", "mirror_bias", "mirror_pmos")]
 
 @pytest.mark.parametrize("kit, cell", CELLS)
 def test_the_array_reports_every_centroid_on_its_centre(tcl, kit, cell):
@@ -160,6 +160,7 @@ def test_painted_gates_put_every_centroid_on_the_centre(tcl, kit, cell):
 @pytest.mark.parametrize("kit, cell, shape", [
     ("sky130", "mirror_ratio8", "3 3"), ("sky130", "mirror_bias", "3 13"),
     ("sg13g2", "mirror_ratio8", "3 3"), ("sg13g2", "mirror_bias", "7 12"),
+    ("sky130", "mirror_pmos", "3 3"), ("sg13g2", "mirror_pmos", "3 3"),
 ])
 def test_the_shape_is_about_square(tcl, kit, cell, shape):
     outcome = tcl(RECORDER + f"set circuit [netlist::read [file join $root netlist {kit} {cell}.spice] {cell}]\n"

@@ -136,6 +136,7 @@ name (`kit sg13g2 has no rule 'poly.endcap'`), and a kit with no kit file fails 
 | pair_cc_small | nfet_01v8 at the least size, 1.12/0.2 um, 2 fingers a device | sg13_lv_nmos at the least size, 2.3/0.13 um, 2 fingers a device | p-tap |
 | mirror_ratio8 | nfet_01v8, a diode of one 4/1 um unit and an output of eight, sources on vss | sg13_lv_nmos, a diode of one 2/1 um unit and an output of eight, sources on vss | p-tap |
 | mirror_bias | the core's bias mirror, 1 : 6 : 29 nfet_01v8 units of 10/2 um (the diode, M5 and M7) | the core's bias mirror, 2 : 10 : 72 sg13_lv_nmos units of 8/4 um | p-tap |
+| mirror_pmos | pfet_01v8 at 1 : 2 : 4 units of 4/2 um (the bias block's PMOS unit), a diode and two outputs, sources on vdd | sg13_lv_pmos at 1 : 2 : 4 units of 8/4 um, a diode and two outputs, sources on vdd | n-tap in n-well |
 
 SKY130 sizes are a finger's, SG13G2 sizes the device's total. pair_cc_n, pair_cc_p and pair_cc_small give the
 common source a port of its own. pair_cc_load, pair_cc_sink and the mirrors put it on the bulk rail, which is the
