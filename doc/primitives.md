@@ -50,8 +50,9 @@ furthest behind its share, so that each device spreads over the whole array and 
 slots. A device with an odd count cannot be made of pairs alone. The one with the fewest units takes the centre slot,
 and a second one takes three slots whose centroid is the centre, the slot two columns left of the centre and the
 slots one column right of it in the rows above and below. A third odd device takes that triple's image, and where only one triple is taken its image is
-filled with dummies. The SKY130 mirror at 1 : 6 : 29 is an example, with the diode on the centre and the sink's
-odd unit in a triple:
+filled with dummies. Two devices of one unit each cannot both sit on the centre, so the generator refuses them, and
+so it refuses the SKY130 bias block's PTAT mirror as its netlist stands (one unit each for xmp1 and xmp2). The SKY130
+mirror at 1 : 6 : 29 is an example, with the diode on the centre and the sink's odd unit in a triple:
 
 ```
 CBCCCDCCCBCCC
