@@ -383,7 +383,7 @@ def test_make_test_runs_the_stage_and_goes_on():
 
 FAULT_CELLS = {
     "guard_ring_missing": ["pair_cc_n"],
-    "guard_ring_broken": ["pair_cc_sink", "mirror_ratio8"],
+    "guard_ring_broken": ["pair_cc_sink", "mirror_ratio8", "mirror_pmos"],
 }
 CASES = [(fault, kit, name) for fault, names in FAULT_CELLS.items() for kit in KITS for name in names]
 CONTROLS = sorted({(kit, name) for _, kit, name in CASES})

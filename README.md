@@ -95,17 +95,18 @@ gates the check takes as tap every Activ but the n+ outside NWell, and round PMO
 
 The check prints one line a cell, for example
 `guard-ring: sky130/pair_cc_n: closed p-tap ring round 12 NMOS gates, outer box (-2.275, -1.605) to (8.245, 6.075) um`.
-A failing cell's line gives every fault with its place in um (`tap open at (4.705, 21.665) to (5.705, 22.075) um`),
-and the check then exits 1. To find where a ring is open, the check closes the ring's pieces in growing steps, up to
-a gap of 5.12 um, and a ring that does not close across that counts as missing. A missing or unreadable GDS, a folder
-that names no kit, more than one top cell and a cell with no gate each fail the cell.
+A failing cell's line gives every fault with its place in um (`tap open at (4.705, 21.665) to (5.705, 22.075) um`), and
+the check then exits 1. A stretch without cuts is given by its length, the least growth at which the cuts join all
+round, and by the place where they fail to meet at the limit. To find where a ring is open, the check closes the ring's
+pieces in growing steps, up to a gap of 5.12 um, and a ring that does not close across that counts as missing. A missing
+or unreadable GDS, a folder that names no kit, more than one top cell and a cell with no gate each fail the cell.
 
 Two faults in tests/faults/ test the check. guard_ring_missing draws the pair test cell without its ring, and
 guard_ring_broken leaves a 1 um gap in the top side of the ring's tap, contacts and metal. pytest applies each to a
-copy of the project, builds pair_cc_n (missing) or pair_cc_sink and mirror_ratio8 (broken) of both kits there with
-make, and expects the check to fail on each faulty cell and to pass on the same cell of the unpatched copy. The tests
-also compare the ring's outer box that the check reads on the built pair_cc_n and mirror_ratio8 of each kit with the
-box that guard_ring returns, run in tclsh.
+copy of the project, builds pair_cc_n (missing) or pair_cc_sink, mirror_ratio8 and mirror_pmos (broken) of both
+kits there with make, and expects the check to fail on each faulty cell and to pass on the same cell of the unpatched
+copy. The tests also compare the ring's outer box that the check reads on the built pair_cc_n and mirror_ratio8 of
+each kit with the box that guard_ring returns, run in tclsh.
 
 ## Sizing
 
