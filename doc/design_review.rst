@@ -8,8 +8,8 @@ script covers. The reviews of the SG13G2 core plans add R13 to R15, R17 to R21 a
 covers. The review of the bias block's plan adds R16 and R30 to R32, which the SKY130 bias study and startup
 testbench cover. The review of the layout plan and of the landed cores adds R37, R38, R41 and R42, and the same
 repair issue added two defects without a number there (S3, the set-up on a fresh machine, and S4, the two long
-report writers). The SG13G2 kit file's work adds R33 and five defects found on the way (S5 to S9), and the mirror array's two more
-(S10 and S11).
+report writers). The SG13G2 kit file's work adds R33 and five defects found on the way (S5 to S9), and the mirror array's work three more
+(S10 to S12).
 Each finding is listed with its failing case, its severity, the fix or the reason for none, and what covers it. Where
 the covering test or run does not exist yet, the row names its key in signoff/pending, so the gap is printed by every
 CI run until it is closed.
@@ -474,7 +474,22 @@ testbench and its one-loop fault. S2 waits for the crossing study and stays list
      - Each unit stands on an island of its own, so that slots form an even grid, and a second odd device takes a
        triple of slots whose centroid is the centre. The fewest-unit odd device takes the centre slot.
      - tests/test_mirror_array.py: exact centroids of the slots for one, two and three odd devices in both orders,
-       and from the painted poly of all four mirror cells
+       and from the painted poly of the three mirror cells of each kit
+   * - S12
+     - Extraction cannot see a guard ring that is open, missing or of the wrong tap type, so signoff's drc and lvs
+       pass a pair or a mirror whose ring has a gap or is not there at all. The plan's own check for it was not
+       written.
+     - medium
+     - checks/guard_ring.py reads each cell's GDS and requires every gate in the hole of one closed ring of tap
+       diffusion of the right type, every metal of the contact stack closed over it, and no stretch of the ring
+       without cuts longer than two of their pitches. make guard-ring runs it on every pair and mirror cell of both
+       kits, and make test runs it as a stage.
+     - tests/test_guard_ring.py: a gap one grid step wide, a ring with its metal broken or missing, the wrong tap
+       type, a ring short of one gate, a ring split by a tap strip, cut stretches at and just past the limit along
+       a side and round a corner, two cells in both orders with only the second faulty, a missing, garbled or
+       two-topped GDS, the ring box against the generator's; the faults guard_ring_missing (pair_cc_n) and
+       guard_ring_broken (pair_cc_sink, mirror_ratio8, mirror_pmos) on both kits; the ``== guard ring`` stage of
+       make test
 
 Sizing of the SKY130 core
 -------------------------
