@@ -628,5 +628,5 @@ pair_cc_n and pair_cc_p cover this.
 
 The plan's metal-spacing fault is planted now that the primitives exist. tests/faults/riser_spacing.patch steps the
 pair's m1 risers 0.03 um closer than the kit's m1 spacing, and signoff's faults check requires drc to fail on
-pair_cc_n with it applied, on each kit (m1.2 on SKY130, M1.b on SG13G2). The guard ring's two faults, a ring left out and a gap cut in
-one side, are caught by checks/guard_ring.py in tests/test_guard_ring.py on both kits (S12).
+pair_cc_n with it applied, on each kit (m1.2 on SKY130, M1.b on SG13G2). The guard ring's two faults, a ring left
+out and a gap cut in one side, are caught by checks/guard_ring.py in tests/test_guard_ring.py on both kits (S12).
