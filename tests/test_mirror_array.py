@@ -205,6 +205,6 @@ def test_a_width_too_narrow_for_the_tracks_names_the_rules(tcl):
     sizes = [(1.5, 1, 1, "a", "in", "vss"), (1.5, 1, 2, "b", "in", "s1"), (1.5, 1, 2, "c", "in", "s2")]
     outcome = tcl(RECORDER + devices("sg13g2", sizes) + "mirror_array $devices 3 3", kit="sg13g2")
     assert not outcome.ok
-    assert re.fullmatch(r"W = 1\.5 um is too narrow for 6 m2 tracks over a mirror row, which need at least "
+    assert re.fullmatch(r"W = 1\.5 um is too narrow for 6 m2 tracks over the row, which need at least "
                         r"[0-9.]+ um by via1\.width \(V1\.a\), via1\.m1\.enc\.end \(V1\.c1\) and m2\.space \(M2\.b\)",
                         outcome.text), outcome.text

@@ -26,7 +26,6 @@ proc mirror_array {devices {rows 0} {columns 0}} {
     set wire [expr {[route::via1_wire m1] / 2.0}]
     set track [expr {[route::via1_wire m2] / 2.0}]
     set m1_end [kit::rule via1.m1.enc.end]
-    set m2_end [kit::rule via1.m2.enc.end]
     set m1_space [kit::rule m1.space]
 
     # letters, slots and nets
@@ -84,25 +83,11 @@ proc mirror_array {devices {rows 0} {columns 0}} {
     route::frame 0 0
     set geometry [mos_row $type {*}[lindex $drawn 0] $w $l]
     lassign [dict get [lindex [dict get $geometry regions] 0] column] - strap_y0 - strap_y1
-    set lo [expr {$strap_y0 + $m1_end + $half}]
-    set hi [expr {$strap_y1 - $m1_end - $half}]
+    set tracks [route::row_tracks $geometry $sd_nets $w]
+    set lo [lindex $tracks 1]
     set spacing [expr {[route::via1_wire m2] + [kit::rule m2.space]}]
-    set count [llength $sd_nets]
-    set pitch [expr {($hi - $lo) / ($count - 1)}]
-    if {[kit::under $pitch $spacing]} {
-        set least [expr {$w - ($hi - $lo) + ($count - 1) * $spacing}]
-        error "W = $w um is too narrow for $count m2 tracks over a mirror row, which need at least\
-            [format %.3f $least] um by [kit::cite via1.width], [kit::cite via1.m1.enc.end] and [kit::cite m2.space]"
-    }
-    set tracks [dict create]
-    set k 0
-    foreach net $sd_nets {
-        dict set tracks $net [kit::snap [expr {$lo + $k * $pitch}]]
-        incr k
-    }
     set pc_y0 [dict get $geometry pc_y0]
-    set t0 [expr {max([kit::snap [expr {$pc_y0 + [kit::rule cont.width] / 2.0}]],
-        [kit::ceil [expr {$strap_y1 + $m1_space + $half + $m1_end}]])}]
+    set t0 [route::gate_track $geometry]
     set gate_tracks [dict create]
     set k 0
     foreach net $gate_nets {
@@ -202,18 +187,7 @@ proc mirror_array {devices {rows 0} {columns 0}} {
             dict lappend centroids $letter [list $xc [expr {$y_row + $w / 2.0}]]
         }
         foreach {net y} [concat $tracks $gate_tracks] {
-            set x0 [expr {$x_min - $m2_end}]
-            set x1 [expr {$x_max + $m2_end}]
-            foreach side {left right} {
-                if {[dict exists [set $side] $net]} {
-                    set x [dict get [set $side] $net]
-                    route::via1 $x $y y x
-                    dict lappend risers $net [expr {$y_row + $y}]
-                    set x0 [expr {min($x0, $x - $half - $m2_end)}]
-                    set x1 [expr {max($x1, $x + $half + $m2_end)}]
-                }
-            }
-            route::rect m2 $x0 [expr {$y - $track}] $x1 [expr {$y + $track}]
+            route::track $net $y $x_min $x_max [list $left $right] risers
         }
     }
 
@@ -232,34 +206,14 @@ proc mirror_array {devices {rows 0} {columns 0}} {
         foreach finger [dict get $geometry fingers] {
             route::via1 [dict get $finger xc] $bulk_y x x
         }
-        set x0 [expr {[dict get $left $bulk] - $half - $m2_end}]
-        set x1 [expr {[dict get $right $bulk] + $half + $m2_end}]
-        foreach side {left right} {
-            set x [dict get [set $side] $bulk]
-            route::via1 $x $bulk_y y x
-            dict lappend risers $bulk [expr {$r * $row_pitch + $bulk_y}]
-        }
-        route::rect m2 $x0 [expr {$bulk_y - $track}] $x1 [expr {$bulk_y + $track}]
+        route::track $bulk $bulk_y $x_min $x_max [list $left $right] risers
     }
 
     # risers on m1, each labelled where the net leaves the array
-    route::frame 0 0
-    set labels [dict create]
-    set y_lo [expr {-[kit::rule poly.endcap]}]
-    set y_hi -Inf
-    foreach side {left right} {
-        dict for {net x} [set $side] {
-            set ys [dict get $risers $net]
-            set reach [expr {$half + $m1_end}]
-            set box [route::rect m1 [expr {$x - $wire}] [expr {[tcl::mathfunc::min {*}$ys] - $reach}] \
-                [expr {$x + $wire}] [expr {[tcl::mathfunc::max {*}$ys] + $reach}]]
-            if {![dict exists $labels $net]} {
-                dict set labels $net $box
-            }
-            set y_lo [expr {min($y_lo, [lindex $box 1])}]
-            set y_hi [expr {max($y_hi, [lindex $box 3])}]
-        }
-    }
+    set found [route::risers [list $left $right] $risers]
+    set labels [dict get $found labels]
+    set y_lo [expr {min(-[kit::rule poly.endcap], [dict get $found y_lo])}]
+    set y_hi [dict get $found y_hi]
     foreach box $gate_risers {
         set y_hi [expr {max($y_hi, [lindex $box 3])}]
     }

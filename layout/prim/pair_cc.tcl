@@ -17,9 +17,7 @@ proc pair_cc {a b} {
     set via [kit::rule via1.width]
     set half [expr {$via / 2.0}]
     set wire [expr {[route::via1_wire m1] / 2.0}]
-    set track [expr {[route::via1_wire m2] / 2.0}]
     set m1_end [kit::rule via1.m1.enc.end]
-    set m2_end [kit::rule via1.m2.enc.end]
     set m1_space [kit::rule m1.space]
     set enc_end [kit::rule diff.cont.enc.end]
     set devices [dict create A $a B $b]
@@ -75,27 +73,8 @@ proc pair_cc {a b} {
     foreach spec $placed {
         set geometry [dict get $spec geometry]
         route::frame 0 [dict get $spec y] [dict get $spec mirror]
-        set nets [dict get $spec sd]
-        # the tracks' vias keep their m1 inside the straps
-        lassign [dict get [lindex [dict get $geometry regions] 0] column] - strap_y0 - strap_y1
-        set lo [expr {$strap_y0 + $m1_end + $half}]
-        set hi [expr {$strap_y1 - $m1_end - $half}]
-        set spacing [expr {[route::via1_wire m2] + [kit::rule m2.space]}]
-        set pitch [expr {($hi - $lo) / ([llength $nets] - 1)}]
-        if {[kit::under $pitch $spacing]} {
-            set least [expr {$w - ($hi - $lo) + ([llength $nets] - 1) * $spacing}]
-            error "W = $w um is too narrow for [llength $nets] m2 tracks over the row, which need at least\
-                [format %.3f $least] um by [kit::cite via1.width], [kit::cite via1.m1.enc.end] and\
-                [kit::cite m2.space]"
-        }
-        set tracks {}
-        foreach net $nets k {0 1 2} {
-            lappend tracks $net [kit::snap [expr {$lo + $k * $pitch}]]
-        }
-        set pc_y0 [dict get $geometry pc_y0]
-        # the first gate track sits on the gate pads, and its vias' m1 keeps clear of the straps below them
-        set t0 [expr {max([kit::snap [expr {$pc_y0 + [kit::rule cont.width] / 2.0}]],
-            [kit::ceil [expr {$strap_y1 + $m1_space + $half + $m1_end}]])}]
+        set tracks [route::row_tracks $geometry [dict get $spec sd] $w]
+        set t0 [route::gate_track $geometry]
         set t1 [expr {$t0 + [route::via1_wire m2] + [kit::rule m2.space]}]
         lassign [dict get $spec gates] first_gate other_gate
         set gate_tracks [list $first_gate $t0]
@@ -137,41 +116,19 @@ proc pair_cc {a b} {
 
         # each track spans the row and runs on to its own riser, or to both
         foreach {net y} [concat $tracks $gate_tracks] {
-            set x0 [expr {$x_min - $m2_end}]
-            set x1 [expr {$x_max + $m2_end}]
-            foreach side {left right} {
-                if {[dict exists [set $side] $net]} {
-                    set x [dict get [set $side] $net]
-                    route::via1 $x $y y x
-                    dict lappend risers $net [lindex [route::place $x $y $x $y] 1]
-                    set x0 [expr {min($x0, $x - $half - $m2_end)}]
-                    set x1 [expr {max($x1, $x + $half + $m2_end)}]
-                }
-            }
-            route::rect m2 $x0 [expr {$y - $track}] $x1 [expr {$y + $track}]
+            route::track $net $y $x_min $x_max [list $left $right] risers
         }
     }
 
     # risers on m1, each labelled where the net leaves the pair
-    route::frame 0 0
-    set labels [dict create]
-    set y_lo Inf
-    set y_hi -Inf
+    set found [route::risers [list $left $right] $risers]
+    set labels [dict get $found labels]
+    set y_lo [dict get $found y_lo]
+    set y_hi [dict get $found y_hi]
     set rail_risers {}
-    foreach side {left right} {
-        dict for {net x} [set $side] {
-            if {$net eq [dict get $a b]} {
-                lappend rail_risers $x
-            }
-            set ys [dict get $risers $net]
-            set reach [expr {$half + $m1_end}]
-            set box [route::rect m1 [expr {$x - $wire}] [expr {[tcl::mathfunc::min {*}$ys] - $reach}] \
-                [expr {$x + $wire}] [expr {[tcl::mathfunc::max {*}$ys] + $reach}]]
-            if {![dict exists $labels $net]} {
-                dict set labels $net $box
-            }
-            set y_lo [expr {min($y_lo, [lindex $box 1])}]
-            set y_hi [expr {max($y_hi, [lindex $box 3])}]
+    foreach side [list $left $right] {
+        if {[dict exists $side [dict get $a b]]} {
+            lappend rail_risers [dict get $side [dict get $a b]]
         }
     }
     foreach box $gate_risers {

@@ -129,3 +129,83 @@ proc route::tie {tie inner} {
         route::rect [dict get $level metal] [expr {min($mx0, $ring)}] $my0 [expr {max($mx1, $ring)}] $my1
     }
 }
+
+# m2 track heights over a row of straps for NETS, spread evenly from the straps' bottom to their top with each via's
+# m1 inside the straps; a row too narrow for them fails with the least W
+proc route::row_tracks {geometry nets w} {
+    set half [expr {[kit::rule via1.width] / 2.0}]
+    set m1_end [kit::rule via1.m1.enc.end]
+    lassign [dict get [lindex [dict get $geometry regions] 0] column] - strap_y0 - strap_y1
+    set lo [expr {$strap_y0 + $m1_end + $half}]
+    set hi [expr {$strap_y1 - $m1_end - $half}]
+    set spacing [expr {[route::via1_wire m2] + [kit::rule m2.space]}]
+    set count [llength $nets]
+    set pitch [expr {($hi - $lo) / ($count - 1)}]
+    if {[kit::under $pitch $spacing]} {
+        set least [expr {$w - ($hi - $lo) + ($count - 1) * $spacing}]
+        error "W = $w um is too narrow for $count m2 tracks over the row, which need at least [format %.3f $least]\
+            um by [kit::cite via1.width], [kit::cite via1.m1.enc.end] and [kit::cite m2.space]"
+    }
+    set tracks {}
+    set k 0
+    foreach net $nets {
+        lappend tracks $net [kit::snap [expr {$lo + $k * $pitch}]]
+        incr k
+    }
+    return $tracks
+}
+
+# the first gate track of a row: on the gate pads, or higher where its vias' m1 would come closer than the m1
+# spacing to the straps below
+proc route::gate_track {geometry} {
+    set half [expr {[kit::rule via1.width] / 2.0}]
+    lassign [dict get [lindex [dict get $geometry regions] 0] column] - - - strap_y1
+    return [expr {max([kit::snap [expr {[dict get $geometry pc_y0] + [kit::rule cont.width] / 2.0}]],
+        [kit::ceil [expr {$strap_y1 + [kit::rule m1.space] + $half + [kit::rule via1.m1.enc.end]}]])}]
+}
+
+# an m2 track for NET at Y of the current frame, spanning X_MIN to X_MAX and running on to the net's riser on each
+# side that has one (SIDES holds two dicts of net to riser x), with a via there whose height in cell coordinates is
+# added to the net's list in the dict variable RISERS
+proc route::track {net y x_min x_max sides risers_name} {
+    upvar 1 $risers_name risers
+    set half [expr {[kit::rule via1.width] / 2.0}]
+    set m2_end [kit::rule via1.m2.enc.end]
+    set track [expr {[route::via1_wire m2] / 2.0}]
+    set x0 [expr {$x_min - $m2_end}]
+    set x1 [expr {$x_max + $m2_end}]
+    foreach side $sides {
+        if {[dict exists $side $net]} {
+            set x [dict get $side $net]
+            route::via1 $x $y y x
+            dict lappend risers $net [lindex [route::place $x $y $x $y] 1]
+            set x0 [expr {min($x0, $x - $half - $m2_end)}]
+            set x1 [expr {max($x1, $x + $half + $m2_end)}]
+        }
+    }
+    route::rect m2 $x0 [expr {$y - $track}] $x1 [expr {$y + $track}]
+}
+
+# m1 risers in cell coordinates for the nets of the dicts SIDES (net to x), each from its lowest via in RISERS to its
+# highest; returns each net's first riser box as labels, and the lowest and highest y of all risers
+proc route::risers {sides risers} {
+    route::frame 0 0
+    set wire [expr {[route::via1_wire m1] / 2.0}]
+    set reach [expr {[kit::rule via1.width] / 2.0 + [kit::rule via1.m1.enc.end]}]
+    set labels [dict create]
+    set y_lo Inf
+    set y_hi -Inf
+    foreach side $sides {
+        dict for {net x} $side {
+            set ys [dict get $risers $net]
+            set box [route::rect m1 [expr {$x - $wire}] [expr {[tcl::mathfunc::min {*}$ys] - $reach}] \
+                [expr {$x + $wire}] [expr {[tcl::mathfunc::max {*}$ys] + $reach}]]
+            if {![dict exists $labels $net]} {
+                dict set labels $net $box
+            }
+            set y_lo [expr {min($y_lo, [lindex $box 1])}]
+            set y_hi [expr {max($y_hi, [lindex $box 3])}]
+        }
+    }
+    return [dict create labels $labels y_lo $y_lo y_hi $y_hi]
+}
