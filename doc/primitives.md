@@ -78,6 +78,38 @@ The array's shape is chosen from an estimate of a unit's width and a row's heigh
 allow, and among shapes as square the one with fewer dummies. The generator also reports each device's centroid
 against the centre, and tests/test_mirror_array.py checks them from the poly fingers that were painted.
 
+signoff's lvs merges parallel units, so each device is matched at its full width and a unit lost in routing shows
+as a size error (the fault mirror_unit_lost, which cuts one unit from its drain track, fails lvs on mirror_bias of
+both kits). Magic's extraction (`signoff extract` on commit e7acef9) gives every unit at its unit size and every
+dummy with drain, gate, source and bulk on the rail, which signoff drops.
+
+| kit | cell | units in the extraction, by drain | unit W/L (um) | dummies |
+|---|---|---|---|---|
+| SKY130 | mirror_ratio8 | in 1, out 8 | 4/1 | 6 |
+| SKY130 | mirror_bias | nbias 1, tail 6, out 29 | 10/2 | 9 |
+| SKY130 | mirror_pmos | in 1, out2 2, out4 4 | 4/2 | 8 |
+| SG13G2 | mirror_ratio8 | in 1, out 8 | 2/1 | 6 |
+| SG13G2 | mirror_bias | nbias 2, tail 10, s7 72 | 8/4 | 14 |
+| SG13G2 | mirror_pmos | in 1, out2 2, out4 4 | 8/4 | 8 |
+
+The arrays take the areas below against the same devices drawn as plain rows (the cells MIRROR_rows, which
+layout/tests/mirror_rows.tcl draws for their area only). There each device's fingers share diffusion in rows of at
+most the array's column count, each row has a dummy at both ends, and the rows are stacked at the least poly spacing
+in the same ring, with no routing, tracks or tap strips. Both are GDS bounding boxes from tools/cell_size.py in the
+CI run on a fresh clone at commit e7acef9. The array gives up the shared drains and pays for its tracks, risers and
+tap strips, while the plain rows lose area where a device's last row is short. The array comes out 3 to 18 % larger
+on four of the six cells, and 22 % smaller on SKY130's mirror_bias and 9 % smaller on SG13G2's mirror_pmos, where
+the plain rows end shortest.
+
+| kit | cell | array (um2) | plain rows (um2) |
+|---|---|---|---|
+| SKY130 | mirror_ratio8 | 203.628 | 183.326 |
+| SKY130 | mirror_bias | 1589.064 | 2039.335 |
+| SKY130 | mirror_pmos | 299.439 | 291.551 |
+| SG13G2 | mirror_ratio8 | 131.007 | 111.430 |
+| SG13G2 | mirror_bias | 4749.381 | 4502.728 |
+| SG13G2 | mirror_pmos | 815.990 | 898.782 |
+
 ## guard_ring
 
 A tap ring around a given box: p-tap for an NMOS pair, n-tap in an n-well for a PMOS pair. Each side is contacted
@@ -163,3 +195,16 @@ KLayout comparison of each layer's merged region.
 | SG13G2 | pair_cc_load | 8.430 | 23.460 | 197.768 | 32.20 |
 | SG13G2 | pair_cc_sink | 22.810 | 19.580 | 446.620 | 64.33 |
 | SG13G2 | pair_cc_small | 7.330 | 5.880 | 43.100 | 13.52 |
+
+The mirror cells are from the CI run on a fresh clone at commit e7acef9, in which every cell of both kits passed
+drc, lvs and pex, the SG13G2 mirrors matched in the KLayout LVS deck, checks/guard_ring.py found a closed ring round
+every pair and mirror cell, and the pair cells printed the figures above again.
+
+| kit | cell | width (um) | height (um) | area (um2) | wiring (fF) |
+|---|---|---|---|---|---|
+| SKY130 | mirror_ratio8 | 11.950 | 17.040 | 203.628 | 35.80 |
+| SKY130 | mirror_bias | 45.350 | 35.040 | 1589.064 | 231.74 |
+| SKY130 | mirror_pmos | 17.460 | 17.150 | 299.439 | 80.03 |
+| SG13G2 | mirror_ratio8 | 12.030 | 10.890 | 131.007 | 31.02 |
+| SG13G2 | mirror_bias | 71.430 | 66.490 | 4749.381 | 789.22 |
+| SG13G2 | mirror_pmos | 27.840 | 29.310 | 815.990 | 101.87 |
