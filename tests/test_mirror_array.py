@@ -100,15 +100,19 @@ foreach name {route mos_row mirror_array guard_ring} { source [file join $root l
 """
 
 
+def drawn(kit, cell):
+    """Tcl that draws the mirror test cell CELL of KIT with painting recorded, leaving its result in core."""
+    return (RECORDER + f"set circuit [netlist::read [file join $root netlist {kit} {cell}.spice] {cell}]\n"
+            "set devices {}\n"
+            "dict for {name instance} [dict get $circuit instances] { lappend devices [netlist::mos $circuit $name] }\n"
+            "set core [mirror_array $devices]\n")
+
+
 CELLS = [(kit, cell) for kit in ("sky130", "sg13g2") for cell in ("mirror_ratio8", "mirror_bias", "mirror_pmos")]
 
 @pytest.mark.parametrize("kit, cell", CELLS)
 def test_the_array_reports_every_centroid_on_its_centre(tcl, kit, cell):
-    outcome = tcl(RECORDER + f"set circuit [netlist::read [file join $root netlist {kit} {cell}.spice] {cell}]\n"
-                  "set devices {}\n"
-                  "dict for {name instance} [dict get $circuit instances] "
-                  "{ lappend devices [netlist::mos $circuit $name] }\n"
-                  "set core [mirror_array $devices]\n"
+    outcome = tcl(drawn(kit, cell) +
                   "set worst 0.0\n"
                   "dict for {name offset} [dict get $core offsets] "
                   "{ foreach value $offset { set worst [expr {max($worst, abs($value))}] } }\n"
@@ -122,11 +126,7 @@ def test_the_array_reports_every_centroid_on_its_centre(tcl, kit, cell):
 @pytest.mark.parametrize("kit, cell", CELLS)
 def test_painted_gates_put_every_centroid_on_the_centre(tcl, kit, cell):
     """Centroids from the poly fingers that were painted over the rows, not from the generator's own sums."""
-    outcome = tcl(RECORDER + f"set circuit [netlist::read [file join $root netlist {kit} {cell}.spice] {cell}]\n"
-                  "set devices {}\n"
-                  "dict for {name instance} [dict get $circuit instances] "
-                  "{ lappend devices [netlist::mos $circuit $name] }\n"
-                  "set core [mirror_array $devices]\n"
+    outcome = tcl(drawn(kit, cell) +
                   "set w [dict get [lindex $devices 0] w]\n"
                   "set fingers {}\n"
                   "foreach shape $magic::painted {\n"
@@ -163,11 +163,7 @@ def test_painted_gates_put_every_centroid_on_the_centre(tcl, kit, cell):
     ("sky130", "mirror_pmos", "3 3"), ("sg13g2", "mirror_pmos", "3 3"),
 ])
 def test_the_shape_is_about_square(tcl, kit, cell, shape):
-    outcome = tcl(RECORDER + f"set circuit [netlist::read [file join $root netlist {kit} {cell}.spice] {cell}]\n"
-                  "set devices {}\n"
-                  "dict for {name instance} [dict get $circuit instances] "
-                  "{ lappend devices [netlist::mos $circuit $name] }\n"
-                  "set core [mirror_array $devices]\n"
+    outcome = tcl(drawn(kit, cell) +
                   "lassign [dict get $core box] x0 y0 x1 y1\n"
                   "list [llength [dict get $core slots]] [string length [lindex [dict get $core slots] 0]] "
                   "[expr {($x1 - $x0) / ($y1 - $y0)}]", kit=kit)
