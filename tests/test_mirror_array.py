@@ -110,6 +110,7 @@ def drawn(kit, cell):
 
 CELLS = [(kit, cell) for kit in ("sky130", "sg13g2") for cell in ("mirror_ratio8", "mirror_bias", "mirror_pmos")]
 
+
 @pytest.mark.parametrize("kit, cell", CELLS)
 def test_the_array_reports_every_centroid_on_its_centre(tcl, kit, cell):
     outcome = tcl(drawn(kit, cell) +
