@@ -1,6 +1,8 @@
 # Runs the plain-Tcl layout library in tclsh, without Magic
 
+import os
 import subprocess
+import sys
 from pathlib import Path
 from typing import NamedTuple
 
@@ -56,3 +58,11 @@ def tcl(tmp_path_factory):
                     f"stdout: {process.stdout}\nstderr: {process.stderr}")
 
     return run
+
+
+def run_make(*words, folder=ROOT, timeout=60, python=sys.executable):
+    """make in FOLDER, with PYTHON given unless PYTHON is None, as a CompletedProcess."""
+    # a make above pytest (make test PYTHON=...) passes its variables down in MAKEFLAGS, so they are dropped
+    environment = {key: value for key, value in os.environ.items() if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    command = ["make", "--no-print-directory", *words] + ([f"PYTHON={python}"] if python else [])
+    return subprocess.run(command, cwd=folder, env=environment, capture_output=True, text=True, timeout=timeout)

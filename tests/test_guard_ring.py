@@ -11,7 +11,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, run_make
 
 CHECK = ROOT / "checks" / "guard_ring.py"
 FAULTS = ROOT / "tests" / "faults"
@@ -344,11 +344,7 @@ def test_ring_box_is_the_generators_outer_box(tcl, tmp_path, kit, name, script):
 
 # Makefile
 
-def make(*words, folder=ROOT, timeout=60):
-    # a make above pytest (make test PYTHON=...) passes its variables down in MAKEFLAGS, so they are dropped
-    environment = {key: value for key, value in os.environ.items() if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
-    return subprocess.run(["make", "--no-print-directory", *words, f"PYTHON={sys.executable}"], cwd=folder,
-                          env=environment, capture_output=True, text=True, timeout=timeout)
+make = run_make
 
 
 def test_make_with_no_cells_fails():
@@ -368,15 +364,6 @@ def test_make_judges_every_pair_and_mirror_cell():
     command = [line for line in steps.stdout.splitlines() if "checks/guard_ring.py" in line]
     assert len(command) == 1
     assert command[0].split("checks/guard_ring.py", 1)[1].split() == expected
-
-
-def test_make_test_runs_the_stage_and_goes_on():
-    done = make("-n", "test")
-    assert done.returncode == 0, done.stderr
-    steps = done.stdout
-    stage = steps.index('echo "== guard ring"')
-    assert steps.index("checks/guard_ring.py", stage) < steps.index('echo "== cell sizes"')
-    assert re.search(r"checks/guard_ring\.py [^\n]*\|\| status=1;", steps)
 
 
 # faults: each patch on a copy of the project, the named cells built there with make

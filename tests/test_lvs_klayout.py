@@ -1,7 +1,6 @@
 """tools/lvs_klayout.py: the M-form copy, the verdict reader, and the kit's deck on the smallest SG13G2 cell."""
 
 import importlib.util
-import os
 import re
 import subprocess
 import sys
@@ -9,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
+from conftest import ROOT, run_make
 TOOL = ROOT / "tools" / "lvs_klayout.py"
 CASES = Path(__file__).resolve().parent / "cases" / "lvs_klayout"
 SMALLEST = "pair_cc_small"
@@ -292,26 +291,13 @@ def test_tool_with_no_klayout_fails(tmp_path):
 
 # Makefile
 
-def make(*words, timeout=60):
-    # a make above pytest (make test PYTHON=...) passes its variables down in MAKEFLAGS, so they are dropped
-    environment = {key: value for key, value in os.environ.items() if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
-    return subprocess.run(["make", "--no-print-directory", *words, f"PYTHON={sys.executable}"], cwd=ROOT,
-                          env=environment, capture_output=True, text=True, timeout=timeout)
+make = run_make
 
 
 def test_make_with_no_sg13g2_cells_fails(tmp_path):
     done = make("lvs-klayout", "sg13g2_PAIRS=", "sg13g2_MIRRORS=", f"SG13G2_LVS_RUNS={tmp_path}")
     assert done.returncode != 0
     assert "nothing is judged" in done.stderr
-
-
-def test_make_test_runs_the_stage_and_goes_on():
-    done = make("-n", "test")
-    assert done.returncode == 0, done.stderr
-    steps = done.stdout
-    stage = steps.index('echo "== make lvs-klayout"')
-    assert steps.index("tools/lvs_klayout.py", stage) < steps.index('echo "== cell sizes"')
-    assert re.search(r"tools/lvs_klayout\.py [^\n]*\|\| status=1;", steps)
 
 
 # the kit's deck on the smallest SG13G2 cell, against its own netlist and against a copy with one width changed

@@ -1,14 +1,13 @@
 # The Makefile's one set-up path: .venv made from requirements.txt before any target that runs Python
 
 import os
+import re
 import shutil
-import subprocess
 import time
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
+from conftest import ROOT, run_make
 
 VENV_STEP = "python3 -m venv .venv"
 INSTALL_STEP = ".venv/bin/pip install"
@@ -25,10 +24,7 @@ def copy(tmp_path):
 
 
 def planned(folder, *words):
-    # a make above pytest (make test PYTHON=...) passes its variables down in MAKEFLAGS, so they are dropped
-    environment = {key: value for key, value in os.environ.items() if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
-    done = subprocess.run(["make", "-n", *words], cwd=folder, capture_output=True, text=True, timeout=60,
-                          env=environment)
+    done = run_make("-n", *words, folder=folder, python=None)
     assert done.returncode == 0, done.stdout + done.stderr
     return done.stdout
 
@@ -70,3 +66,16 @@ def test_ci_entry_sets_up_through_make_alone():
     text = (ROOT / ".ci" / "run").read_text()
     assert "make test" in text
     assert "pip install" not in text and "venv .venv" not in text
+
+
+# the stages of make test that run a command of their own: each runs before the cell sizes, and a failure sets the
+# status without ending the recipe
+@pytest.mark.parametrize("stage, command", [("== make lvs-klayout", "tools/lvs_klayout.py"),
+                                            ("== guard ring", "checks/guard_ring.py")])
+def test_make_test_runs_the_stage_and_goes_on(stage, command):
+    done = run_make("-n", "test")
+    assert done.returncode == 0, done.stderr
+    steps = done.stdout
+    start = steps.index(f'echo "{stage}"')
+    assert steps.index(command, start) < steps.index('echo "== cell sizes"')
+    assert re.search(re.escape(command) + r" [^\n]*\|\| status=1;", steps)
