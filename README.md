@@ -57,8 +57,8 @@ KLayout exits 0 when the netlists differ, so a cell passes only when the log of 
 or with both verdicts, a missing layout, netlist or log, and a run past 900 s each fail the cell, and make fails when
 any cell fails or when no cell is listed. The tool prints one line a cell (`lvs-klayout: pair_cc_n: match in 3.3 s`,
 or the reason with the log's path). `make lvs-klayout SG13G2_NETLIST=DIR` judges the same layouts against the netlists
-in DIR, which is how the tests change one width and expect a mismatch. On the five SG13G2 pair test cells the deck
-takes 3.3 to 3.9 s a cell on one core, 18 s in all.
+in DIR, which is how the tests change one width and expect a mismatch. In the CI run on a fresh clone at commit
+e7acef9 the deck took 3.7 to 6.0 s on each of the eight SG13G2 test cells.
 
 | file in build/sg13g2/lvs_klayout/CELL/ | contents |
 |---|---|
@@ -81,8 +81,8 @@ n-well round PMOS gates, and a cell with gates of both types fails, since each t
 The cuts of each contact level (over the tap and over both layers that they join) may leave no stretch of the ring
 uncovered longer than two of their pitches, counted along both sides round a corner. Magic writes a contact area as
 an array at the kit's pitch and can drop one cut where two of its contact tiles meet, which leaves a pitch and a
-spacing between cuts. Two missing cuts leave two pitches and a spacing, so the limit lies between the two. The
-longest stretch in the cells built now is 0.345 um, at a corner of the SG13G2 mirror_ratio8.
+spacing between cuts. Two missing cuts leave two pitches and a spacing, so the limit lies between the two. In the
+cells built now the longest stretch lies at a corner of the SG13G2 mirror_ratio8, where one cut is dropped.
 
 | kit | tap | metals over the tap | cuts (pitch, limit) |
 |---|---|---|---|
