@@ -74,8 +74,6 @@ def main(argv=None):
         bounds = kit.bounds(root)
         setup = study.settings(root / "sizing" / f"law_{kit.name}.toml", corners)
         core = netlist.read(root / "netlist" / kit.name / "opamp_core.spice", kit, setup.gates)
-        if arguments.bias == "real" and core.gates:
-            raise SizingError("BIAS=real does not yet drive the cascode gates from a bias block")
         outputs = (f"doc/sizing_{kit.name}.md", f"sizing/tolerance_{kit.name}.csv")
         stamp = commit(root, GENERATED)
         folder = root / "build" / "sizing" / kit.name

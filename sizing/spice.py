@@ -50,16 +50,19 @@ def header(kit, corner, vdd, mismatch=False, seed=1):
 
 
 def _copy(core, copy, inverting, iref, setup, fraction):
-    """One bench's supply, reference and core; the cascode ports are driven by the kit-device generator, fed by
-    ideal currents that stand in for the bias block's mirrors and scale with the law like the reference."""
+    """One bench's supply, reference and core. On the ideal reference the cascode ports are driven by the kit-device
+    generator, fed by ideal currents that stand in for the bias block's mirrors and scale with the law like the
+    reference; on the bias block the block drives them itself."""
     gates = [f"{port}_{copy}" for port in core.gates]
     nodes = [f"inp_{copy}", inverting, f"out_{copy}", f"vdd_{copy}", "0", f"nb_{copy}", *gates]
-    # the real block's spare output sinks from the bench's supply, so the supply current is the op-amp's own
-    reference = (f"xb_{copy} vdd_{copy} 0 nb_{copy} vdd_{copy} bias" if setup.bias is not None
-                 else f"ib_{copy} vdd_{copy} nb_{copy} {iref:.6e}")
-    lines = [f"vdd_{copy} vdd_{copy} 0 {{vdd}}", reference,
-             f"x{copy} {' '.join(nodes)} {core.name}", f"cl_{copy} out_{copy} 0 10p"]
-    if core.gates:
+    lines = [f"vdd_{copy} vdd_{copy} 0 {{vdd}}"]
+    if setup.bias is not None:
+        # the real block's spare output sinks from the bench's supply, so the supply current is the op-amp's own
+        lines.append(" ".join([f"xb_{copy}", f"vdd_{copy}", "0", f"nb_{copy}", f"vdd_{copy}", *gates, "bias"]))
+    else:
+        lines.append(f"ib_{copy} vdd_{copy} nb_{copy} {iref:.6e}")
+    lines += [f"x{copy} {' '.join(nodes)} {core.name}", f"cl_{copy} out_{copy} 0 10p"]
+    if core.gates and setup.bias is None:
         lines.append(f"xg_{copy} vdd_{copy} 0 {' '.join(gates)} {core.generator.name}")
         for port in core.gates:
             current = setup.gates[port] * 1e-6 * fraction
@@ -72,10 +75,10 @@ def _copy(core, copy, inverting, iref, setup, fraction):
 
 def _includes(core, setup):
     lines = [f".include {core.path.resolve()}"]
-    if core.generator is not None:
-        lines.append(f".include {core.generator.path.resolve()}")
     if setup.bias is not None:
         lines.append(f".include {Path(setup.bias).resolve()}")
+    elif core.generator is not None:
+        lines.append(f".include {core.generator.path.resolve()}")
     return lines
 
 

@@ -26,9 +26,9 @@ def core_figures(request, tmp_path_factory):
     return request.param, run_core(request.param, tmp_path_factory.mktemp(request.param))
 
 
-@pytest.fixture(scope="module")
-def block_figures(tmp_path_factory):
-    return run_core("sky130", tmp_path_factory.mktemp("sky130_on_bias_block"), real=True)
+@pytest.fixture(scope="module", params=["sky130", "sg13g2"])
+def block_figures(request, tmp_path_factory):
+    return request.param, run_core(request.param, tmp_path_factory.mktemp(f"{request.param}_on_bias_block"), real=True)
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -62,12 +62,13 @@ def test_probe_and_inductor_loop_agree_at_tt(core_figures):
 @pytest.mark.parametrize("corner", CORNERS)
 def test_first_window_sweep_has_no_glitch(core_figures, block_figures, corner):
     assert core_figures[1][corner]["window_glitches"] == []
-    assert block_figures[corner]["window_glitches"] == []
+    assert block_figures[1][corner]["window_glitches"] == []
 
 
-# with the sweep's default tolerances a one-point glitch ended this window at 1.212 V
+# with the sweep's default tolerances a one-point glitch ended this SKY130 window at 1.212 V
+@pytest.mark.parametrize("block_figures", ["sky130"], indirect=True)
 def test_window_on_the_bias_block_at_ss_cold_ends_where_the_slope_leaves_the_band(block_figures):
-    assert block_figures["ss_cold"]["window"][1] == pytest.approx(1.271, abs=0.002)
+    assert block_figures[1]["ss_cold"]["window"][1] == pytest.approx(1.271, abs=0.002)
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -85,12 +86,14 @@ def tolerance_band(name, corner):
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_every_row_holds_on_the_bias_block(block_figures, corner):
-    judged = study.rows(block_figures[corner], kit("sky130").bounds())
+    name, figures = block_figures
+    judged = study.rows(figures[corner], kit(name).bounds())
     assert not {row: value for row, (value, ok) in judged.items() if not ok}
 
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_bias_block_fraction_lies_inside_the_tolerance_band(block_figures, corner):
-    fraction = report.block_fractions(kit("sky130").corners(), block_figures)[corner]
-    low, high = tolerance_band("sky130", corner)
+    name, figures = block_figures
+    fraction = report.block_fractions(kit(name).corners(), figures)[corner]
+    low, high = tolerance_band(name, corner)
     assert low <= fraction <= high

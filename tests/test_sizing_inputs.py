@@ -1,5 +1,6 @@
 # Inputs of the sizing: ngspice logs, the core netlist, kits, law files and one ngspice run
 
+import dataclasses
 import re
 import tomllib
 from pathlib import Path
@@ -276,3 +277,41 @@ def test_run_of_a_divider_prints_its_midpoint(tmp_path):
 def test_run_of_a_broken_deck_fails(tmp_path, name, words):
     with pytest.raises(SizingError, match=words):
         spice.run(SKY130, (CASES / name).read_text(), tmp_path / "run")
+
+
+# the SG13G2 bias block drives the cascode gates
+
+GENERATOR_IN_BLOCK = {"xmn": "xgn", "xrn": "xgr", "xmp": "xgpd"}
+
+
+def test_block_holds_the_generator_that_the_core_was_sized_with():
+    core = netlist.read(ROOT / "netlist" / "sg13g2" / "opamp_core.spice", SG13G2, GATES)
+    block = netlist.cell(ROOT / "netlist" / "sg13g2" / "bias.spice", SG13G2, "bias",
+                         ["vdd", "vss", "nbias", "ibias_out", *GATES])
+    assert sorted(core.generator.instances) == sorted(GENERATOR_IN_BLOCK)
+    for name, copy in GENERATOR_IN_BLOCK.items():
+        alone, inside = core.generator.instances[name], block.instances[copy]
+        assert (inside.nodes, inside.model, inside.params) == (alone.nodes, alone.model, alone.params), name
+
+
+def gated_decks(bias):
+    core = netlist.read(ROOT / "netlist" / "sg13g2" / "opamp_core.spice", SG13G2, GATES)
+    setup = study.settings(ROOT / "sizing" / "law_sg13g2.toml", SG13G2.corners())
+    if bias:
+        setup = dataclasses.replace(setup, bias=ROOT / "netlist" / "sg13g2" / "bias.spice")
+    return spice.bench(SG13G2, core, SG13G2.corners()[0], SG13G2.vdd, 1.0, setup)
+
+
+def test_bias_block_drives_the_gates_in_place_of_the_generator():
+    deck = gated_decks(bias=True)
+    assert re.search(r"(?m)^xb_l vdd_l 0 nb_l vdd_l vbnc_l vbpc_l bias$", deck)
+    assert not re.search(r"(?m)^(ig_|xg_|ib_)", deck)
+    assert "cascode_gates.spice" not in deck
+
+
+def test_ideal_reference_feeds_the_generator_from_scaled_currents():
+    deck = gated_decks(bias=False)
+    assert re.search(r"(?m)^xg_l vdd_l 0 vbnc_l vbpc_l cascode_gates$", deck)
+    assert re.search(r"(?m)^ig_vbnc_l vdd_l vbnc_l 5\.0+e-06$", deck)
+    assert re.search(r"(?m)^ig_vbpc_l vbpc_l 0 5\.0+e-06$", deck)
+    assert not re.search(r"(?m)^xb_", deck)
