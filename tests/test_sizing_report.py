@@ -209,9 +209,10 @@ def test_no_attempts_file_gives_none(tmp_path):
     (["nokit"], "unknown kit 'nokit'"),
     (["sg13g2", "--bias", "real"], "BIAS=real needs the bias block netlist/sg13g2/bias.spice"),
 ])
-def test_command_fails_with_a_clear_message(words, message):
-    done = subprocess.run([sys.executable, "-m", "sizing", *words], cwd=ROOT, capture_output=True, text=True,
-                          timeout=60)
+def test_command_fails_with_a_clear_message(tmp_path, words, message):
+    # an empty root has no bias block
+    done = subprocess.run([sys.executable, "-m", "sizing", *words, "--root", str(tmp_path)], cwd=ROOT,
+                          capture_output=True, text=True, timeout=60)
     assert done.returncode == 1
     assert done.stdout == ""
     assert re.search(message, done.stderr), done.stderr
