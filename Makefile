@@ -134,10 +134,13 @@ sizing: $(SETUP)
 attempts: $(SETUP)
 	$(PYTHON) -m sizing.attempts sg13g2
 
-# SKY130 bias block alone against the core's law and tolerance, doc/bias_sky130.md
+# each kit's bias block alone against its core's law and tolerance, doc/bias_KIT.md; KIT=sg13g2 runs one kit
+BIAS_KITS := $(or $(KIT),$(KITS))
 .PHONY: bias-study
-bias-study: build/sky130/bench/startup.spice $(SETUP)
-	$(PYTHON) -m sizing.bias sky130
+bias-study: $(foreach kit,$(BIAS_KITS),build/$(kit)/bench/startup.spice) $(SETUP)
+	@for kit in $(BIAS_KITS); do \
+		$(PYTHON) -m sizing.bias $$kit || exit 1; \
+	done
 
 clean:
 	rm -rf build .pytest_cache

@@ -3,8 +3,9 @@
 The block feeds a copy of the core's nbias diode, and its spare output sinks through an ammeter from the supply.
 Operating points at the five corners and three supplies give every branch's current as a fraction of tt, transients
 give the start-up and each loop's response to a small current step, and hand checks of the PTAT current and the
-supply current sit beside them. Misses are printed and recorded in doc/bias_KIT.md; only a failure to run or read
-ends with status 1.
+supply current sit beside them. Where the core has cascode gates, the block's gate voltages are judged against the
+range that keeps the core's cascodes saturated, worked from one operating point of the core at each corner. Misses
+are printed and recorded in doc/bias_KIT.md; only a failure to run or read ends with status 1.
 """
 
 import argparse
@@ -24,17 +25,17 @@ from .kits import ROOT, SizingError, kit as find_kit, read_toml
 from .run import GENERATED, commit
 
 CELL = "bias"
+# the ports every kit's block has; the core's cascode gate ports of the law follow them
 PORTS = ("vdd", "vss", "nbias", "ibias_out")
 INSTANCE = "xdut"
 SUPPLIES = (1.0, 0.9, 1.1)
-SPREAD_LIMIT = 1.5
 PTAT_SPREAD_LIMIT = 0.10
 SUPPLY_AGREEMENT = 0.01
 HAND_LOW, HAND_HIGH = 1.0, 1.5
-STARTUP_CORNERS = ("ss_cold", "ff_cold")
-STARTUP_SUPPLY = 0.9
-STARTUP_READINGS = tuple(f"{name}_{ramp}_ua" for ramp in ("fast", "slow")
-                         for name in ("nbias", "spare", "ptat", "ctat"))
+# the startup testbench ramps to the supply it is given and then to 0.9 of it, each ramp once fast and once slow
+STARTUP_CORNERS = ("tt", "ss_cold", "ff_cold")
+RUNS = ("fast", "slow", "fast_low", "slow_low")
+LOW_SUPPLY = 0.9
 STEP_A = 50e-9
 STEP_AT_S = 1e-6
 EDGE_S = 1e-9
@@ -58,6 +59,15 @@ FLOOR_AGREEMENT = 0.02
 LOOP_NAMES = {"ptat": "PTAT", "vgs_r": "Vgs/R"}
 # the current the core sees, which the band binds; the spare output feeds a neighbouring block
 BINDING = ("output",)
+# the core's cascodes must stay saturated this far beyond each end of the slew step
+GATE_MARGIN_V = 0.05
+# the sweep that checks the gate ranges runs this far either side of the generator's voltage, in 1 mV steps
+GATE_SWEEP_V = 0.4
+GATE_SWEEP_STEP_V = 1e-3
+# An end of a gate range from the operating point may lie this far from where the sweep crosses vds = vdsat.
+# The range takes a cascode's source to follow its gate one for one, while it follows by about 1/n, so each end
+# from the operating point lies inside the sweep's by up to a fifth of its distance from the generator's voltage.
+GATE_AGREEMENT_V = 0.025
 
 
 @dataclass(frozen=True)
@@ -143,10 +153,66 @@ def supply_sum(block, kit, ids, spare):
 
 # committed inputs
 
-def loops(path, block):
-    """{loop: {role: name}} of the loop file, each net and device checked against the block."""
+@dataclass(frozen=True)
+class LoopFile:
+    loop: dict
+    readings: tuple
+    spread_limit: float | None
+    generators: dict
+
+
+def loop_file(path, block, gates=()):
+    """The loop file: its loops, the startup testbench's readings, the output's spread bound where the kit's
+    budget has one, and the device of the block whose current is each cascode gate generator's."""
     path = Path(path)
     table = read_toml(path, "loop file")
+    return LoopFile(loops(path, block, table), readings(path, table), spread_limit(path, table),
+                    generators(path, table, block, gates))
+
+
+def readings(path, table):
+    """The startup testbench's readings in the order of [startup] readings."""
+    found = table.get("startup", {}).get("readings") if isinstance(table.get("startup"), dict) else None
+    if not isinstance(found, list) or not found:
+        raise SizingError(f"{path}: no [startup] readings list")
+    if not all(isinstance(name, str) and re.fullmatch(r"[a-z][a-z0-9]*", name) for name in found):
+        raise SizingError(f"{path}: [startup] readings must be lower-case names of letters and digits")
+    if len(set(found)) != len(found):
+        raise SizingError(f"{path}: [startup] readings names one reading twice")
+    return tuple(found)
+
+
+def spread_limit(path, table):
+    """[spread] limit, the output's strongest-to-weakest bound of the kit's budget, or None where it has none."""
+    if "spread" not in table:
+        return None
+    limit = table["spread"].get("limit") if isinstance(table["spread"], dict) else None
+    if not isinstance(limit, (int, float)) or isinstance(limit, bool) or not limit > 1:
+        raise SizingError(f"{path}: [spread] limit must be a ratio over 1")
+    return float(limit)
+
+
+def generators(path, table, block, gates):
+    """{gate port: device} of [generators], one for each of the core's cascode gates, its drain on the port."""
+    entry = table.get("generators", {})
+    if not isinstance(entry, dict) or sorted(entry) != sorted(gates):
+        wanted = ", ".join(gates) or "none"
+        raise SizingError(f"{path}: [generators] must name exactly one device for each cascode gate ({wanted})")
+    found = {}
+    for port in gates:
+        name = entry[port]
+        item = block.instances.get(name.lower()) if isinstance(name, str) else None
+        if item is None or item.nodes[0] != port:
+            raise SizingError(f"{path}: [generators] {port} names {name}, which is no device of {block.path} "
+                              f"with its drain on {port}")
+        found[port] = item.name
+    return found
+
+
+def loops(path, block, table=None):
+    """{loop: {role: name}} of the loop file, each net and device checked against the block."""
+    path = Path(path)
+    table = read_toml(path, "loop file") if table is None else table
     nets = {node for item in block.instances.values() for node in item.nodes}
     stems = {stem(name) for name in block.instances}
     found = {}
@@ -268,7 +334,7 @@ def _bench(inputs, corner, vdd, title):
     load = inputs.load
     diode = " ".join(f"{key}={value:g}" for key, value in load.params.items())
     return [title, spice.header(inputs.kit, corner, vdd), f".include {inputs.path.resolve()}", "",
-            "vdd vdd 0 {vdd}", f"{INSTANCE} vdd 0 nbias ibias_out {CELL}",
+            "vdd vdd 0 {vdd}", f"{INSTANCE} vdd 0 {' '.join(inputs.block.ports[2:])} {CELL}",
             "* the core's nbias diode", f"xload nbias nbias 0 0 {load.model} {diode}",
             "vspare vdd ibias_out 0"]
 
@@ -287,12 +353,14 @@ def _first(block, name):
 def op_names(inputs):
     """The printed vectors {key: vector} of an operating point and the lets {name: expression} that make some.
 
-    They are the output, spare and supply currents, the PTAT pair's Vgs, the PTAT node and every device's id.
+    They are the output, spare and supply currents, the PTAT pair's Vgs, the PTAT node, the cascode gate ports
+    and every device's id.
     """
     kit, block, ptat = inputs.kit, inputs.block, inputs.loop["ptat"]
     unit, wide = _first(block, ptat["unit"]), _first(block, ptat["wide"])
     names = {"inb": "inb", "ispare": "ispare", "idd": "idd", "vgs_unit": "vgs_unit", "vgs_wide": "vgs_wide",
              "vnode": f"v({INSTANCE}.{ptat['node']})"}
+    names.update({port: f"v({port})" for port in inputs.core.gates})
     lets = {"inb": kit.param("xload", inputs.load.model, "id"), "ispare": "i(vspare)", "idd": "-i(vdd)",
             "vgs_unit": _vector(kit, block.instances[unit].model, unit, "vgs"),
             "vgs_wide": _vector(kit, block.instances[wide].model, wide, "vgs")}
@@ -351,13 +419,180 @@ def shift_deck(inputs, corner, node, gate):
 
 
 def startup_deck(kit, corner, vdd, bench, path):
-    """The startup testbench with the corner's models at VDD and the block read from PATH."""
+    """The startup testbench with the corner's models at VDD and the block read from PATH. The testbench makes its
+    own runs at 0.9 of VDD."""
     lines = bench.splitlines()
     ends = [k for k, line in enumerate(lines) if line.strip().lower() == ".endc"]
     if len(lines) < 2 or len(ends) != 1:
         raise SizingError("the startup testbench must hold a title line and exactly one .endc")
     return "\n".join([lines[0], spice.header(kit, corner, vdd), f".include {Path(path).resolve()}",
                       *lines[1:ends[0]], "echo sizing-run-complete", *lines[ends[0]:], ""])
+
+
+# cascode gates
+
+# the core's copy in the gate decks, and the devices whose saturation bounds each gate
+GATE_COPY = "g"
+SINK, SINK_CASCODE, DRIVER, DRIVER_CASCODE = "xm7", "xm7c", "xm6", "xm6c"
+
+
+def gate_ports(core):
+    """(port of the NMOS cascode's gate, port of the PMOS cascode's gate) of the core."""
+    return core.instances[SINK_CASCODE].nodes[1], core.instances[DRIVER_CASCODE].nodes[1]
+
+
+def output_span(vcm):
+    """The output span over which the cascodes must stay saturated: the slew step about Vcm and a margin."""
+    half = spice.STEP_V / 2 + GATE_MARGIN_V
+    return vcm - half, vcm + half
+
+
+def gate_vectors(inputs, copy=GATE_COPY):
+    """{key: vector} of the core's operating point that the gate ranges need: vds and vdsat of the two cascodes
+    and the devices below them, the cascodes' sources and the gate ports."""
+    kit, core = inputs.kit, inputs.core
+    found = {}
+    for name in (SINK, SINK_CASCODE, DRIVER, DRIVER_CASCODE):
+        model = core.instances[name].model
+        found[f"vds_{name}"] = kit.param(f"x{copy}.{name}", model, "vds")
+        found[f"vdsat_{name}"] = kit.param(f"x{copy}.{name}", model, kit.vdsat)
+    found["source_n"] = f"v(x{copy}.{core.instances[SINK_CASCODE].nodes[2]})"
+    found["source_p"] = f"v(x{copy}.{core.instances[DRIVER_CASCODE].nodes[2]})"
+    found.update({port: f"v({port}_{copy})" for port in core.gates})
+    return found
+
+
+def _gate_bench(inputs, corner, what):
+    kit, core, setup = inputs.kit, inputs.core, inputs.setup
+    return [f"* {what} of {core.name} on {kit.name} at {corner.name}, {corner.vdd:g} V, "
+            f"{setup.law[corner.name]:.4f} of tt", spice.header(kit, corner, corner.vdd),
+            *spice._includes(core, setup), ""]
+
+
+def gate_deck(inputs, corner):
+    """The core as a follower at Vcm at the law's current of CORNER, with its ideal reference and the kit-device
+    gate generator fed by ideal currents, as the sizing runs it."""
+    setup = inputs.setup
+    fraction = setup.law[corner.name]
+    copy = GATE_COPY
+    lines = _gate_bench(inputs, corner, "cascode gate operating point")
+    lines += spice._copy(inputs.core, copy, f"out_{copy}", setup.iref_ua * 1e-6 * fraction, setup, fraction)
+    lines += [f"vin_{copy} inp_{copy} 0 {setup.vcm:g}", "", ".control", "op"]
+    lines += [f"print {vector}" for vector in gate_vectors(inputs).values()]
+    lines += ["echo sizing-run-complete", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def gate_point(log, inputs):
+    vectors = gate_vectors(inputs)
+    values = spice.printed(log, list(vectors.values()))
+    return {key: values[vector.lower()] for key, vector in vectors.items()}
+
+
+def gate_ranges(op, ports, vcm):
+    """{port: (lowest, highest)} gate voltage that keeps the core's cascodes and the devices below them saturated
+    over the output span, from one operating point OP of the follower at Vcm.
+
+    A cascode's source follows its gate one for one. Lowering the NMOS gate takes the sink's vds down to its
+    vdsat, and raising it takes the cascode's vds at the span's low end down to its own. The PMOS side mirrors this.
+    """
+    low, high = output_span(vcm)
+    nport, pport = ports
+    n, p = op[nport], op[pport]
+    sink = op[f"vds_{SINK}"] - op[f"vdsat_{SINK}"]
+    driver = abs(op[f"vds_{DRIVER}"]) - abs(op[f"vdsat_{DRIVER}"])
+    return {nport: (n - sink, n + (low - op[f"vdsat_{SINK_CASCODE}"] - op["source_n"])),
+            pport: (p - (op["source_p"] - high - abs(op[f"vdsat_{DRIVER_CASCODE}"])), p + driver)}
+
+
+def gate_misses(voltages, ranges, vdd):
+    """A miss line for each gate voltage of the block, {(corner, port): V}, outside its range at that corner."""
+    lines = []
+    for (corner, port), value in voltages.items():
+        if (corner, port) not in ranges:
+            raise SizingError(f"no range of {port} at corner {corner}")
+        low, high = ranges[(corner, port)]
+        if low > high:
+            lines.append(f"no {port} keeps the core's cascodes saturated at {corner}, {vdd:.2f} V: the range "
+                         f"{low:.3f} to {high:.3f} V is empty, and the block gives {value:.3f} V")
+        elif not low <= value <= high:
+            lines.append(f"{port} of the block at {corner}, {vdd:.2f} V, {value:.3f} V, lies outside {low:.3f} to "
+                         f"{high:.3f} V, the range that keeps the core's cascodes saturated")
+    return lines
+
+
+# the four sweeps of the gate check: the gate port swept, the copy of the core, the device whose saturation
+# ends the range and which end it gives
+GATE_SWEEPS = (("n", "c", SINK, 0), ("n", "l", SINK_CASCODE, 1), ("p", "h", DRIVER_CASCODE, 0),
+               ("p", "c", DRIVER, 1))
+
+
+def gate_sweep_deck(inputs, corner, op):
+    """The second simulation of the gate ranges: three followers with ideal gate voltages at the generator's
+    values of OP, their inputs at Vcm (copy c) and at each end of the output span (l, h). Each sweep moves one
+    gate port of one copy either side of the generator's value and writes the swept device's vds and vdsat."""
+    kit, core, setup = inputs.kit, inputs.core, inputs.setup
+    fraction = setup.law[corner.name]
+    ports = dict(zip("np", gate_ports(core)))
+    low, high = output_span(setup.vcm)
+    lines = _gate_bench(inputs, corner, "cascode gate sweeps")
+    for copy, level in (("c", setup.vcm), ("l", low), ("h", high)):
+        gates = [f"{port}_{copy}" for port in core.gates]
+        nodes = [f"inp_{copy}", f"out_{copy}", f"out_{copy}", f"vdd_{copy}", "0", f"nb_{copy}", *gates]
+        lines += [f"vdd_{copy} vdd_{copy} 0 {{vdd}}",
+                  f"ib_{copy} vdd_{copy} nb_{copy} {setup.iref_ua * 1e-6 * fraction:.6e}",
+                  f"x{copy} {' '.join(nodes)} {core.name}", f"cl_{copy} out_{copy} 0 10p",
+                  f"vin_{copy} inp_{copy} 0 {level:g}"]
+        lines += [f"vg{port}_{copy} {port}_{copy} 0 {op[port]:.6f}" for port in core.gates]
+    lines += ["", ".control"]
+    for count, (side, copy, device, _) in enumerate(GATE_SWEEPS):
+        port = ports[side]
+        low_end, high_end = max(op[port] - GATE_SWEEP_V, 0.0), min(op[port] + GATE_SWEEP_V, corner.vdd)
+        model = core.instances[device].model
+        vectors = [kit.param(f"x{copy}.{device}", model, key) for key in ("vds", kit.vdsat)]
+        lines += [f"save {' '.join(vectors)}", f"dc vg{port}_{copy} {low_end:.4f} {high_end:.4f} {GATE_SWEEP_STEP_V:g}",
+                  f"write gate{count}.raw {' '.join(vectors)}"]
+    lines += ["echo sizing-run-complete", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def crossing(axis, margin):
+    """The swept voltage at which MARGIN, vds - vdsat, changes sign, interpolated; exactly one change is needed."""
+    axis, margin = np.asarray(axis, float), np.asarray(margin, float)
+    if len(axis) < 2 or len(axis) != len(margin) or not np.all(np.isfinite(margin)):
+        raise SizingError("the gate sweep needs a finite margin at two points or more")
+    changes = np.nonzero(np.signbit(margin[:-1]) != np.signbit(margin[1:]))[0]
+    if len(changes) != 1:
+        raise SizingError(f"vds - vdsat changes sign {len(changes)} times over the gate sweep "
+                          f"{axis[0]:.3f} to {axis[-1]:.3f} V, not once")
+    k = changes[0]
+    return float(axis[k] + (axis[k + 1] - axis[k]) * margin[k] / (margin[k] - margin[k + 1]))
+
+
+def gate_sweep_ends(inputs, folder):
+    """{(port, end): V} where the sweeps of the deck run in FOLDER cross vds = vdsat; end 0 is the low end."""
+    kit, core = inputs.kit, inputs.core
+    ports = dict(zip("np", gate_ports(core)))
+    found = {}
+    for count, (side, copy, device, end) in enumerate(GATE_SWEEPS):
+        model = core.instances[device].model
+        # a DC sweep's raw file names a saved device parameter as a voltage
+        vds, vdsat = (f"v({kit.param(f'x{copy}.{device}', model, key).lower()})" for key in ("vds", kit.vdsat))
+        waves = spice.waves(Path(folder) / f"gate{count}.raw", [vds, vdsat])
+        margin = np.abs(np.real(waves[vds])) - np.abs(np.real(waves[vdsat]))
+        found[(ports[side], end)] = crossing(waves["axis"], margin)
+    return found
+
+
+def gate_agreement(ranges, ends):
+    """{(port, end): (operating point, sweep, difference)} of each end of the ranges at one corner."""
+    found = {}
+    for key, swept in ends.items():
+        port, end = key
+        if port not in ranges:
+            raise SizingError(f"no range of {port} to compare with its sweep")
+        found[key] = (ranges[port][end], swept, ranges[port][end] - swept)
+    return found
 
 
 # runs
@@ -370,8 +605,12 @@ class Inputs:
     steps: dict
     path: Path
     block: object
+    core: object
     load: object
     loop: dict
+    readings: tuple
+    spread_limit: float | None
+    generators: dict
 
     def corner(self, name):
         for corner in self.corners:
@@ -388,13 +627,14 @@ def read_inputs(root, name):
     setup = study.settings(root / "sizing" / f"law_{kit.name}.toml", corners)
     steps = tolerance(root / "sizing" / f"tolerance_{kit.name}.csv", corners)
     path = root / "netlist" / kit.name / "bias.spice"
-    block = netlist.cell(path, kit, CELL, PORTS)
+    block = netlist.cell(path, kit, CELL, PORTS + tuple(setup.gates))
     core = netlist.read(root / "netlist" / kit.name / "opamp_core.spice", kit, setup.gates)
     load = core.instances["xmb"]
     if load.model != kit.nmos or load.nodes[0] != load.nodes[1]:
         raise SizingError(f"the core's xmb is not an {kit.nmos} diode, so it cannot stand in as the load")
-    loop = loops(root / "sizing" / f"bias_{kit.name}.toml", block)
-    return Inputs(kit, corners, setup, steps, path, block, load, loop)
+    found = loop_file(root / "sizing" / f"bias_{kit.name}.toml", block, core.gates)
+    return Inputs(kit, corners, setup, steps, path, block, core, load, found.loop, found.readings,
+                  found.spread_limit, found.generators)
 
 
 def run_op(inputs, corner, vdd, folder):
@@ -407,9 +647,14 @@ def run_resistor(inputs, folder):
     return spice.printed(log, ["resistance"])["resistance"]
 
 
-def run_startup(inputs, corner, bench, folder, scale=STARTUP_SUPPLY):
-    deck = startup_deck(inputs.kit, corner, scale * inputs.kit.vdd, bench, inputs.path)
-    return spice.printed(spice.run(inputs.kit, deck, folder), [*STARTUP_READINGS, "started"])
+def startup_names(names):
+    """The printed readings of the startup testbench for the readings NAMES, run by run."""
+    return [f"{name}_{run}_ua" for run in RUNS for name in names]
+
+
+def run_startup(inputs, corner, bench, folder):
+    deck = startup_deck(inputs.kit, corner, corner.vdd, bench, inputs.path)
+    return spice.printed(spice.run(inputs.kit, deck, folder), [*startup_names(inputs.readings), "started"])
 
 
 def run_step(inputs, corner, which, folder):
@@ -421,6 +666,19 @@ def run_step(inputs, corner, which, folder):
             "change_v": final_change(axis, wave, STEP_AT_S)}
 
 
+def run_gate(inputs, corner, folder):
+    return gate_point(spice.run(inputs.kit, gate_deck(inputs, corner), folder), inputs)
+
+
+def run_gate_check(inputs, folder):
+    """The gate ranges at tt from the operating point and from the sweeps: {(port, end): (op, sweep, difference)}."""
+    corner = inputs.corner("tt")
+    op = run_gate(inputs, corner, Path(folder) / "op")
+    spice.run(inputs.kit, gate_sweep_deck(inputs, corner, op), Path(folder) / "sweep")
+    ranges = gate_ranges(op, gate_ports(inputs.core), inputs.setup.vcm)
+    return gate_agreement(ranges, gate_sweep_ends(inputs, Path(folder) / "sweep"))
+
+
 def run_shift(inputs, which, folder):
     node, gate = inputs.loop[which]["injection"], inputs.loop[which]["gate"]
     log = spice.run(inputs.kit, shift_deck(inputs, inputs.corner("tt"), node, gate), folder)
@@ -428,17 +686,14 @@ def run_shift(inputs, which, folder):
     return values["with"] - values["without"]
 
 
-def run_all(inputs, bench, folder):
-    """Every simulation of the study in parallel, each in its own folder; returns {key: figures}."""
+def plan(inputs, bench, folder):
+    """Every simulation of the study as (key, function, arguments), each in its own folder under FOLDER."""
     folder = Path(folder)
     kit = inputs.kit
-    startups = [inputs.corner(name) for name in STARTUP_CORNERS]
 
     # the start-up runs take longest, so they go first
-    jobs = [(("startup", corner.name), run_startup, (inputs, corner, bench, folder / f"startup_{corner.name}"))
-            for corner in startups]
-    jobs.append((("startup", "tt", 1.0), run_startup, (inputs, inputs.corner("tt"), bench, folder / "startup_tt",
-                                                       1.0)))
+    jobs = [(("startup", name), run_startup, (inputs, inputs.corner(name), bench, folder / f"startup_{name}"))
+            for name in STARTUP_CORNERS]
     jobs += [(("step", which, corner.name), run_step, (inputs, corner, which, folder / f"step_{which}_{corner.name}"))
              for which in LOOPS for corner in inputs.corners]
     for corner in inputs.corners:
@@ -447,8 +702,17 @@ def run_all(inputs, bench, folder):
             jobs.append((("op", corner.name, scale), run_op, (inputs, corner, scale * kit.vdd, folder / name)))
     jobs += [(("shift", which), run_shift, (inputs, which, folder / f"shift_{which}")) for which in LOOPS]
     jobs.append((("resistor",), run_resistor, (inputs, folder / "resistor")))
+    if inputs.core.gates:
+        jobs += [(("gate", corner.name), run_gate, (inputs, corner, folder / f"gate_{corner.name}"))
+                 for corner in inputs.corners]
+        jobs.append((("gate check",), run_gate_check, (inputs, folder / "gate_check")))
+    return jobs
+
+
+def run_all(inputs, bench, folder):
+    """Every simulation of the study in parallel; returns {key: figures}."""
     with ThreadPoolExecutor(max_workers=study.jobs()) as pool:
-        futures = [(key, pool.submit(function, *arguments)) for key, function, arguments in jobs]
+        futures = [(key, pool.submit(function, *arguments)) for key, function, arguments in plan(inputs, bench, folder)]
         return {key: future.result() for key, future in futures}
 
 
@@ -474,11 +738,12 @@ def band_misses(label, values, bands, vdd):
     return found
 
 
-def output_spread(values, names):
-    """The output's strongest-to-weakest ratio over the corners NAMES, and its miss line or None."""
+def output_spread(values, names, limit):
+    """The output's strongest-to-weakest ratio over the corners NAMES, and its miss line or None. Without a LIMIT
+    the band at each corner bounds the output, and the ratio is given only."""
     ratio = spread(values, names)
-    return ratio, (f"the output's strongest-to-weakest ratio {ratio:.3f} lies over {SPREAD_LIMIT:g}"
-                   if ratio > SPREAD_LIMIT else None)
+    return ratio, (f"the output's strongest-to-weakest ratio {ratio:.3f} lies over {limit:g}"
+                   if limit is not None and ratio > limit else None)
 
 
 def ptat_check(inputs, reference, resistance):
@@ -495,15 +760,15 @@ def ptat_check(inputs, reference, resistance):
             "ratio": simulated / hand, "dvgs": dvgs, "dvgs_ratio": dvgs / (vt * math.log(ratio))}
 
 
-def floors(bench):
-    """{reading: floor in A} of the startup testbench's '.param NAME_floor = VALUE' lines."""
+def floors(bench, names):
+    """{reading: floor in A} of the startup testbench's '.param NAME_floor = VALUE' lines, one for each of NAMES."""
     found = {}
     for match in re.finditer(r"^\.param\s+(\w+)_floor\s*=\s*(\S+)\s*$", bench, re.M):
         try:
             found[match[1]] = netlist.number(match[2])
         except ValueError:
             raise SizingError(f"the startup testbench's floor '{match[0].strip()}' is not a number") from None
-    expected = sorted({name.split("_")[0] for name in STARTUP_READINGS})
+    expected = sorted(names)
     if sorted(found) != expected:
         raise SizingError(f"the startup testbench must give exactly the floors {', '.join(expected)}")
     return found
@@ -517,6 +782,20 @@ def floor_misses(found, readings):
         if half <= 0 or abs(floor / half - 1) > FLOOR_AGREEMENT:
             lines.append(f"the startup testbench's {name} floor, {floor * 1e6:.3f} uA, is not half of its reading "
                          f"at tt ({half * 1e6:.3f} uA)")
+    return lines
+
+
+def floor_shortfalls(corner, found, floor_values):
+    """A miss line for each reading of one corner's start-up FOUND under its floor, in any of the four runs."""
+    lines = []
+    for name, floor in floor_values.items():
+        for run in RUNS:
+            if f"{name}_{run}_ua" not in found:
+                raise SizingError(f"the start-up at {corner} has no reading {name}_{run}_ua")
+            reading = found[f"{name}_{run}_ua"] * 1e-6
+            if reading < floor:
+                lines.append(f"start-up at {corner}, {run.replace('_', ' ')} run: {name} reads "
+                             f"{reading * 1e6:.3f} uA, under its floor of {floor * 1e6:.3f} uA")
     return lines
 
 
@@ -551,15 +830,15 @@ def judge(inputs, results, bench):
     group_list = groups(inputs.block, kit)
     branches = [group for group in group_list
                 if group.arrangement != "capacitor" and not any(nodes[0] == PORTS[3] for nodes in group.nodes)]
-    cases = {}
-    for corner in names:
-        for scale in SUPPLIES:
-            if ("op", corner, scale) not in results:
-                raise SizingError(f"no operating point at {corner}, {scale * kit.vdd:.2f} V")
-            cases[(corner, scale)] = results[("op", corner, scale)]
+    missing = [" ".join(f"{part:g}" if isinstance(part, float) else part for part in key)
+               for key, _, _ in plan(inputs, "", "") if key not in results]
+    if missing:
+        raise SizingError(f"no result of the run {', '.join(missing)}")
+    cases = {(corner, scale): results[("op", corner, scale)] for corner in names for scale in SUPPLIES}
     reference = cases[("tt", 1.0)]
     misses = [f"group {group.name} mixes device sizes, so its ratios are not counts of units"
               for group in group_list if len(group.sizes) > 1]
+    made = {stem(device): port for port, device in inputs.generators.items()}
 
     # fractions of tt
     table = {}
@@ -568,13 +847,15 @@ def judge(inputs, results, bench):
         table[label] = measure.fractions(values, list(cases), ("tt", 1.0))
     for group in branches:
         values = {case: current(group, figures["ids"]) for case, figures in cases.items()}
-        table[group.name] = measure.fractions(values, list(cases), ("tt", 1.0))
+        label = f"{group.name} ({made[group.name]} generator)" if group.name in made else group.name
+        table[label] = measure.fractions(values, list(cases), ("tt", 1.0))
     bands = {name: measure.band(inputs.setup.law[name], *inputs.steps[name]) for name in names}
     for label in BINDING:
         misses += band_misses(label, table[label], bands, kit.vdd)
 
     # spread and supply
-    ratio, line = output_spread({corner: cases[(corner, 1.0)]["inb"] for corner in names}, names)
+    ratio, line = output_spread({corner: cases[(corner, 1.0)]["inb"] for corner in names}, names,
+                                inputs.spread_limit)
     misses += [line] if line else []
     limit = inputs.setup.bias_ua
     if reference["idd"] > limit * 1e-6:
@@ -594,15 +875,15 @@ def judge(inputs, results, bench):
             shares[(which, *case)] = startup_share(group_list, inputs.loop[which], figures["ids"])
             line = share_miss(which, case, shares[(which, *case)], kit.vdd)
             misses += [line] if line else []
-    floor_values = floors(bench)
-    misses += floor_misses(floor_values, results[("startup", "tt", 1.0)])
+    floor_values = floors(bench, inputs.readings)
+    startups = {corner: results[("startup", corner)] for corner in STARTUP_CORNERS}
+    misses += floor_misses(floor_values, startups["tt"])
 
     # start-up
-    startups = {corner: results[("startup", corner)] for corner in STARTUP_CORNERS}
     for corner, found in startups.items():
         if found["started"] != 1:
-            misses.append(f"start-up at {corner}, {STARTUP_SUPPLY * kit.vdd:.2f} V: started reads "
-                          f"{found['started']:g}")
+            misses.append(f"start-up at {corner}: started reads {found['started']:g}")
+        misses += floor_shortfalls(corner, found, floor_values)
 
     # PTAT voltage and hand check
     per_kelvin = {corner.name: cases[(corner.name, 1.0)]["vnode"] / (corner.temp + KELVIN) for corner in corners}
@@ -629,16 +910,58 @@ def judge(inputs, results, bench):
             misses.append(f"the {LOOP_NAMES[which]} loop's final change at tt, {transient * 1e3:.3f} mV, lies "
                           f"{difference * 100:+.1f} % from the DC operating points' {dc * 1e3:.3f} mV")
 
+    # cascode gates
+    gates = {}
+    if inputs.core.gates:
+        gates = judge_gates(inputs, cases, results)
+        misses += gates["misses"]
+
     return {"groups": group_list, "cases": cases, "table": table, "bands": bands, "ratio": ratio, "sums": sums,
             "startups": startups, "per_kelvin": per_kelvin, "ptat_spread": ptat_spread, "hand": hand,
-            "responses": responses, "shifts": shifts, "shares": shares, "floors": floor_values,
-            "startup_tt": results[("startup", "tt", 1.0)], "misses": misses}
+            "responses": responses, "shifts": shifts, "shares": shares, "floors": floor_values, "gates": gates,
+            "misses": misses}
+
+
+def least_gate_margin(voltages, ranges):
+    """(corner, port, margin in V) of the block's gate voltage nearest an end of its range, or furthest outside."""
+    margins = {}
+    for key, value in voltages.items():
+        if key not in ranges:
+            raise SizingError(f"no range of {key[1]} at corner {key[0]}")
+        low, high = ranges[key]
+        margins[key] = min(value - low, high - value)
+    if not margins:
+        raise SizingError("no gate voltage to judge")
+    corner, port = min(sorted(margins), key=margins.get)
+    return corner, port, margins[(corner, port)]
+
+
+def judge_gates(inputs, cases, results):
+    """The block's cascode gate voltages at the nominal supply against the core's ranges at every corner, and the
+    sweep's check of the ranges at tt."""
+    ports = gate_ports(inputs.core)
+    voltages, ranges, generator = {}, {}, {}
+    for corner in inputs.corners:
+        op = results[("gate", corner.name)]
+        for port, limits in gate_ranges(op, ports, inputs.setup.vcm).items():
+            ranges[(corner.name, port)] = limits
+            voltages[(corner.name, port)] = cases[(corner.name, 1.0)][port]
+            generator[(corner.name, port)] = op[port]
+    check = results[("gate check",)]
+    misses = gate_misses(voltages, ranges, inputs.kit.vdd)
+    for (port, end), (_, _, difference) in sorted(check.items()):
+        if abs(difference) > GATE_AGREEMENT_V:
+            misses.append(f"the {('lowest', 'highest')[end]} {port} from the operating point at tt lies "
+                          f"{difference * 1e3:+.1f} mV from the sweep's, over {GATE_AGREEMENT_V * 1e3:g} mV")
+    return {"voltages": voltages, "ranges": ranges, "generator": generator, "check": check,
+            "least": least_gate_margin(voltages, ranges), "misses": misses}
 
 
 # report
 
 def _size(value):
-    return f"{value:g}"
+    # SKY130 netlists give sizes in um and SG13G2 netlists in metres, so a size under 1e-3 is in metres
+    return f"{value * 1e6 if value < 1e-3 else value:g}"
 
 
 def _current(amps):
@@ -658,7 +981,15 @@ def _opening(inputs, stamp):
             "The block sums a PTAT loop and a Vgs/R loop into nbias. We run it alone, with a copy of the core's "
             "nbias diode (xmb) as its load and the spare output sinking from the supply through an ammeter, so the "
             "output is the current the core's mirror sees. Every simulation has its own folder under "
-            f"build/bias/{kit.name}.", ""]
+            f"build/bias/{kit.name}.", ""] + _gate_ports_note(inputs)
+
+
+def _gate_ports_note(inputs):
+    gates = inputs.core.gates
+    if not gates:
+        return []
+    return [f"The block also drives the core's cascode gates ({' and '.join(gates)}). In the core they drive gates "
+            "only, so they are left open here, and the cascode gates section below judges their voltages.", ""]
 
 
 def _branches_section(inputs, figures):
@@ -696,6 +1027,10 @@ def _fractions_section(inputs, figures):
              "which the specification gives 10 uA nominal and no law, and its drain sits at the supply here, so "
              "its fraction also carries the supply's step. The supply current and the loop branches are shown to "
              "explain the mix of the two loops. Outside the band, each of these is marked as outside only.", ""]
+    if inputs.generators:
+        named = " and ".join(f"{device} for {port}" for port, device in inputs.generators.items())
+        lines += [f"The cascode gate generators' currents ({named}) are among them. They set the gate voltages, "
+                  "which the cascode gates section judges, so they are marked as outside only too.", ""]
     for scale in SUPPLIES:
         rows = [["law", *[f"{setup.law[name]:.3f}" for name in names]],
                 ["band", *[f"{figures['bands'][name][0]:.3f} to {figures['bands'][name][1]:.3f}" for name in names]]]
@@ -707,17 +1042,31 @@ def _fractions_section(inputs, figures):
     return lines
 
 
+def extremes(values):
+    """(strongest, weakest) key of VALUES, the same whatever their order."""
+    ordered = sorted(values)
+    return max(ordered, key=values.get), min(ordered, key=values.get)
+
+
 def _spread_section(inputs, figures):
-    kit = inputs.kit
+    kit, law, limit = inputs.kit, inputs.setup.law, inputs.spread_limit
     names = [corner.name for corner in inputs.corners]
     cases = figures["cases"]
     ratio = figures["ratio"]
     outputs = {name: cases[(name, 1.0)]["inb"] for name in names}
-    strongest, weakest = max(outputs, key=outputs.get), min(outputs, key=outputs.get)
-    lines = ["## Spread", "",
-             f"The output's strongest-to-weakest ratio over the five corners at {kit.vdd:g} V is {ratio:.3f} "
-             f"({strongest} over {weakest}), against a bound of {SPREAD_LIMIT:g}"
-             f"{'' if ratio <= SPREAD_LIMIT else ', a miss'}.", ""]
+    strongest, weakest = extremes(outputs)
+    opening = (f"The output's strongest-to-weakest ratio over the five corners at {kit.vdd:g} V is {ratio:.3f} "
+               f"({strongest} over {weakest})")
+    if limit is not None:
+        lines = ["## Spread", "", f"{opening}, against a bound of {limit:g}{'' if ratio <= limit else ', a miss'}.",
+                 ""]
+    else:
+        high, low = extremes(law)
+        lines = ["## Spread", "",
+                 f"{opening}, beside the law's own ratio of {law[high] / law[low]:.3f} ({law[high]:.3f} at {high} "
+                 f"over {law[low]:.3f} at {low}). The {kit.name.upper()} core was sized at the law that a "
+                 "kit-device reference gives (finding R29), so the ratio has no bound of its own, and the "
+                 "tolerance band at each corner bounds the output instead.", ""]
     rows = [[name, f"{outputs[name] * 1e6:.3f}", f"{cases[(name, 1.0)]['ispare'] * 1e6:.3f}",
              f"{cases[(name, 1.0)]['idd'] * 1e6:.2f}"] for name in names]
     lines += [report._table(["corner", "output uA", "spare output uA", "supply uA"], rows), ""]
@@ -741,23 +1090,34 @@ def _supply_section(inputs, figures):
 
 def _startup_section(inputs, figures):
     kit = inputs.kit
+    floor_values = figures["floors"]
     lines = ["## Start-up", "",
-             f"The startup testbench runs at {STARTUP_SUPPLY * kit.vdd:.2f} V at {' and '.join(STARTUP_CORNERS)}, "
-             "with the supply ramped in 1 us and then in 1 ms from every node at 0 V. It reads a copy of the "
-             "output, the spare output and each loop's current through a probe PMOS on its gate, and started is 1 "
-             "when every reading after both ramps is at least half its value at tt.", ""]
+             f"The startup testbench ramps the supply from every node at 0 V to {kit.vdd:g} V, once in 1 us and once "
+             f"in 1 ms (the fast and slow runs), and then the same two ramps to {LOW_SUPPLY * kit.vdd:.2f} V, "
+             f"{LOW_SUPPLY:g} of the supply (the fast low and slow low runs). We run it at "
+             f"{', '.join(STARTUP_CORNERS[:-1])} and {STARTUP_CORNERS[-1]}. It reads a copy of the output, the "
+             "spare output and each loop's current through a probe PMOS on its gate"
+             f"{', and a copy of each cascode gate generator' if inputs.core.gates else ''}, 20 us after each "
+             "ramp. Started is 1 when every reading of all four runs is at least its floor, and a reading under "
+             "its floor is marked.", ""]
     rows = []
     for corner, found in figures["startups"].items():
-        rows.append([corner, *[f"{found[name]:.3f}" for name in STARTUP_READINGS],
-                     f"{found['started']:g}{'' if found['started'] == 1 else ' (miss)'}"])
-    header = [" ".join(name.split("_")[:2]) + " uA" for name in STARTUP_READINGS]
-    lines += [report._table(["corner", *header, "started"], rows), ""]
+        for run in RUNS:
+            cells = []
+            for name in inputs.readings:
+                reading = found[f"{name}_{run}_ua"]
+                cells.append(f"{reading:.3f}{' (under)' if reading * 1e-6 < floor_values[name] else ''}")
+            rows.append([corner, run.replace("_", " "), *cells])
+    lines += [report._table(["corner", "run", *[f"{name} uA" for name in inputs.readings]], rows), ""]
+    rows = [[corner, f"{found['started']:g}{'' if found['started'] == 1 else ' (miss)'}"]
+            for corner, found in figures["startups"].items()]
+    lines += [report._table(["corner", "started"], rows), ""]
 
-    lines += [f"The testbench's floors are half of its readings at tt and {kit.vdd:g} V, which the study reads "
-              f"again (a floor more than {FLOOR_AGREEMENT * 100:g} % off is a miss):", ""]
-    tt_run = figures["startup_tt"]
-    rows = [[name, f"{tt_run[f'{name}_fast_ua']:.3f}", f"{floor * 1e6:.3f}"]
-            for name, floor in sorted(figures["floors"].items())]
+    lines += [f"The testbench's floors are half of its readings at tt and {kit.vdd:g} V in the fast run, which the "
+              f"study reads again (a floor more than {FLOOR_AGREEMENT * 100:g} % off is a miss):", ""]
+    tt_run = figures["startups"]["tt"]
+    rows = [[name, f"{tt_run[f'{name}_fast_ua']:.3f}", f"{floor_values[name] * 1e6:.3f}"]
+            for name in inputs.readings]
     lines += [report._table(["reading", f"at tt, {kit.vdd:g} V, uA", "floor uA"], rows), ""]
 
     ptat, vgs_r = inputs.loop["ptat"], inputs.loop["vgs_r"]
@@ -852,6 +1212,61 @@ def _stability_section(inputs, figures):
     return lines
 
 
+def _gates_section(inputs, figures):
+    if not inputs.core.gates:
+        return []
+    kit, setup, gates = inputs.kit, inputs.setup, figures["gates"]
+    nport, pport = gate_ports(inputs.core)
+    low, high = output_span(setup.vcm)
+    lines = ["## Cascode gates", "",
+             f"The core's cascodes {SINK_CASCODE} (gate {nport}) and {DRIVER_CASCODE} (gate {pport}) and the devices "
+             f"under them, {SINK} and {DRIVER}, must stay saturated while the output spans the slew step and "
+             f"{GATE_MARGIN_V * 1e3:g} mV beyond each end, {low:.2f} to {high:.2f} V about Vcm = {setup.vcm:g} V. "
+             "We work out the range of each gate voltage that allows this from one operating point of the core at "
+             "each corner, a follower at Vcm at the law's current, with its ideal reference and the kit-device gate "
+             "generator fed by ideal currents, as the sizing runs it. A cascode's source is taken to move one for "
+             f"one with its gate. V(s7) and V(s6) are the sources of {SINK_CASCODE} and {DRIVER_CASCODE}, and "
+             f"Vout is {low:.2f} V at the low end and {high:.2f} V at the high end.", ""]
+    rows = [[f"lowest {nport}", f"{nport} - (vds7 - vdsat7)", f"{SINK} leaves saturation"],
+            [f"highest {nport}", f"{nport} + (Vout low - vdsat7c - V(s7))",
+             f"{SINK_CASCODE} leaves saturation at the low end"],
+            [f"lowest {pport}", f"{pport} - (V(s6) - Vout high - |vdsat6c|)",
+             f"{DRIVER_CASCODE} leaves saturation at the high end"],
+            [f"highest {pport}", f"{pport} + (|vds6| - |vdsat6|)", f"{DRIVER} leaves saturation"]]
+    lines += [report._table(["end", "from the operating point", "where"], rows), ""]
+    lines += [f"The block's gate voltages are read at {kit.vdd:g} V from its own operating point, with the "
+              "generator's voltage in the core's bench beside them. A block gate voltage outside its range at any "
+              "corner is a miss.", ""]
+    rows = []
+    for corner in inputs.corners:
+        for port in (nport, pport):
+            key = (corner.name, port)
+            lowest, highest = gates["ranges"][key]
+            value = gates["voltages"][key]
+            margin = min(value - lowest, highest - value)
+            verdict = "" if lowest <= value <= highest else " (miss)"
+            rows.append([corner.name, port, f"{value:.3f}{verdict}", f"{gates['generator'][key]:.3f}",
+                         f"{lowest:.3f}", f"{highest:.3f}", f"{margin * 1e3:+.1f}"])
+    lines += [report._table(["corner", "gate", "block V", "generator in the core's bench V", "lowest V",
+                             "highest V", "margin mV"], rows), ""]
+    corner, port, margin = gates["least"]
+    lines += [f"The block's gate voltage nearest an end of its range, or furthest outside, is {port} at {corner} "
+              f"({margin * 1e3:+.1f} mV).", ""]
+    lines += ["As a second simulation at tt, each gate of the core's bench is driven by an ideal source at the "
+              f"generator's voltage and swept {GATE_SWEEP_V:g} V either side of it in "
+              f"{GATE_SWEEP_STEP_V * 1e3:g} mV steps, with the follower's input at Vcm for {SINK} and {DRIVER} "
+              f"and at the end of the span for each cascode. The end of the range is where the device's vds - "
+              f"vdsat crosses 0, and the two must agree within {GATE_AGREEMENT_V * 1e3:g} mV. The sweep's range "
+              "is a little wider, because a cascode's source follows its gate by about 1/n only.", ""]
+    rows = []
+    for (port, end), (op, swept, difference) in sorted(gates["check"].items()):
+        verdict = "" if abs(difference) <= GATE_AGREEMENT_V else " (miss)"
+        rows.append([f"{('lowest', 'highest')[end]} {port}", f"{op:.4f}", f"{swept:.4f}",
+                     f"{difference * 1e3:+.1f}{verdict}"])
+    lines += [report._table(["end", "operating point V", "sweep V", "difference mV"], rows), ""]
+    return lines
+
+
 def _misses_section(figures):
     lines = ["## Misses", ""]
     lines += [f"- {line}" for line in figures["misses"]] or ["None."]
@@ -866,6 +1281,7 @@ def write(inputs, figures, stamp):
     lines += _spread_section(inputs, figures)
     lines += _supply_section(inputs, figures)
     lines += _startup_section(inputs, figures)
+    lines += _gates_section(inputs, figures)
     lines += _ptat_section(inputs, figures)
     lines += _hand_section(inputs, figures)
     lines += _stability_section(inputs, figures)
