@@ -59,15 +59,13 @@ FLOOR_AGREEMENT = 0.02
 LOOP_NAMES = {"ptat": "PTAT", "vgs_r": "Vgs/R"}
 # the current the core sees, which the band binds; the spare output feeds a neighbouring block
 BINDING = ("output",)
-# the core's cascodes must stay saturated this far beyond each end of the slew step
-GATE_MARGIN_V = 0.05
 # the sweep that checks the gate ranges runs this far either side of the generator's voltage, in 1 mV steps
 GATE_SWEEP_V = 0.4
 GATE_SWEEP_STEP_V = 1e-3
-# An end of a gate range from the operating point may lie this far from where the sweep crosses vds = vdsat.
-# The range takes a cascode's source to follow its gate one for one, while it follows by about 1/n, so each end
-# from the operating point lies inside the sweep's by up to a fifth of its distance from the generator's voltage.
-GATE_AGREEMENT_V = 0.025
+# An end of a gate range from the operating point may lie this far from where the sweep crosses vds = vdsat. The
+# range takes n of each cascode at the operating point, and n moves along the sweep; the ends agreed within 10 mV
+# at the five corners when this was set.
+GATE_AGREEMENT_V = 0.015
 
 
 @dataclass(frozen=True)
@@ -441,21 +439,19 @@ def gate_ports(core):
     return core.instances[SINK_CASCODE].nodes[1], core.instances[DRIVER_CASCODE].nodes[1]
 
 
-def output_span(vcm):
-    """The output span over which the cascodes must stay saturated: the slew step about Vcm and a margin."""
-    half = spice.STEP_V / 2 + GATE_MARGIN_V
-    return vcm - half, vcm + half
-
-
 def gate_vectors(inputs, copy=GATE_COPY):
     """{key: vector} of the core's operating point that the gate ranges need: vds and vdsat of the two cascodes
-    and the devices below them, the cascodes' sources and the gate ports."""
+    and the devices below them, gm and gmb of the cascodes, their sources and the gate ports."""
     kit, core = inputs.kit, inputs.core
     found = {}
     for name in (SINK, SINK_CASCODE, DRIVER, DRIVER_CASCODE):
         model = core.instances[name].model
         found[f"vds_{name}"] = kit.param(f"x{copy}.{name}", model, "vds")
         found[f"vdsat_{name}"] = kit.param(f"x{copy}.{name}", model, kit.vdsat)
+    for name in (SINK_CASCODE, DRIVER_CASCODE):
+        model = core.instances[name].model
+        found[f"gm_{name}"] = kit.param(f"x{copy}.{name}", model, "gm")
+        found[f"gmb_{name}"] = kit.param(f"x{copy}.{name}", model, "gmb")
     found["source_n"] = f"v(x{copy}.{core.instances[SINK_CASCODE].nodes[2]})"
     found["source_p"] = f"v(x{copy}.{core.instances[DRIVER_CASCODE].nodes[2]})"
     found.update({port: f"v({port}_{copy})" for port in core.gates})
@@ -491,18 +487,21 @@ def gate_point(log, inputs):
 
 def gate_ranges(op, ports, vcm):
     """{port: (lowest, highest)} gate voltage that keeps the core's cascodes and the devices below them saturated
-    over the output span, from one operating point OP of the follower at Vcm.
+    with the follower at Vcm, as the saturation row judges the core, from one operating point OP there.
 
-    A cascode's source follows its gate one for one. Lowering the NMOS gate takes the sink's vds down to its
-    vdsat, and raising it takes the cascode's vds at the span's low end down to its own. The PMOS side mirrors this.
+    A cascode carries a fixed current, so its source follows its gate by 1/n, with n = 1 + gmb/gm. Lowering the
+    NMOS gate takes the sink's vds down to its vdsat, and raising it takes the cascode's vds down to its own. The
+    PMOS side mirrors this.
     """
-    low, high = output_span(vcm)
     nport, pport = ports
     n, p = op[nport], op[pport]
+    slope_n = 1 + op[f"gmb_{SINK_CASCODE}"] / op[f"gm_{SINK_CASCODE}"]
+    slope_p = 1 + op[f"gmb_{DRIVER_CASCODE}"] / op[f"gm_{DRIVER_CASCODE}"]
     sink = op[f"vds_{SINK}"] - op[f"vdsat_{SINK}"]
     driver = abs(op[f"vds_{DRIVER}"]) - abs(op[f"vdsat_{DRIVER}"])
-    return {nport: (n - sink, n + (low - op[f"vdsat_{SINK_CASCODE}"] - op["source_n"])),
-            pport: (p - (op["source_p"] - high - abs(op[f"vdsat_{DRIVER_CASCODE}"])), p + driver)}
+    return {nport: (n - slope_n * sink, n + slope_n * (vcm - op[f"vdsat_{SINK_CASCODE}"] - op["source_n"])),
+            pport: (p - slope_p * (op["source_p"] - vcm - abs(op[f"vdsat_{DRIVER_CASCODE}"])),
+                    p + slope_p * driver)}
 
 
 def gate_misses(voltages, ranges, vdd):
@@ -521,31 +520,29 @@ def gate_misses(voltages, ranges, vdd):
     return lines
 
 
-# the four sweeps of the gate check: the gate port swept, the copy of the core, the device whose saturation
-# ends the range and which end it gives
-GATE_SWEEPS = (("n", "c", SINK, 0), ("n", "l", SINK_CASCODE, 1), ("p", "h", DRIVER_CASCODE, 0),
-               ("p", "c", DRIVER, 1))
+# the four sweeps of the gate check: the gate port swept, the device whose saturation ends the range and which
+# end it gives
+GATE_SWEEPS = (("n", SINK, 0), ("n", SINK_CASCODE, 1), ("p", DRIVER_CASCODE, 0), ("p", DRIVER, 1))
 
 
 def gate_sweep_deck(inputs, corner, op):
-    """The second simulation of the gate ranges: three followers with ideal gate voltages at the generator's
-    values of OP, their inputs at Vcm (copy c) and at each end of the output span (l, h). Each sweep moves one
-    gate port of one copy either side of the generator's value and writes the swept device's vds and vdsat."""
+    """The second simulation of the gate ranges: the follower at Vcm with ideal gate voltages at the generator's
+    values of OP. Each sweep moves one gate port either side of the generator's value and writes the swept
+    device's vds and vdsat; ngspice puts the port back at its value after each sweep."""
     kit, core, setup = inputs.kit, inputs.core, inputs.setup
     fraction = setup.law[corner.name]
     ports = dict(zip("np", gate_ports(core)))
-    low, high = output_span(setup.vcm)
     lines = _gate_bench(inputs, corner, "cascode gate sweeps")
-    for copy, level in (("c", setup.vcm), ("l", low), ("h", high)):
-        gates = [f"{port}_{copy}" for port in core.gates]
-        nodes = [f"inp_{copy}", f"out_{copy}", f"out_{copy}", f"vdd_{copy}", "0", f"nb_{copy}", *gates]
-        lines += [f"vdd_{copy} vdd_{copy} 0 {{vdd}}",
-                  f"ib_{copy} vdd_{copy} nb_{copy} {setup.iref_ua * 1e-6 * fraction:.6e}",
-                  f"x{copy} {' '.join(nodes)} {core.name}", f"cl_{copy} out_{copy} 0 10p",
-                  f"vin_{copy} inp_{copy} 0 {level:g}"]
-        lines += [f"vg{port}_{copy} {port}_{copy} 0 {op[port]:.6f}" for port in core.gates]
+    copy = "c"
+    gates = [f"{port}_{copy}" for port in core.gates]
+    nodes = [f"inp_{copy}", f"out_{copy}", f"out_{copy}", f"vdd_{copy}", "0", f"nb_{copy}", *gates]
+    lines += [f"vdd_{copy} vdd_{copy} 0 {{vdd}}",
+              f"ib_{copy} vdd_{copy} nb_{copy} {setup.iref_ua * 1e-6 * fraction:.6e}",
+              f"x{copy} {' '.join(nodes)} {core.name}", f"cl_{copy} out_{copy} 0 10p",
+              f"vin_{copy} inp_{copy} 0 {setup.vcm:g}"]
+    lines += [f"vg{port}_{copy} {port}_{copy} 0 {op[port]:.6f}" for port in core.gates]
     lines += ["", ".control"]
-    for count, (side, copy, device, _) in enumerate(GATE_SWEEPS):
+    for count, (side, device, _) in enumerate(GATE_SWEEPS):
         port = ports[side]
         low_end, high_end = max(op[port] - GATE_SWEEP_V, 0.0), min(op[port] + GATE_SWEEP_V, corner.vdd)
         model = core.instances[device].model
@@ -574,7 +571,8 @@ def gate_sweep_ends(inputs, folder):
     kit, core = inputs.kit, inputs.core
     ports = dict(zip("np", gate_ports(core)))
     found = {}
-    for count, (side, copy, device, end) in enumerate(GATE_SWEEPS):
+    copy = "c"
+    for count, (side, device, end) in enumerate(GATE_SWEEPS):
         model = core.instances[device].model
         # a DC sweep's raw file names a saved device parameter as a voltage
         vds, vdsat = (f"v({kit.param(f'x{copy}.{device}', model, key).lower()})" for key in ("vds", kit.vdsat))
@@ -1217,22 +1215,21 @@ def _gates_section(inputs, figures):
         return []
     kit, setup, gates = inputs.kit, inputs.setup, figures["gates"]
     nport, pport = gate_ports(inputs.core)
-    low, high = output_span(setup.vcm)
     lines = ["## Cascode gates", "",
              f"The core's cascodes {SINK_CASCODE} (gate {nport}) and {DRIVER_CASCODE} (gate {pport}) and the devices "
-             f"under them, {SINK} and {DRIVER}, must stay saturated while the output spans the slew step and "
-             f"{GATE_MARGIN_V * 1e3:g} mV beyond each end, {low:.2f} to {high:.2f} V about Vcm = {setup.vcm:g} V. "
+             f"under them, {SINK} and {DRIVER}, must stay saturated with the follower at Vcm = {setup.vcm:g} V, "
+             "where the saturation row judges the core. Whether the tracking window then holds the slew step with "
+             "50 mV at each end is judged on the block's own gate voltages by `make sizing BIAS=real`, in the "
+             "SG13G2 sizing report's section on the bias block. "
              "We work out the range of each gate voltage that allows this from one operating point of the core at "
              "each corner, a follower at Vcm at the law's current, with its ideal reference and the kit-device gate "
-             "generator fed by ideal currents, as the sizing runs it. A cascode's source is taken to move one for "
-             f"one with its gate. V(s7) and V(s6) are the sources of {SINK_CASCODE} and {DRIVER_CASCODE}, and "
-             f"Vout is {low:.2f} V at the low end and {high:.2f} V at the high end.", ""]
-    rows = [[f"lowest {nport}", f"{nport} - (vds7 - vdsat7)", f"{SINK} leaves saturation"],
-            [f"highest {nport}", f"{nport} + (Vout low - vdsat7c - V(s7))",
-             f"{SINK_CASCODE} leaves saturation at the low end"],
-            [f"lowest {pport}", f"{pport} - (V(s6) - Vout high - |vdsat6c|)",
-             f"{DRIVER_CASCODE} leaves saturation at the high end"],
-            [f"highest {pport}", f"{pport} + (|vds6| - |vdsat6|)", f"{DRIVER} leaves saturation"]]
+             "generator fed by ideal currents, as the sizing runs it. A cascode carries a fixed current, so its "
+             "source follows its gate by 1/n, with n = 1 + gmb/gm of that cascode. V(s7) and V(s6) are the sources "
+             f"of {SINK_CASCODE} and {DRIVER_CASCODE}, and Vout is the output at Vcm.", ""]
+    rows = [[f"lowest {nport}", f"{nport} - n7c (vds7 - vdsat7)", f"{SINK} leaves saturation"],
+            [f"highest {nport}", f"{nport} + n7c (Vout - vdsat7c - V(s7))", f"{SINK_CASCODE} leaves saturation"],
+            [f"lowest {pport}", f"{pport} - n6c (V(s6) - Vout - |vdsat6c|)", f"{DRIVER_CASCODE} leaves saturation"],
+            [f"highest {pport}", f"{pport} + n6c (|vds6| - |vdsat6|)", f"{DRIVER} leaves saturation"]]
     lines += [report._table(["end", "from the operating point", "where"], rows), ""]
     lines += [f"The block's gate voltages are read at {kit.vdd:g} V from its own operating point, with the "
               "generator's voltage in the core's bench beside them. A block gate voltage outside its range at any "
@@ -1254,10 +1251,10 @@ def _gates_section(inputs, figures):
               f"({margin * 1e3:+.1f} mV).", ""]
     lines += ["As a second simulation at tt, each gate of the core's bench is driven by an ideal source at the "
               f"generator's voltage and swept {GATE_SWEEP_V:g} V either side of it in "
-              f"{GATE_SWEEP_STEP_V * 1e3:g} mV steps, with the follower's input at Vcm for {SINK} and {DRIVER} "
-              f"and at the end of the span for each cascode. The end of the range is where the device's vds - "
+              f"{GATE_SWEEP_STEP_V * 1e3:g} mV steps, with the follower's input at Vcm. The end of the range is "
+              "where the device's vds - "
               f"vdsat crosses 0, and the two must agree within {GATE_AGREEMENT_V * 1e3:g} mV. The sweep's range "
-              "is a little wider, because a cascode's source follows its gate by about 1/n only.", ""]
+              "differs a little, because n itself moves along the sweep.", ""]
     rows = []
     for (port, end), (op, swept, difference) in sorted(gates["check"].items()):
         verdict = "" if abs(difference) <= GATE_AGREEMENT_V else " (miss)"

@@ -411,17 +411,17 @@ def test_least_gate_margin_does_not_depend_on_order():
 
 # cascode gate ranges
 
-# an operating point worked by hand: vbnc from 0.59 - 0.09 to 0.59 + (0.36 - 0.16 - 0.15), vbpc from
-# 0.45 - (0.97 - 0.76 - 0.156) to 0.45 + (0.23 - 0.157), with Vcm = 0.56 and the span 0.36 to 0.76 V
+# an operating point worked by hand, with n = 1.25 for the NMOS cascode and 1.2 for the PMOS one: vbnc from
+# 0.59 - 1.25 (0.09) to 0.59 + 1.25 (0.56 - 0.16 - 0.15), vbpc from 0.45 - 1.2 (0.97 - 0.56 - 0.156) to
+# 0.45 + 1.2 (0.23 - 0.157), with the follower at Vcm = 0.56 V
 GATE_OP = {"vds_xm7": 0.25, "vdsat_xm7": 0.16, "vds_xm7c": 0.30, "vdsat_xm7c": 0.16, "vds_xm6": -0.23,
            "vdsat_xm6": -0.157, "vds_xm6c": -0.41, "vdsat_xm6c": -0.156, "source_n": 0.15, "source_p": 0.97,
-           "vbnc": 0.59, "vbpc": 0.45}
-GATE_RANGES = {"vbnc": (0.50, 0.64), "vbpc": (0.396, 0.523)}
+           "gm_xm7c": 1e-3, "gmb_xm7c": 0.25e-3, "gm_xm6c": 2e-3, "gmb_xm6c": 0.4e-3, "vbnc": 0.59, "vbpc": 0.45}
+GATE_RANGES = {"vbnc": (0.4775, 0.9025), "vbpc": (0.1452, 0.5376)}
 
 
 def test_gate_ranges_against_numbers_worked_by_hand():
     found = bias.gate_ranges(GATE_OP, ("vbnc", "vbpc"), 0.56)
-    assert bias.output_span(0.56) == pytest.approx((0.36, 0.76))
     for port, limits in GATE_RANGES.items():
         assert found[port] == pytest.approx(limits)
 
