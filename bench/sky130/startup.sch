@@ -7,7 +7,7 @@ E {}
 N 270 30 270 70 {lab=ptat_drain}
 N 470 30 470 70 {lab=ctat_drain}
 N -30 -70 -30 -30 {lab=nbias_copy}
-C {devices/vsource.sym} -600 0 0 0 {name=vdd value="pwl(0 0 \{ramp\} \{vdd\})" savecurrent=false}
+C {devices/vsource.sym} -600 0 0 0 {name=vdd value="pwl(0 0 \{ramp\} \{level*vdd\})" savecurrent=false}
 C {devices/lab_pin.sym} -600 -30 0 0 {name=p1 lab=vdd}
 C {devices/gnd.sym} -600 30 0 0 {name=l1 lab=0}
 C {bias.sym} -400 0 0 0 {name=xdut}
@@ -75,11 +75,17 @@ C {devices/lab_pin.sym} 470 30 0 1 {name=p20 lab=ctat_drain}
 C {devices/ammeter.sym} 470 100 0 0 {name=vctat savecurrent=false}
 C {devices/gnd.sym} 470 130 0 0 {name=l6 lab=0}
 C {devices/code_shown.sym} -600 200 0 0 {name=parameters only_toplevel=true value="
-* supply ramp of the first run
+* supply ramp of the first run, its time and its end as a share of vdd
 .param ramp = 1u
+.param level = 1
 
-* A dead loop's reading depends on the time step, so both runs take this one largest step.
+* A dead loop's reading depends on the time step, so every run takes this one largest step.
 .param step = 20n
+
+* Gear integration: with the trapezoidal rule and every node starting at 0 V, an ammeter's current carried an
+* error of up to a quarter that decayed over milliseconds while every node voltage stood still. Gear is set by
+* this card because reset drops an option given in the control section.
+.option method=gear
 
 * loop probe PMOS
 .param punit_w = 4
@@ -96,10 +102,6 @@ C {devices/code_shown.sym} -600 200 0 0 {name=parameters only_toplevel=true valu
 "}
 C {devices/code_shown.sym} 700 200 0 0 {name=control only_toplevel=true value="
 .control
-* Gear integration: with the trapezoidal rule and every node starting at 0 V, an ammeter's current carried an
-* error of up to a quarter that decayed over milliseconds while every node voltage stood still.
-option method=gear
-
 * 1 us ramp
 tran $&step 21u 0 $&step uic
 meas tran nbias_fast find i(vnbias) at=21u
@@ -128,7 +130,40 @@ let ptat_slow_ua = ptat_slow*1e6
 let ctat_slow_ua = ctat_slow*1e6
 print nbias_slow_ua spare_slow_ua ptat_slow_ua ctat_slow_ua
 let slow_ok = nbias_slow ge nbias_floor and spare_slow ge spare_floor and ptat_slow ge ptat_floor and ctat_slow ge ctat_floor
-let started = $fast_ok and slow_ok
+set slow_ok = $&slow_ok
+
+* 1 us ramp to 0.9 VDD
+alterparam ramp = 1u
+alterparam level = 0.9
+reset
+tran $&step 21u 0 $&step uic
+meas tran nbias_fast_low find i(vnbias) at=21u
+meas tran spare_fast_low find i(vspare) at=21u
+meas tran ptat_fast_low find i(vptat) at=21u
+meas tran ctat_fast_low find i(vctat) at=21u
+let nbias_fast_low_ua = nbias_fast_low*1e6
+let spare_fast_low_ua = spare_fast_low*1e6
+let ptat_fast_low_ua = ptat_fast_low*1e6
+let ctat_fast_low_ua = ctat_fast_low*1e6
+print nbias_fast_low_ua spare_fast_low_ua ptat_fast_low_ua ctat_fast_low_ua
+let fast_low_ok = nbias_fast_low ge nbias_floor and spare_fast_low ge spare_floor and ptat_fast_low ge ptat_floor and ctat_fast_low ge ctat_floor
+set fast_low_ok = $&fast_low_ok
+
+* 1 ms ramp to 0.9 VDD
+alterparam ramp = 1m
+reset
+tran $&step 1.02m 0 $&step uic
+meas tran nbias_slow_low find i(vnbias) at=1.02m
+meas tran spare_slow_low find i(vspare) at=1.02m
+meas tran ptat_slow_low find i(vptat) at=1.02m
+meas tran ctat_slow_low find i(vctat) at=1.02m
+let nbias_slow_low_ua = nbias_slow_low*1e6
+let spare_slow_low_ua = spare_slow_low*1e6
+let ptat_slow_low_ua = ptat_slow_low*1e6
+let ctat_slow_low_ua = ctat_slow_low*1e6
+print nbias_slow_low_ua spare_slow_low_ua ptat_slow_low_ua ctat_slow_low_ua
+let slow_low_ok = nbias_slow_low ge nbias_floor and spare_slow_low ge spare_floor and ptat_slow_low ge ptat_floor and ctat_slow_low ge ctat_floor
+let started = $fast_ok and $slow_ok and $fast_low_ok and slow_low_ok
 print started
 .endc
 "}
