@@ -289,12 +289,14 @@ def test_floor_off_half_its_reading_is_a_miss(factor, missed):
 
 # the whole study on the committed block, so that a figure once met fails CI when missed
 
-def test_committed_block_meets_every_figure_of_the_study(tmp_path):
-    inputs = bias.read_inputs(ROOT, "sky130")
-    bench = (ROOT / "build/sky130/bench/startup.spice").read_text()
+@pytest.mark.parametrize("name", ["sky130", "sg13g2"])
+def test_committed_block_meets_every_figure_of_the_study(tmp_path, name):
+    inputs = bias.read_inputs(ROOT, name)
+    bench = (ROOT / f"build/{name}/bench/startup.spice").read_text()
     figures = bias.judge(inputs, bias.run_all(inputs, bench, tmp_path), bench)
     assert figures["misses"] == []
-    assert figures["ratio"] <= inputs.spread_limit
+    if inputs.spread_limit is not None:
+        assert figures["ratio"] <= inputs.spread_limit
     assert sorted(figures["startups"]) == sorted(bias.STARTUP_CORNERS)
     assert all(found["started"] == 1 for found in figures["startups"].values())
 

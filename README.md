@@ -5,9 +5,10 @@ ratioed mirror arrays, guard rings and, later, MIM and resistor arrays. We prove
 block, drawn on SKY130 and on SG13G2 from the same generator code. A generator reads device sizes from the block's
 SPICE schematic and every layer and rule from a kit file under layout/kit/, so no primitive names a kit.
 
-At present the kit files of both kits, five test cells of the common-centroid pair and two of the mirror array in
-their guard rings on each kit, the sized op-amp cores of both kits, and the SKY130 bias block with the op-amp's top netlist and its startup and supply
-testbenches are built. Everything else of the plan stands in signoff/pending, which CI prints.
+At present the kit files of both kits, five test cells of the common-centroid pair and three of the mirror array in
+their guard rings on each kit, the sized op-amp cores of both kits, and the bias blocks of both kits with each
+op-amp's top netlist and its startup and supply testbenches are built. Everything else of the plan stands in
+signoff/pending, which CI prints.
 
 ## On a fresh machine
 
@@ -136,20 +137,23 @@ Runs of the present code took the following times.
 
 ## Bias block and testbenches
 
-The SKY130 bias block (netlist/sky130/bias.spice) sums a PTAT loop and a Vgs/R loop into nbias, each with its own
-start-up, and mirrors nbias to the spare output. netlist/sky130/opamp.spice joins it to the core. `make bias-study`
-runs the block alone at the five corners and at 0.9 and 1.1 VDD, its start-up at 0.9 VDD at the cold corners, the
-PTAT hand check and each loop's step response, and writes doc/bias_sky130.md, a generated report that names its
-commit, in about 20 s on 8 cores.
+Each kit's bias block (netlist/KIT/bias.spice) sums a PTAT loop and a Vgs/R loop into nbias, each loop with its own
+start-up, and mirrors the sum to the spare output. The SG13G2 block also feeds the generators of the core's two
+cascode gates, whose devices are those of netlist/sg13g2/cascode_gates.spice, from the same two loops.
+netlist/KIT/opamp.spice joins the block to the core. `make bias-study` runs each block alone at the five corners and
+at 0.9 and 1.1 VDD, the startup testbench at tt and at the cold corners, the PTAT hand check and each loop's step
+response, and on SG13G2 the cascode gate voltages against the range that keeps the core's cascodes saturated. It
+writes doc/bias_KIT.md, a generated report that names its commit (`make bias-study KIT=sg13g2` runs one kit).
 
 The testbenches are xschem schematics under bench/KIT/, drawn with the kit's device symbols and the project's symbols
-in xschem/ (bias.sym and opamp.sym, each of which netlists to one instance line, since signoff supplies the cells).
+in xschem/ (bias.sym, bias_sg13g2.sym with the two cascode gate ports, and opamp.sym, each of which netlists to one
+instance line, since signoff supplies the cells).
 make netlists each into build/KIT/bench/NAME.spice with xschem in batch, and signoff runs those decks as the
 [[bench]] entries of the kit's configuration.
 
 | bench | cell | set-up | prints |
 |---|---|---|---|
-| startup | bias | supply ramps of 1 us and 1 ms from 0 V, every node at 0 V, one fixed largest time step; nbias read through a kit-device mirror, each loop through a kit device on its PMOS gate | started, and each reading after each ramp |
+| startup | bias | supply ramps of 1 us and 1 ms from 0 V to VDD and then to 0.9 VDD, every node at 0 V, one fixed largest time step; nbias read through a kit-device mirror, each loop through a kit device on its PMOS gate, and on SG13G2 each cascode gate through a copy of its generator's device | started, and each reading after each ramp |
 | supply | opamp | follower at Vcm with 10 pF, the spare output drawn from the supply | idd_ua, power_mw |
 
 ## Layout
@@ -162,8 +166,8 @@ make netlists each into build/KIT/bench/NAME.spice with xschem in batch, and sig
 | layout/tests/ | test cell scripts, each drawing a pair or a mirror in its guard ring, sized from its schematic, and the mirrors' devices as plain rows for their area |
 | layout/build.tcl | Magic batch driver that draws one cell and writes .mag and GDS |
 | netlist/sky130/ | hand-written SPICE schematics of the test cells, the op-amp core, the bias block and the op-amp |
-| netlist/sg13g2/ | the SG13G2 test cells, op-amp core and its cascode gate generators |
-| bench/sky130/ | xschem testbenches |
+| netlist/sg13g2/ | the SG13G2 test cells, the op-amp core and its cascode gate generators, the bias block and the op-amp |
+| bench/sky130/, bench/sg13g2/ | xschem testbenches |
 | xschem/ | the project's xschem symbols and the xschemrc that make uses |
 | sizing/ | the sizing script and the bias study (Python), the law and the recorded attempts of each kit |
 | signoff/ | sign-off configurations, locked limits and the pending list |
