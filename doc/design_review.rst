@@ -8,8 +8,8 @@ script covers. The reviews of the SG13G2 core plans add R13 to R15, R17 to R21 a
 covers. The review of the bias block's plan adds R16 and R30 to R32, which the SKY130 bias study and startup
 testbench cover. The review of the layout plan and of the landed cores adds R37, R38, R41 and R42, and the same
 repair issue added two defects without a number there (S3, the set-up on a fresh machine, and S4, the two long
-report writers). The SG13G2 kit file's work adds R33 and five defects found on the way (S5 to S9), and the mirror array's work three more
-(S10 to S12).
+report writers). The SG13G2 kit file's work adds R33 and five defects found on the way (S5 to S9), the mirror array's work three more
+(S10 to S12), and the SG13G2 bias block's work adds the row for R12 and three more (S13 to S15).
 Each finding is listed with its failing case, its severity, the fix or the reason for none, and what covers it. Where
 the covering test or run does not exist yet, the row names its key in signoff/pending, so the gap is printed by every
 CI run until it is closed.
@@ -45,8 +45,9 @@ testbench and its one-loop fault. S2 waits for the crossing study and stays list
      - the SKY130 bias study's spread, 1.366 from ff_hot over ss_cold (make bias-study on de5bb0d, and in CI by
        tests/test_bias_study.py, which runs the whole study and expects no miss), and
        spec:power on the schematic, 0.827 mW at ff_hot with the bias block (signoff run on 7815ba9); the SG13G2
-       spread is pending as ``howlgen:bias_spread:sg13g2`` and spec:power on the drawn op-amps as
-       ``opamp_*:spec:power``
+       block spreads 1.563 from ff_hot over ss_cold beside its law's 1.552, which R29 set as the bound in place of
+       1.5 (make bias-study on f8b2d3c, in CI by tests/test_bias_study.py), and SG13G2 spec:power holds on the
+       schematic (signoff run on 86e123a); spec:power on the drawn op-amps is pending as ``opamp_*:spec:power``
    * - R3
      - GBW was budgeted as gm1/(2 pi Cc) at typical, but the row measures the loop's unity-gain frequency, and
        ss_hot combines the 125 C gm loss, Cc high and the weakest current. A 35 MHz typical design gives 18 to 23 MHz
@@ -114,11 +115,10 @@ testbench and its one-loop fault. S2 waits for the crossing study and stays list
      - high
      - The row holds every bias output to at least half its typical current after a 1 us and a 1 ms ramp, and a
        fault that removes the start-up device must fail spec:startup.
-     - spec:startup on the SKY130 schematic at the five corners (bench/sky130/startup.sch, absolute floors of half
-       the tt readings), and signoff's faults check, where startup_removed reads started = 0 at all five corners
-       (signoff run on 7815ba9);
-       the drawn block is pending as ``opamp_sky130:spec:startup``, and SG13G2 as ``howlgen:bench:sg13g2/startup``
-       and ``howlgen:fault:sg13g2/startup_removed``
+     - spec:startup on the schematics of both kits at the five corners (bench/KIT/startup.sch, absolute floors of
+       half the tt readings, ramps to VDD and to 0.9 VDD), and signoff's faults check, where startup_removed reads
+       started = 0 at all five corners on SKY130 (signoff run on 7815ba9) and at ss_cold on SG13G2 (signoff run on
+       86e123a, see S14); the drawn blocks are pending as ``opamp_*:spec:startup``
    * - R11
      - SG13G2 CMRR sits near 60 dB with these gm/gds. At tt the matched CMRR is about 60 dB at gm/gds of 45 and about
        57 dB with a 2 % mismatch, so the worst of 40 samples can fail.
@@ -140,10 +140,10 @@ testbench and its one-loop fault. S2 waits for the crossing study and stays list
        kit PMOS on the loop's gate net (vpp, vpc), which the layout must label in its top cell. With the Vgs/R
        loop's start-up left out, the output still carries half its typical current (5.6 of 10.9 uA at tt in the
        exploration runs), so only the loop reading catches it.
-     - signoff's faults check: startup_one_branch reads started = 0 at all five corners on the schematic (signoff
-       run on 7815ba9);
-       tests/test_benches.py checks that the bench probes only nets of the block; SG13G2 pending as
-       ``howlgen:bench:sg13g2/startup`` and ``howlgen:fault:sg13g2/startup_one_branch``
+     - signoff's faults check: startup_one_branch reads started = 0 at all five corners on the SKY130 schematic
+       (signoff run on 7815ba9), and with the PTAT loop's start-up left out at ss_cold on the SG13G2 schematic
+       (signoff run on 86e123a); tests/test_benches.py checks that each kit's bench probes only nets of its block.
+       A fault that leaves out the SG13G2 Vgs/R loop's start-up alone is not caught (S14)
    * - S2
      - The crossings run only the shortest bench of each block. At SS, -40 C and 1.62 V on SKY130 the input window
        is about 0.88 to 1.21 V, so no Vcm fits the 0.3 V slew step with 50 mV at each end, yet the DC bench at
@@ -203,13 +203,27 @@ testbench and its one-loop fault. S2 waits for the crossing study and stays list
      - The report gives the supply current and power at 1.8 and 1.98 V at every corner.
      - the five-corner table of the SKY130 sizing report (0.969 mW at ff_hot at 1.98 V), then make crossings,
        pending as ``howlgen:crossings``
+   * - R12
+     - The SG13G2 core was to be sized at a spread of 0.82 to 1.22, while its bias block was free to choose any
+       mix. A strong-inversion constant-gm reference spreads about 3.3 : 1 by a hand estimate, so 420 uA held at
+       ss_cold becomes about 1,390 uA at ff_hot against 833 uA for 1 mW.
+     - high
+     - A PTAT loop and a Vgs/R loop, both going as 1/R. The core was re-sized at the law that such a kit-device
+       reference gives (R29), and the block is held to that law within the core's tolerance at every corner.
+     - the fractions and spread tables of doc/bias_sg13g2.md (make bias-study on f8b2d3c): output 0.825 to 1.290
+       of tt, every fraction inside its band at 1.08, 1.2 and 1.32 V, in CI by tests/test_bias_study.py
    * - R13
      - Cascode gates could be fed by ideal voltages tuned per corner in the sizing runs, so the input window would
        open there and nowhere else.
      - high
      - Each cascode port of the SG13G2 core is driven by a kit-device diode (netlist/sg13g2/cascode_gates.spice) fed
        by a current that scales with the law, and those currents count in the bias block's supply current.
-     - the SG13G2 sizing report's law table and window tables; tests/test_sizing_core.py runs the same benches
+     - the SG13G2 sizing report's law table and window tables; on the bias block, which holds the generator's
+       devices and feeds them from its own mirrors, the same report's section on the bias block (make sizing
+       BIAS=real on f8b2d3c) and the gate voltages in doc/bias_sg13g2.md, 53 mV at least inside the range that
+       keeps the cascodes saturated at Vcm (make bias-study on f8b2d3c); tests/test_sizing_core.py runs the same
+       benches on the ideal reference and on the block, and tests/test_sizing_inputs.py checks that the block's
+       generator devices equal netlist/sg13g2/cascode_gates.spice
    * - R14
      - The SG13G2 CMRR was judged matched only, while the row holds in each of 40 mismatch samples.
      - high
@@ -229,9 +243,8 @@ testbench and its one-loop fault. S2 waits for the crossing study and stays list
      - The phase margin at ff_cold is set in the core: M6 and its cascode at L = 0.3 um cut C1, the load at 20/0.3
        puts the mirror pole above 1 GHz, p3 = 1/(2 pi Rz C1) lies about 5 times over the crossing, and Rz places
        the zero near it. The law then sets the unity-gain frequency at ss_hot.
-     - the SG13G2 sizing report (PM 67.2 deg at ff_cold by the probe of R41, mirror pole 1175 MHz there, make
-       sizing on 735eedf) and doc/gain_sg13g2.md
-       (attempts 4 to 8)
+     - the SG13G2 sizing report (PM 67.2 deg at ff_cold by the probe of R41, mirror pole 1175 MHz there, and
+       67.4 deg on the bias block, make sizing on f8b2d3c) and doc/gain_sg13g2.md (attempts 4 to 8)
    * - R18
      - Wider M3 and M4 lower the mirror pole and cost phase margin at ff_cold.
      - high
@@ -253,7 +266,10 @@ testbench and its one-loop fault. S2 waits for the crossing study and stays list
      - The SG13G2 sizing report writes one table of fractions of tt, one law for every current, the gate currents
        included. The bias block is counted from the law file (45 uA at tt) and scaled with the law, at 1.2 and
        1.32 V.
-     - the SG13G2 sizing report's law table and its power columns (0.861 mW at ff_hot, 0.947 mW at 1.32 V)
+     - the SG13G2 sizing report's law table and its power columns (0.861 mW at ff_hot, 0.947 mW at 1.32 V), and
+       on the bias block, which draws 44.3 uA at tt against the 45 uA counted, 0.865 mW at ff_hot and 0.966 mW at
+       1.32 V (make sizing BIAS=real on f8b2d3c); the fractions table of doc/bias_sg13g2.md (make bias-study on
+       f8b2d3c)
    * - R21
      - The SG13G2 tracking window closes at 0.9 VDD.
      - medium
@@ -267,8 +283,12 @@ testbench and its one-loop fault. S2 waits for the crossing study and stays list
      - high
      - The core is sized at the reference's own fractions (1.076, 0.825, 0.957, 1.280), the gate currents fall to
        5 uA each, and the tolerance table gives every corner 5 % or more in both directions.
-     - the SG13G2 sizing report's law and tolerance tables and sizing/tolerance_sg13g2.csv; the bias study is
-       pending as ``howlgen:cell:sg13g2/bias`` and ``howlgen:sizing:sg13g2/bias_real``
+     - the SG13G2 sizing report's law and tolerance tables and sizing/tolerance_sg13g2.csv; the block's output
+       at 1.078, 0.825, 0.957 and 1.290 of tt, every fraction inside its band at 1.08, 1.2 and 1.32 V
+       (doc/bias_sg13g2.md, make bias-study on f8b2d3c, in CI by tests/test_bias_study.py); every core row on
+       the block at the five corners, with 12.4 % of PM at ff_cold and 13.5 % of power at ff_hot at worst, and
+       69.0 dB at worst over 40 mismatch samples (make sizing BIAS=real on f8b2d3c, in CI by
+       tests/test_sizing_core.py); the SG13G2 layout is pending as ``howlgen:cell:sg13g2/bias``
    * - R16
      - The PTAT hand value was written n Vt ln(K)/R1, which holds only with each bulk on its own source. With the
        bulk on vss, K = 8 and R1 = 100 kOhm, the current was 11 % under n Vt ln(K)/R1 and 29 % over Vt ln(K)/R1.
@@ -288,8 +308,8 @@ testbench and its one-loop fault. S2 waits for the crossing study and stays list
        at both cold corners. At 125 C the PTAT loop comes up by itself, and after the 1 ms ramp the Vgs/R loop
        too, but the Vgs/R loop stays dead after the 1 us ramp, so both faults are caught at every corner.
      - signoff's faults check: startup_removed and startup_one_branch each read started = 0 at all five corners
-       (signoff run on 7815ba9); tests/test_benches.py checks the fixed step and Gear; SG13G2 pending as
-       ``howlgen:bench:sg13g2/startup``
+       on SKY130 (signoff run on 7815ba9) and at ss_cold on SG13G2 (signoff run on 86e123a); tests/test_benches.py
+       checks the fixed step and Gear on both kits (S13, S14)
    * - R31
      - Mirror ratios made by scaling the width land in different model bins on SKY130: a 4/1 and an 8/1
        pfet_01v8 as a 1 : 2 mirror gave 1.63.
@@ -311,7 +331,8 @@ testbench and its one-loop fault. S2 waits for the crossing study and stays list
        ran as a relaxation oscillator. Two 10/10 nfet capacitors on d slow the path that feeds y back in phase.
      - the SKY130 bias study's step table (make bias-study on de5bb0d): overshoot 0.0 % (PTAT) and 0.2 to 0.7 % (Vgs/R)
        at the five corners, with the transient's final change within 0.05 % of two DC operating points, run in CI by
-       tests/test_bias_study.py; SG13G2 pending as ``howlgen:cell:sg13g2/bias``
+       tests/test_bias_study.py; the SG13G2 study's step table (make bias-study on f8b2d3c): 0.0 % (PTAT) and 0.2 to
+       0.4 % (Vgs/R), with no level shift and no capacitor, also in CI by tests/test_bias_study.py
    * - R37
      - pair_cc left out the contact of every diffusion region on the bulk's net, and nothing else tied it. The
        core's load drawn by pair_cc (pfet_01v8 8/0.5 um, six fingers a side, sources and bulk on vdd) was Magic DRC
@@ -490,6 +511,41 @@ testbench and its one-loop fault. S2 waits for the crossing study and stays list
        two-topped GDS, the ring box against the generator's; the faults guard_ring_missing (pair_cc_n) and
        guard_ring_broken (pair_cc_sink, mirror_ratio8, mirror_pmos) on both kits; the ``== guard ring`` stage of
        make test
+   * - S13
+     - ngspice's ``reset`` drops an ``option method=gear`` given in the control section, so the SKY130 startup
+       bench integrated every run after the first by the trapezoidal rule. At tt and 0.9 VDD the ctat reading after
+       the 1 us ramp was 2.305 uA against 2.237 uA from a Gear run, with the node voltages the same.
+     - medium
+     - Both kits' startup benches give Gear as a ``.option method=gear`` card, which survives ``reset``. The fast
+       and slow readings at 0.9 VDD now agree within 0.05 %.
+     - tests/test_benches.py checks the card on both kits; the start-up tables of doc/bias_sky130.md and
+       doc/bias_sg13g2.md (make bias-study on f8b2d3c)
+   * - S14
+     - At the specification's corners, all at the nominal supply, the SG13G2 loops start without their start-ups,
+       so no bench at those corners catches a start-up fault. The PTAT loop stays dead only at ss_cold after the
+       1 us ramp to 0.9 VDD (0.005 uA through its probe), and the Vgs/R loop starts by itself at every corner at
+       0.9 and 1.0 VDD.
+     - high
+     - The supply range is nominal +-10 %, so both kits' startup benches ramp to 0.9 VDD as well, after both ramps
+       to VDD, and started needs every reading of all four runs over its floor. The SG13G2 one-loop fault leaves
+       out the PTAT loop's start-up. A fault that leaves out the Vgs/R loop's start-up alone cannot be caught at
+       any corner or supply that we ran, and is not planted; that start-up stays in the block against process
+       and mismatch that the corners do not cover, and the block is not weakened so that a fault would be caught.
+     - signoff's faults check on the SG13G2 schematic: startup_removed and startup_one_branch read started = 0 at
+       ss_cold (signoff run on 86e123a); tests/test_benches.py checks the low-supply ramps of both kits
+   * - S15
+     - At ss_hot and ff_hot the vdsat of xm7 and xm7c add up to 0.43 and 0.45 V, more than the low end of the slew
+       step with its 50 mV margin (0.36 V at Vcm 0.56 V), so no vbnc keeps both saturated over the whole step. A
+       gate range judged over the step's span is empty there.
+     - low
+     - None needed in the core. The saturation row judges the core at Vcm, and the tracking window, a slope of
+       0.99 to 1.01, still holds the step's low end there with 119 mV (ss_hot) and 345 mV (ff_hot) to spare on
+       the bias block, since the loop gain covers a cascode in triode at the step's end. The bias study judges each gate voltage against the
+       range that keeps the cascodes saturated at Vcm, and the window on the block's own gates is judged by the
+       sizing runs.
+     - the cascode gates section of doc/bias_sg13g2.md and the window table of the SG13G2 sizing report's section
+       on the bias block (make bias-study and make sizing BIAS=real on f8b2d3c); tests/test_bias_study.py checks
+       the range's formula against numbers worked by hand and against a gate sweep at tt within 15 mV
 
 Sizing of the SKY130 core
 -------------------------
@@ -614,6 +670,38 @@ and the spare output feeds another block.
 
 The block's figures are from `make bias-study` on commit de5bb0d (doc/bias_sky130.md), the core's rows on the block
 from `make sizing` on de5bb0d (doc/sizing_sky130.md), and the startup and power items from `signoff run` on 7815ba9.
+
+Bias block of SG13G2
+--------------------
+
+We rebuilt the feasibility run's two cells from the sizes the issue gives (MN1 17.52/4 with two fingers, MN2 24
+times that with its bulk on vss, R1 rppd 1 x 194.4 um, PMOS mirrors 8/4; MN3 3.75/4 over R2 rppd 1 x 623 um with an
+8/4 follower and a PMOS diode on its drain) and summed their branch currents by hand in its mix of 8.81 uA PTAT and
+3.69 uA Vgs/R at tt. These were scratch runs with the kit models and were not committed. The sum gave 1.078, 0.826,
+0.953 and 1.278 of tt at ss_hot, ss_cold, ff_cold and ff_hot, against 1.076, 0.825, 0.957 and 1.280 given, and
+-1.4 % and +1.3 % for 10 % of supply against -1.7 % and +1.5 %. Our sum leaves out the output mirror's own vds, which
+accounts for the last few tenths of a percent. The PTAT cell's ΔVgs was 1.33 times Ut ln 24 at tt, inside the 1.24
+to 1.45 given. Its loop carried 2.18 uA a branch, so the issue's 8.81 uA was the output's PTAT share through about
+four units of mirror, not the loop's own current.
+
+Our block keeps those cells at the same current densities and scales them to units of mirror. Every PMOS is a 4/4
+unit, each loop branch is two units (1.74 uA PTAT, 1.47 uA Vgs/R at tt), and nbias takes ten PTAT and five Vgs/R
+units, 12.49 uA. The same mix in smaller counts feeds the vbnc generator and an NMOS diode (four and two units, 5 uA
+each), and that diode's 8/4 units sink 5 uA from the vbpc generator and 10 uA from ibias_out. The spare output has a
+cascode on vbnc, since with its drain at VDD and no cascode it read 12.6 uA instead of 10. The block draws 44.3 uA
+at tt against the 45 uA that the core's power budget counts and 56.2 uA for the feasibility block, whose cascode
+drivers took 12.5 uA each. The output gives 1.078, 0.825, 0.957 and 1.290 of tt, at most 0.8 % from the law (ff_hot)
+and inside the core's 5 % band at 1.08, 1.2 and 1.32 V, so the mix needed no second attempt.
+
+Each start-up is a chain of eight 0.15/100 PMOS pull-ups on the loop's NMOS gate, a 4/4 detector and a 1/4
+injector. A single 0.15/100 pull-up carried up to 8.6 % of its branch (ff_cold, 1.32 V), and the chain carries at
+most 0.94 %. Without start-ups the block started at every corner at 1.2 V and, at 1.08 V, everywhere but ss_cold
+after the 1 us ramp, where the PTAT loop stayed dead, as in the feasibility run. S14 gives what this means for the
+faults. Both loops settle without overshoot worth the name (0.4 % at most) and need no capacitor or level shift.
+
+The block's figures are from `make bias-study` on commit f8b2d3c (doc/bias_sg13g2.md), the core's rows on the block
+from `make sizing BIAS=real` on f8b2d3c (doc/sizing_sg13g2.md), and the startup and power items and both start-up
+faults from `signoff run` on 86e123a.
 
 Findings on the primitives
 --------------------------
