@@ -128,12 +128,14 @@ inductor at the inverting gate runs beside it at tt as a second simulation. The 
 steps with tightened solver tolerances, and each end is swept again 20 mV either side with tighter ones, since a
 one-point convergence glitch otherwise ends the window early. The report lists any end that the second sweep moved.
 
-Runs of the present code took the following times.
+Runs of the code took the following times.
 
 | run | cores | time |
 |---|---|---|
 | make sizing, SKY130 with its bias block (on a copy with M6 at 28 fingers, an exploration run) | 6 | 4.0 min |
-| make sizing for SG13G2, make attempts and make bias-study, one after another | 8 | 4.5 min |
+| make sizing for SG13G2, make attempts and make bias-study, one after another, before the SG13G2 bias block existed | 8 | 4.5 min |
+| make sizing BIAS=real for SG13G2 alone, on commit f8b2d3c | 8 | 4.6 min |
+| make bias-study, both kits, on commit f8b2d3c (SG13G2's start-up transients take about 110 s a corner) | 8 | 2.3 min |
 
 ## Bias block and testbenches
 
