@@ -620,7 +620,7 @@ def test_made_up_misses_are_each_found(sg13g2_inputs):
         "output at ss_cold", "start-up at ff_cold", "vbpc of the block at ff_hot",
         "the highest vbnc from the operating point at tt lies +30.0 mV from the sweep's"]
     text = bias.write(sg13g2_inputs, figures, "0000000")
-    assert "0.440 (under)" in text and "0.523 (miss)" in text
+    assert "0.440 (under)" in text and f"{GATE_RANGES['vbpc'][1] + 1e-4:.3f} (miss)" in text
 
 
 def test_sg13g2_operating_point_at_tt_sums_its_supply(tmp_path, sg13g2_inputs):
