@@ -14,8 +14,8 @@ Each finding is listed with its failing case, its severity, the fix or the reaso
 the covering test or run does not exist yet, the row names its key in signoff/pending, so the gap is printed by every
 CI run until it is closed.
 
-Nothing in the second reading was simulated when it was filed. S1 is now run on the SKY130 bias block by the startup
-testbench and its one-loop fault. S2 waits for the crossing study and stays listed as pending.
+Nothing in the second reading was simulated when it was filed. S1 is now run on the bias blocks of both kits by the startup
+testbenches and their one-loop faults. S2 waits for the crossing study and stays listed as pending.
 
 .. list-table::
    :header-rows: 1
