@@ -38,6 +38,9 @@ GUARD_RING = $(PYTHON) checks/guard_ring.py $(PAIRS) $(MIRRORS)
 
 .PHONY: all test clean sizing attempts venv lvs-klayout guard-ring $(KITS)
 
+# make alone builds every layout and testbench deck of both kits
+.DEFAULT_GOAL := all
+
 # The Python packages of requirements.txt go into .venv, made again whenever requirements.txt is newer than the
 # mark that the last install left. This is the one set-up path: .ci/run calls it through make test. A PYTHON given
 # on the command line is used as it is, without the venv.
@@ -99,18 +102,29 @@ build/$(1)/bench/%.spice: bench/$(1)/%.sch $(XSCHEM_SOURCES)
 endef
 $(foreach kit,$(KITS),$(eval $(call BENCH_RULE,$(kit))))
 
-# every stage runs, and the pending list is printed, even when an earlier one fails. The KLayout LVS and guard-ring
+# pytest spreads its cases over the cores (PYTEST_WORKERS, auto by default), each worker with its own copies of what
+# it builds, and the KLayout LVS runs beside it, with its output kept in build/test/ and printed whole once pytest
+# ends. The two signoff runs then follow each other. They can't run side by side, since each fault of a run is planted
+# in a copy of the project with its build/ folder, which takes in the other run's build/signoff/NAME/ while that run
+# is writing it. Nothing else may write into the project while a signoff run copies it, so the LVS ends first.
+# Every stage runs, and the pending list is printed, even when an earlier one fails. The KLayout LVS and guard-ring
 # stages run the commands of their targets, not make itself, since make -n would run a recipe that calls $(MAKE).
+PYTEST_WORKERS ?= auto
+TEST_OUT := build/test
+
 test: all $(SETUP)
 	@status=0; \
+	mkdir -p $(TEST_OUT); \
+	$(LVS_KLAYOUT) > $(TEST_OUT)/lvs_klayout.out 2>&1 & lvs=$$!; \
 	echo "== pytest"; \
-	$(PYTHON) -m pytest -q tests || status=1; \
+	$(PYTHON) -m pytest -q -n $(PYTEST_WORKERS) --dist loadgroup tests || status=1; \
+	echo "== make lvs-klayout"; \
+	wait $$lvs || status=1; \
+	cat $(TEST_OUT)/lvs_klayout.out; \
 	for config in $(foreach kit,$(KITS),signoff/opamp_$(kit).toml); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || status=1; \
 	done; \
-	echo "== make lvs-klayout"; \
-	$(LVS_KLAYOUT) || status=1; \
 	echo "== guard ring"; \
 	$(GUARD_RING) || status=1; \
 	echo "== cell sizes"; \

@@ -1,6 +1,7 @@
 # Runs the plain-Tcl layout library in tclsh, without Magic
 
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -60,9 +61,49 @@ def tcl(tmp_path_factory):
     return run
 
 
+# Under pytest-xdist (--dist loadgroup) the tests that share one of these costly module fixtures, at one parameter,
+# go to one worker, so that no two workers run the same simulations.
+SHARED_FIXTURES = ("core_figures", "block_figures")
+
+
+def pytest_collection_modifyitems(items):
+    for item in items:
+        parameters = getattr(getattr(item, "callspec", None), "params", {})
+        for name in SHARED_FIXTURES:
+            if name in parameters:
+                item.add_marker(pytest.mark.xdist_group(f"{name}_{parameters[name]}"))
+
+
 def run_make(*words, folder=ROOT, timeout=60, python=sys.executable):
     """make in FOLDER, with PYTHON given unless PYTHON is None, as a CompletedProcess."""
     # a make above pytest (make test PYTHON=...) passes its variables down in MAKEFLAGS, so they are dropped
     environment = {key: value for key, value in os.environ.items() if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
     command = ["make", "--no-print-directory", *words] + ([f"PYTHON={python}"] if python else [])
     return subprocess.run(command, cwd=folder, env=environment, capture_output=True, text=True, timeout=timeout)
+
+
+@pytest.fixture(scope="session")
+def built(tmp_path_factory):
+    """A copy of the project's tracked files in this worker's own folder, with TARGETS made there by make.
+
+    Each pytest worker gets its own copy, so that no two workers build into one build/ folder."""
+    folder = None
+    made = set()
+
+    def make(*targets):
+        nonlocal folder
+        if folder is None:
+            folder = tmp_path_factory.mktemp("built")
+            listed = subprocess.run(["git", "ls-files", "-z"], cwd=ROOT, capture_output=True, check=True).stdout
+            for name in listed.decode().split("\0"):
+                if name and (ROOT / name).is_file():
+                    (folder / name).parent.mkdir(parents=True, exist_ok=True)
+                    shutil.copy2(ROOT / name, folder / name)
+        wanted = [target for target in targets if target not in made]
+        if wanted:
+            done = run_make("-s", *wanted, folder=folder, timeout=900)
+            assert done.returncode == 0, done.stdout + done.stderr
+            made.update(wanted)
+        return folder
+
+    return make

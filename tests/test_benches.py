@@ -4,7 +4,7 @@ import re
 
 import pytest
 
-from conftest import ROOT, run_make
+from conftest import ROOT
 from sizing.netlist import number
 
 KITS = ("sky130", "sg13g2")
@@ -38,11 +38,10 @@ REPLICAS = [
 
 
 @pytest.fixture(scope="module")
-def decks():
+def decks(built):
     targets = {(kit, name): f"build/{kit}/bench/{name}.spice" for kit in KITS for name in BENCHES}
-    done = run_make("-s", *targets.values(), timeout=300)
-    assert done.returncode == 0, done.stdout + done.stderr
-    return {key: (ROOT / target).read_text() for key, target in targets.items()}
+    folder = built(*targets.values())
+    return {key: (folder / target).read_text() for key, target in targets.items()}
 
 
 def cards(text):

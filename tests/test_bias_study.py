@@ -290,9 +290,9 @@ def test_floor_off_half_its_reading_is_a_miss(factor, missed):
 # the whole study on the committed block, so that a figure once met fails CI when missed
 
 @pytest.mark.parametrize("name", ["sky130", "sg13g2"])
-def test_committed_block_meets_every_figure_of_the_study(tmp_path, name):
+def test_committed_block_meets_every_figure_of_the_study(built, tmp_path, name):
     inputs = bias.read_inputs(ROOT, name)
-    bench = (ROOT / f"build/{name}/bench/startup.spice").read_text()
+    bench = (built(f"build/{name}/bench/startup.spice") / f"build/{name}/bench/startup.spice").read_text()
     figures = bias.judge(inputs, bias.run_all(inputs, bench, tmp_path), bench)
     assert figures["misses"] == []
     if inputs.spread_limit is not None:

@@ -302,12 +302,12 @@ def test_make_with_no_sg13g2_cells_fails(tmp_path):
 
 # the kit's deck on the smallest SG13G2 cell, against its own netlist and against a copy with one width changed
 
-def lvs_on_smallest(tmp_path, netlist_text):
+def lvs_on_smallest(built, tmp_path, netlist_text):
     netlists = tmp_path / "netlists"
     netlists.mkdir()
     (netlists / f"{SMALLEST}.spice").write_text(netlist_text)
     return make("lvs-klayout", f"sg13g2_PAIRS={SMALLEST}", "sg13g2_MIRRORS=", f"SG13G2_NETLIST={netlists}",
-                f"SG13G2_LVS_RUNS={tmp_path / 'runs'}", timeout=900)
+                f"SG13G2_LVS_RUNS={tmp_path / 'runs'}", folder=built(f"build/sg13g2/{SMALLEST}.gds"), timeout=900)
 
 
 def test_smallest_cell_is_listed():
@@ -316,17 +316,17 @@ def test_smallest_cell_is_listed():
     assert SMALLEST in done.stdout.split()
 
 
-def test_smallest_cell_matches_its_netlist(tmp_path):
-    done = lvs_on_smallest(tmp_path, (ROOT / "netlist" / "sg13g2" / f"{SMALLEST}.spice").read_text())
+def test_smallest_cell_matches_its_netlist(built, tmp_path):
+    done = lvs_on_smallest(built, tmp_path, (ROOT / "netlist" / "sg13g2" / f"{SMALLEST}.spice").read_text())
     assert done.returncode == 0, done.stdout + done.stderr
     assert f"lvs-klayout: {SMALLEST}: match in " in done.stdout
 
 
-def test_smallest_cell_fails_with_one_width_changed(tmp_path):
+def test_smallest_cell_fails_with_one_width_changed(built, tmp_path):
     text = (ROOT / "netlist" / "sg13g2" / f"{SMALLEST}.spice").read_text()
     changed = re.sub(r"(?im)^(x.*\bw=)(\d+(?:\.\d+)?)u\b",
                      lambda found: f"{found[1]}{float(found[2]) + 0.5:g}u", text, count=1)
     assert changed != text
-    done = lvs_on_smallest(tmp_path, changed)
+    done = lvs_on_smallest(built, tmp_path, changed)
     assert done.returncode != 0
     assert f"lvs-klayout: {SMALLEST}: netlists don't match, see " in done.stdout

@@ -60,8 +60,12 @@ def test_probe_and_inductor_loop_agree_at_tt(core_figures):
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_first_window_sweep_has_no_glitch(core_figures, block_figures, corner):
+def test_first_window_sweep_has_no_glitch(core_figures, corner):
     assert core_figures[1][corner]["window_glitches"] == []
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_first_window_sweep_on_the_bias_block_has_no_glitch(block_figures, corner):
     assert block_figures[1][corner]["window_glitches"] == []
 
 
