@@ -1,6 +1,12 @@
 # Kit loading and lookups
 
+import os
+import re
+from pathlib import Path
+
 import pytest
+
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 
 
 def test_loading_sky130_names_the_kit(tcl):
@@ -59,7 +65,7 @@ def test_unknown_stack_fails(tcl):
 
 @pytest.mark.parametrize("model", ["sky130_fd_pr__nfet_01v8", "SKY130_FD_PR__NFET_01V8"])
 def test_known_device_in_either_case(tcl, model):
-    assert tcl(f"kit::device {model}") == (True, "class mos type n")
+    assert tcl(f"kit::device {model}") == (True, "class mos type n ports {d g s b}")
 
 
 def test_unknown_device_model_fails(tcl):
@@ -88,6 +94,46 @@ def test_kit_file_with_an_unknown_finger_convention_fails(tcl):
     assert outcome == (False, "kit file for nokit gives fingers 'nf', not m or ng")
 
 
+@pytest.mark.parametrize("device, missing", [
+    ("{class mos type n}", "ports"),
+    ("{type n ports {d g s b}}", "class"),
+    ("{class mos type n ports {}}", "ports"),
+])
+def test_kit_file_with_a_device_short_of_its_class_or_ports_fails(tcl, device, missing):
+    definition = DEFINITION.replace("devices {}", f"devices {{nokit_nmos {device}}}")
+    outcome = tcl(f"kit::define nokit {{{definition} fingers m}}", kit="")
+    assert outcome == (False, f"kit file for nokit gives device nokit_nmos no {missing}")
+
+
+# each device's ports against every .subckt line of the model in the kit's own model files
+MODEL_FILES = {"sky130": ("sky130A/libs.ref/sky130_fd_pr/spice", "*.spice"),
+               "sg13g2": ("ihp-sg13g2/libs.tech/ngspice/models", "*.lib")}
+
+
+def subckt_ports(folder, pattern, models):
+    found = {model: set() for model in models}
+    for path in sorted(folder.glob(pattern)):
+        text = re.sub(r"\n\+", " ", path.read_text(errors="replace"))
+        for line in text.splitlines():
+            words = line.lower().split()
+            if len(words) > 1 and words[0] == ".subckt" and words[1] in found:
+                found[words[1]].add(tuple(word for word in words[2:] if "=" not in word))
+    return found
+
+
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def test_device_ports_are_those_of_the_kits_models(tcl, kit):
+    outcome = tcl("set found {}\n"
+                  "dict for {model device} [kit::get devices] {lappend found $model [join [dict get $device ports] ,]}\n"
+                  "set found", kit=kit)
+    assert outcome.ok, outcome.text
+    words = outcome.text.split()
+    ports = {model: tuple(names.split(",")) for model, names in zip(words[0::2], words[1::2])}
+    folder, pattern = MODEL_FILES[kit]
+    found = subckt_ports(PDK_ROOT / folder, pattern, ports)
+    assert found == {model: {names} for model, names in ports.items()}
+
+
 # SG13G2
 
 def test_sg13g2_names_its_tech_unit_and_grid(tcl):
@@ -96,10 +142,10 @@ def test_sg13g2_names_its_tech_unit_and_grid(tcl):
 
 
 @pytest.mark.parametrize("model, device", [
-    ("sg13_lv_nmos", "class mos type n"),
-    ("sg13_lv_pmos", "class mos type p"),
-    ("rppd", "class res"),
-    ("cap_cmim", "class cap"),
+    ("sg13_lv_nmos", "class mos type n ports {d g s b}"),
+    ("sg13_lv_pmos", "class mos type p ports {d g s b}"),
+    ("rppd", "class res ports {1 2 bn}"),
+    ("cap_cmim", "class cap ports {plus minus}"),
 ])
 def test_sg13g2_devices(tcl, model, device):
     assert tcl(f"kit::device {model}", kit="sg13g2") == (True, device)

@@ -12,6 +12,7 @@ LIMITS = CASES / "size_limits.spice"
 INCLUDES = CASES / "include"
 FINGERS_M = CASES / "fingers_m.spice"
 FINGERS_NG = CASES / "fingers_ng.spice"
+NODES = {"sky130": CASES / "nodes_m.spice", "sg13g2": CASES / "nodes_ng.spice"}
 
 # each kit's transistor models, the metres or um of its size unit, and its finger parameter
 KITS = {
@@ -119,7 +120,6 @@ def test_sizes_at_the_limits_read(tcl, name, fingers):
     ("xnol", 11, "has no L"),
     ("xw0", 12, "W <= 0"),
     ("xl0", 13, "L <= 0"),
-    ("xthree", 14, "3 nodes, not 4"),
 ])
 def test_sizes_past_the_limits_fail(tcl, name, line, words):
     outcome = tcl(f"netlist::mos [netlist::read {{{LIMITS}}} limits] {name}")
@@ -286,6 +286,93 @@ def test_bad_include_fails_naming_file_and_line(tcl, name, cell, expected):
     outcome = tcl(f"netlist::read {{{INCLUDES / name}}} {cell}")
     assert not outcome.ok
     assert outcome.text == expected.format(dir=INCLUDES)
+
+
+# every subcircuit of both kits' netlists
+
+COMMITTED = [(path.parent.name, path, match.group(1))
+             for path in sorted((ROOT / "netlist").glob("*/*.spice"))
+             for match in re.finditer(r"^\.subckt\s+(\S+)", path.read_text(), re.MULTILINE | re.IGNORECASE)]
+
+
+def test_every_committed_netlist_gives_a_subcircuit():
+    assert {kit for kit, _, _ in COMMITTED} == set(KITS)
+    assert {path for _, path, _ in COMMITTED} == set((ROOT / "netlist").glob("*/*.spice"))
+
+
+@pytest.mark.parametrize("kit, path, cell", COMMITTED,
+                         ids=[f"{kit}-{path.name}-{cell}" for kit, path, cell in COMMITTED])
+def test_every_subcircuit_of_a_committed_netlist_reads(tcl, kit, path, cell):
+    outcome = tcl(f"dict get [netlist::read {{{path}}} {cell}] name", kit=kit)
+    assert outcome == (True, cell.lower())
+
+
+# node counts, on both kits' finger conventions
+
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def test_instances_with_as_many_nodes_as_ports_read(tcl, kit):
+    outcome = tcl(f"set circuit [netlist::read {{{NODES[kit]}}} right]\n"
+                  "list [lmap name {xn xp xr xc xu} {dict get $circuit instances $name class}] "
+                  "[dict get [netlist::mos $circuit xn] fingers] [dict get [netlist::mos $circuit xp] fingers]",
+                  kit=kit)
+    assert outcome == (True, "{mos mos res cap subckt} 2 2")
+
+
+# the line, instance, its node count, and the subcircuit's name, port count and ports
+KIT_DEVICES = {
+    "sky130": [
+        ("mos_few", 15, "xm", 3, "sky130_fd_pr__nfet_01v8", 4, "d g s b"),
+        ("mos_many", 18, "xm", 5, "sky130_fd_pr__nfet_01v8", 4, "d g s b"),
+        ("res_few", 21, "xr", 2, "sky130_fd_pr__res_high_po", 3, "r0 r1 b"),
+        ("res_many", 24, "xr", 4, "sky130_fd_pr__res_high_po", 3, "r0 r1 b"),
+        ("cap_few", 27, "xc", 1, "sky130_fd_pr__cap_mim_m3_1", 2, "c0 c1"),
+        ("cap_many", 30, "xc", 3, "sky130_fd_pr__cap_mim_m3_1", 2, "c0 c1"),
+        ("above", 15, "xm", 3, "sky130_fd_pr__nfet_01v8", 4, "d g s b"),
+    ],
+    "sg13g2": [
+        ("mos_few", 15, "xm", 3, "sg13_lv_nmos", 4, "d g s b"),
+        ("mos_many", 18, "xm", 5, "sg13_lv_nmos", 4, "d g s b"),
+        ("res_few", 21, "xr", 2, "rppd", 3, "1 2 bn"),
+        ("res_many", 24, "xr", 4, "rppd", 3, "1 2 bn"),
+        ("cap_few", 27, "xc", 1, "cap_cmim", 2, "plus minus"),
+        ("cap_many", 30, "xc", 3, "cap_cmim", 2, "plus minus"),
+        ("above", 15, "xm", 3, "sg13_lv_nmos", 4, "d g s b"),
+    ],
+}
+
+
+@pytest.mark.parametrize("kit, cell, line, name, count, model, ports, names",
+                         [(kit, *row) for kit, rows in KIT_DEVICES.items() for row in rows])
+def test_kit_device_with_a_node_too_few_or_too_many_fails(tcl, kit, cell, line, name, count, model, ports, names):
+    path = NODES[kit]
+    outcome = tcl(f"netlist::read {{{path}}} {cell}", kit=kit)
+    assert outcome == (False, f"{path}:{line}: instance {name} has {count} nodes, "
+                              f"but subcircuit {model} of kit {kit} has {ports} ports ({names})")
+
+
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+@pytest.mark.parametrize("cell, line, count", [("unit_few", 33, 3), ("unit_many", 36, 5)])
+def test_own_subcircuit_with_a_node_too_few_or_too_many_fails(tcl, kit, cell, line, count):
+    path = NODES[kit]
+    outcome = tcl(f"netlist::read {{{path}}} {cell}", kit=kit)
+    assert outcome == (False, f"{path}:{line}: instance xu has {count} nodes, "
+                              f"but subcircuit unit of {path}:10 has 4 ports (d g s b)")
+
+
+@pytest.mark.parametrize("cell, line, count", [("few", 5, 3), ("many", 9, 5)])
+def test_subcircuit_of_an_included_file_with_a_node_too_few_or_too_many_fails(tcl, cell, line, count):
+    path = INCLUDES / "nodes.spice"
+    outcome = tcl(f"netlist::read {{{path}}} {cell}")
+    assert outcome == (False, f"{path}:{line}: instance xu has {count} nodes, "
+                              f"but subcircuit unit of {INCLUDES}/parts/unit.spice:2 has 4 ports (d g s b)")
+
+
+# a device that is not the kit's has no ports to count against, so it fails below the read cell too
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def test_device_not_of_the_kit_below_the_read_cell_fails(tcl, kit):
+    path = NODES[kit]
+    outcome = tcl(f"netlist::read {{{path}}} above_nokit", kit=kit)
+    assert outcome == (False, f"{path}:46: xm: 'nokit__nfet' is not a device of kit {kit}")
 
 
 # the load test cell draws exactly the core's load

@@ -10,10 +10,10 @@ kit::define sg13g2 {
     grid 0.005
     fingers ng
     devices {
-        sg13_lv_nmos {class mos type n}
-        sg13_lv_pmos {class mos type p}
-        rppd {class res}
-        cap_cmim {class cap}
+        sg13_lv_nmos {class mos type n ports {d g s b}}
+        sg13_lv_pmos {class mos type p ports {d g s b}}
+        rppd {class res ports {1 2 bn}}
+        cap_cmim {class cap ports {plus minus}}
     }
     layers {
         diff.n ndiff

@@ -6,10 +6,10 @@ kit::define sky130 {
     grid 0.005
     fingers m
     devices {
-        sky130_fd_pr__nfet_01v8 {class mos type n}
-        sky130_fd_pr__pfet_01v8 {class mos type p}
-        sky130_fd_pr__res_high_po {class res}
-        sky130_fd_pr__cap_mim_m3_1 {class cap}
+        sky130_fd_pr__nfet_01v8 {class mos type n ports {d g s b}}
+        sky130_fd_pr__pfet_01v8 {class mos type p ports {d g s b}}
+        sky130_fd_pr__res_high_po {class res ports {r0 r1 b}}
+        sky130_fd_pr__cap_mim_m3_1 {class cap ports {c0 c1}}
     }
     layers {
         diff.n ndiff

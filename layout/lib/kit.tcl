@@ -38,6 +38,19 @@ proc kit::define {kitname body} {
     if {$fingers ni {m ng}} {
         error "kit file for $kitname gives fingers '$fingers', not m or ng"
     }
+
+    # a device's ports are those of the kit's own .subckt line, in its order, so the reader can count an instance's
+    # nodes against them
+    dict for {model device} [dict get $body devices] {
+        foreach key {class ports} {
+            if {![dict exists $device $key]} {
+                error "kit file for $kitname gives device $model no $key"
+            }
+        }
+        if {[llength [dict get $device ports]] == 0} {
+            error "kit file for $kitname gives device $model no ports"
+        }
+    }
     set name $kitname
     set data $body
 }

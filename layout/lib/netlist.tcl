@@ -1,5 +1,6 @@
 # SPICE netlist reader for the generators: one subcircuit's ports and instances, sizes in um, following .include.
-# Device models are checked against the loaded kit, so a netlist for another kit fails before anything is drawn.
+# Device models are checked against the loaded kit, so a netlist for another kit fails before anything is drawn,
+# and each instance's nodes are counted against the ports of its kit device or subcircuit.
 # A transistor's fingers are read by the kit's convention (W a finger with m, or total W with ng).
 
 namespace eval netlist {}
@@ -148,14 +149,50 @@ proc netlist::Parse {path stack subckts} {
     return $subckts
 }
 
+# every instance of subcircuit CELL and of the subcircuits below it, against the ports of its own subcircuit or
+# kit device
+proc netlist::Check {subckts cell} {
+    set pending [list $cell]
+    set seen [list $cell]
+    while {[llength $pending] > 0} {
+        set pending [lassign $pending current]
+        dict for {name instance} [dict get $subckts $current instances] {
+            set model [dict get $instance model]
+            set where "[dict get $instance path]:[dict get $instance line]"
+            if {[dict exists $subckts $model]} {
+                set definition [dict get $subckts $model]
+                set ports [dict get $definition ports]
+                set source "subcircuit $model of [dict get $definition path]:[dict get $definition line]"
+                if {$model ni $seen} {
+                    lappend seen $model
+                    lappend pending $model
+                }
+            } else {
+                if {[catch {kit::device $model} device]} {
+                    error "$where: $name: $device"
+                }
+                set ports [dict get $device ports]
+                set source "subcircuit $model of kit [kit::name]"
+            }
+            # a node too few or too many would shift every net after it onto the wrong port
+            set count [llength [dict get $instance nodes]]
+            if {$count != [llength $ports]} {
+                error "$where: instance $name has $count nodes, but $source has [llength $ports] ports ($ports)"
+            }
+        }
+    }
+}
+
 # read subcircuit CELL from PATH and the files it includes, relative to the including file's folder; every
-# instance must be a device of the loaded kit or one of those subcircuits
+# instance of CELL and of the subcircuits below it must be a device of the loaded kit or one of those subcircuits,
+# with one node for each port
 proc netlist::read {path cell} {
     set cell [string tolower $cell]
     set subckts [netlist::Parse $path [list [file normalize $path]] [dict create]]
     if {![dict exists $subckts $cell]} {
         error "$path: no subcircuit $cell"
     }
+    netlist::Check $subckts $cell
 
     set result [dict get $subckts $cell]
     set unit [kit::get unit]
@@ -164,9 +201,7 @@ proc netlist::read {path cell} {
         if {[dict exists $subckts $model]} {
             dict set instance class subckt
         } else {
-            if {[catch {kit::device $model} device]} {
-                error "[dict get $instance path]:[dict get $instance line]: $name: $device"
-            }
+            set device [kit::device $model]
             dict set instance class [dict get $device class]
             dict for {key value} $device {
                 dict set instance device $key $value

@@ -11,5 +11,4 @@ xnow d g s b sky130_fd_pr__nfet_01v8 l=0.15
 xnol d g s b sky130_fd_pr__nfet_01v8 w=1
 xw0 d g s b sky130_fd_pr__nfet_01v8 w=0 l=0.15
 xl0 d g s b sky130_fd_pr__nfet_01v8 w=1 l=0
-xthree d g s sky130_fd_pr__nfet_01v8 w=1 l=0.15
 .ends

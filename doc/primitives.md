@@ -5,7 +5,11 @@ rule names such as `poly.space`, never a kit's own layer. Every size comes from 
 reader follows through its .include lines. The kit file names how the kit writes fingers. On SKY130 W is a finger's
 width and m the finger count, and on SG13G2 W is the device's total width and ng the finger count (an m there repeats
 the whole device). Under both, the reader hands the generators a finger's W and the finger count, and it refuses a
-parameter that the kit's convention does not read, such as nf on SKY130 or mult on SG13G2.
+parameter that the kit's convention does not read, such as nf on SKY130 or mult on SG13G2. It also counts each
+instance's nodes against the ports of what it instantiates, which is one of our subcircuits or a kit device whose
+ports the kit file copies from the kit's own model (four on a transistor, three on a resistor, two on a capacitor).
+A node too few or too many would shift every net after it, so the reader refuses the line with the instance, the
+subcircuit and both counts.
 
 A kit file gives each rule as the value in the Magic DRC section of the kit's tech file, and on SG13G2 also the
 name of the same rule in the kit's KLayout deck (`poly.width {0.13 Gat.a}`), which the generators' messages quote.
