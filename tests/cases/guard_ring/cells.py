@@ -46,6 +46,8 @@ FINGERS = ((500, 1000), (1750, 2250), (3000, 3500))
 POLY_Y = (-200, 2200)
 SPACE = 500
 GRID = 5
+# an island's diffusion reaches this far past its gate's poly on both sides
+ISLAND_REACH = 250
 # the right side's cut in the tap or the top metal starts here
 GAP_Y = 1000
 # the bottom side's cut gap follows this many cuts from the corner
@@ -97,7 +99,8 @@ def cuts(centre_box, level, gap=None, corner=None):
 
 
 def write(path, kit="sky130", devices="n", tap="p", tap_gap=0, metal_gap=0, cut_gap=None, corner_gap=None,
-          short=False, metals=True, both=False, divider=None):
+          short=False, metals=True, both=False, divider=None, islands=False, well_edge=None,
+          device_implant=None, implant_end=None):
     """Write one cell; returns the ring's outer box in um.
 
     devices: "n", "p" or None (no gate); tap: "p" or "n"; tap_gap, metal_gap: width in nm of a cut across the
@@ -105,7 +108,11 @@ def write(path, kit="sky130", devices="n", tap="p", tap_gap=0, metal_gap=0, cut_
     the bottom side; corner_gap: (level, nm) for the bottom right corner's stretch of that level along both sides;
     short: the inner box ends one grid step inside the last gate; metals: False leaves out every
     metal and cut; both: a PMOS copy of the devices above the NMOS ones, in an n-well of its own; divider: the
-    left edge in nm of a 0.2 um tap strip across the ring's hole, which splits it in two.
+    left edge in nm of a 0.2 um tap strip across the ring's hole, which splits it in two; islands: each gate on a
+    diffusion island of its own that reaches ISLAND_REACH past its poly, each island and the divider under their
+    own implant only, and the divider outside the devices' n-well or in the ring's; well_edge: the right edge in nm
+    of an n-well over the NMOS devices' left end; device_implant: "p", "n" or "none" for the devices' implant in
+    place of their own; implant_end: the right edge in nm of the devices' implant.
     """
     table = KITS[kit]
     layout = db.Layout()
@@ -121,39 +128,56 @@ def write(path, kit="sky130", devices="n", tap="p", tap_gap=0, metal_gap=0, cut_
     rows = [] if devices is None else [(devices, 0)]
     if both:
         rows.append(("p", 4000))
-    top = POLY_Y[1]
+    top = POLY_Y[1] + max((lift for _, lift in rows), default=0)
+    inner = (DIFFUSION[0] - SPACE, POLY_Y[0] - SPACE, DIFFUSION[2] + SPACE, top + SPACE)
+    strip = db.Region()
+    if divider is not None:
+        strip = db.Region(db.Box(divider, inner[1], divider + 200, inner[3]))
     for kind, lift in rows:
         diffusion = db.Box(DIFFUSION[0], DIFFUSION[1] + lift, DIFFUSION[2], DIFFUSION[3] + lift)
-        paint(table.diffusion, db.Region(diffusion))
+        if islands:
+            pieces = db.Region([db.Box(x0 - ISLAND_REACH, diffusion.bottom, x1 + ISLAND_REACH, diffusion.top)
+                                for x0, x1 in FINGERS])
+            implanted = pieces
+        else:
+            pieces = db.Region(diffusion)
+            implanted = db.Region(diffusion.enlarged(100, 100))
+        if implant_end is not None:
+            implanted &= db.Region(db.Box(inner[0], inner[1], implant_end, inner[3]))
+        paint(table.diffusion, pieces)
         for x0, x1 in FINGERS:
             paint(table.poly, db.Region(db.Box(x0, POLY_Y[0] + lift, x1, POLY_Y[1] + lift)))
-        implant = table.p_implant if kind == "p" else table.n_implant
-        if implant is not None:
-            paint(implant, db.Region(diffusion.enlarged(100, 100)))
+        drawn = device_implant or kind
+        layer = table.p_implant if drawn == "p" else table.n_implant if drawn == "n" else None
+        if layer is not None:
+            paint(layer, implanted)
         if kind == "p" and (tap == "p" or both):
-            paint(table.nwell, db.Region(diffusion.enlarged(200, 400)))
-        top = POLY_Y[1] + lift
+            paint(table.nwell, db.Region(diffusion.enlarged(200, 400)) - (strip if islands else db.Region()))
+        if kind == "n" and well_edge is not None:
+            paint(table.nwell, db.Region(db.Box(DIFFUSION[0] - 300, diffusion.bottom - 100, well_edge,
+                                                diffusion.top + 100)))
     if devices is None:
         paint(table.diffusion, db.Region(db.Box(*DIFFUSION)))
 
     # ring
-    inner = (DIFFUSION[0] - SPACE, POLY_Y[0] - SPACE, DIFFUSION[2] + SPACE, top + SPACE)
     if short:
         inner = (inner[0], inner[1], FINGERS[-1][1] - GRID, inner[3])
     outer = grow(inner, table.width)
     band = frame(outer, inner)
     opening = db.Region(db.Box(inner[2], GAP_Y, outer[2], GAP_Y + tap_gap)) if tap_gap else db.Region()
     paint(table.tap, band - opening)
-    if divider is not None:
-        paint(table.tap, db.Region(db.Box(divider, inner[1], divider + 200, inner[3])))
     implant = table.p_implant if tap == "p" else table.n_implant
+    if divider is not None:
+        paint(table.tap, strip)
+        if islands and implant is not None:
+            paint(implant, strip)
     if implant is not None:
         paint(implant, frame(grow(outer, 100), grow(inner, -100)))
     if tap == "n":
         if devices == "p" and not both:
             paint(table.nwell, db.Region(db.Box(*grow(outer, 300))))
         else:
-            paint(table.nwell, frame(grow(outer, 200), grow(inner, -200)))
+            paint(table.nwell, frame(grow(outer, 200), grow(inner, -200)) + (strip if islands else db.Region()))
 
     # metals and cuts
     if metals:

@@ -75,9 +75,18 @@ Extraction does not see a guard ring that is open, missing or of the wrong tap t
 own check, checks/guard_ring.py, on every GDS of `PAIRS` and `MIRRORS` (build/KIT/CELL.gds, where the folder names
 the kit), and `make test` runs the same command as its own stage. An empty list fails. The check reads the GDS with
 the KLayout module and flattens its one top cell. A gate is poly over transistor diffusion, and every gate of the
-cell must lie in one hole of one polygon of tap. Each metal of the contact stack must close round the gates in the
-same way where it lies over that tap. The tap must be a p-tap outside the n-well round NMOS gates or an n-tap in the
-n-well round PMOS gates, and a cell with gates of both types fails, since each type would need its own ring.
+cell must lie in a hole of one polygon of tap. Where tap strips between the rows join the ring, the polygon has a hole
+a row, and its holes count together when each holds whole the diffusion of the devices whose gates it holds. A strip
+drawn through a device does not part the ring in this way, and then only the hole that holds the most gates counts.
+Each metal of the contact stack must close round the gates in the same way where it lies over that tap. Shapes of a
+ring layer that touch only at a point are kept apart, as Magic's extraction keeps them, so a ring whose two sides meet
+only at a corner is open there.
+
+A gate's type comes from its implant and its well together. An NMOS gate is n+ outside the n-well and a PMOS gate is
+p+ in it, and a gate whose implant and well disagree fails with its place, as does a gate that straddles the n-well
+edge. A gate that is only partly under its implant fails too, and its ring is still judged by its well. The tap must
+be a p-tap outside the n-well round NMOS gates or an n-tap in the n-well round PMOS gates, and a cell with gates of
+both types fails, since each type would need its own ring.
 
 The cuts of each contact level (over the tap and over both layers that they join) may leave no stretch of the ring
 uncovered longer than two of their pitches, counted along both sides round a corner. Magic writes a contact area as
@@ -90,24 +99,37 @@ cells built now the longest stretch lies at a corner of the SG13G2 mirror_ratio8
 | SKY130 | tap 65/44, under psdm 94/20 for a p-tap, or under nsdm 93/44 in nwell 64/20 for an n-tap | li1 67/20, met1 68/20 | licon1 66/44 (0.34 um, 0.68 um), mcon 67/44 (0.36 um, 0.72 um) |
 | SG13G2 | Activ 1/0 that is not the transistors' own, under pSD 14/0 for a p-tap, or in NWell 31/0 without pSD for an n-tap | Metal1 8/0 | Cont 6/0 (0.34 um, 0.68 um) |
 
+A gate's implant is read from the same layers as the tap's. On SKY130 a gate is p+ under psdm without nsdm and n+
+under nsdm without psdm, and on SG13G2 it is p+ under pSD and n+ with no pSD over any part of it.
+
 The layer numbers are those of each kit's KLayout layer properties and the pitches those of its Magic cifoutput, and
 the tests read both files of the kit and compare. On SG13G2 the tap shares Activ with the transistors, so round NMOS
 gates the check takes as tap every Activ but the n+ outside NWell, and round PMOS gates every Activ but the p+ in it.
 
 The check prints one line a cell, for example
-`guard-ring: sky130/pair_cc_n: closed p-tap ring round 12 NMOS gates, outer box (-2.275, -1.605) to (8.245, 6.075) um`.
-A failing cell's line gives every fault with its place in um (`tap open at (4.705, 21.665) to (5.705, 22.075) um`), and
-the check then exits 1. A stretch without cuts is given by its length, the least growth at which the cuts join all
-round, and by the place where they fail to meet at the limit. To find where a ring is open, the check closes the ring's
-pieces in growing steps, up to a gap of 5.12 um, and a ring that does not close across that counts as missing. A missing
-or unreadable GDS, a folder that names no kit, more than one top cell and a cell with no gate each fail the cell.
+`guard-ring: sky130/pair_cc_n: closed p-tap ring round 12 NMOS gates, outer box (-2.275, -1.605) to (8.245, 6.075) um`,
+and it adds the number of holes after the gates when a ring has more than one. A failing cell's line gives every fault
+with its place in um (`tap open at (4.705, 21.665) to (5.705, 22.075) um`, or
+`tap open at the point (-1.865, -0.795) um` where two pieces meet only at a point), and the check then exits 1. A
+stretch without cuts is given by its length, the least growth at which the cuts join round every gate, and by the
+places where the ring's band, left bare by the cuts at the limit, reaches from a hole to the outside. To find where a
+ring is open, the check bridges each point where two pieces meet and then closes the ring's pieces in growing steps, up
+to a gap of 5.12 um, until its holes hold every gate. A ring that does not close across that counts as missing. A
+missing or unreadable GDS, a folder that names no kit, more than one top cell and a cell with no gate each fail the
+cell.
 
 Two faults in tests/faults/ test the check. guard_ring_missing draws the pair test cell without its ring, and
 guard_ring_broken leaves a 1 um gap in the top side of the ring's tap, contacts and metal. pytest applies each to a
 copy of the project, builds pair_cc_n (missing) or pair_cc_sink, mirror_ratio8 and mirror_pmos (broken) of both
 kits there with make, and expects the check to fail on each faulty cell and to pass on the same cell of the unpatched
-copy. The tests also compare the ring's outer box that the check reads on the built pair_cc_n and mirror_ratio8 of
-each kit with the box that guard_ring returns, run in tclsh.
+copy, where every pair and mirror cell of both kits must pass. The tests also compare the ring's outer box that the
+check reads on the built pair_cc_n and mirror_ratio8 of each kit with the box that guard_ring returns, run in tclsh.
+
+Further tests edit built cells of the unpatched copy in a flat copy with the KLayout module. A square one ring width
+on a side cut from a corner of the tap, implants, cuts and metals, or from the tap alone, must fail at that corner's
+point, on one corner or on all four, while a square one grid step narrower passes. The mirrors' tap strips drawn on
+to the ring must pass, and fail again with a 1 um gap in the ring or 2 um of it without contacts. Built pairs whose
+gates carry the other type's implant must fail.
 
 ## Sizing
 
