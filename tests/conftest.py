@@ -82,6 +82,16 @@ def run_make(*words, folder=ROOT, timeout=60, python=sys.executable):
     return subprocess.run(command, cwd=folder, env=environment, capture_output=True, text=True, timeout=timeout)
 
 
+def copy_tracked(folder):
+    """FOLDER with a copy of every file that git tracks in the project, as it stands in the working tree."""
+    listed = subprocess.run(["git", "ls-files", "-z"], cwd=ROOT, capture_output=True, check=True).stdout
+    for name in listed.decode().split("\0"):
+        if name and (ROOT / name).is_file():
+            (folder / name).parent.mkdir(parents=True, exist_ok=True)
+            shutil.copy2(ROOT / name, folder / name)
+    return folder
+
+
 @pytest.fixture(scope="session")
 def built(tmp_path_factory):
     """A copy of the project's tracked files in this worker's own folder, with TARGETS made there by make.
@@ -93,12 +103,7 @@ def built(tmp_path_factory):
     def make(*targets):
         nonlocal folder
         if folder is None:
-            folder = tmp_path_factory.mktemp("built")
-            listed = subprocess.run(["git", "ls-files", "-z"], cwd=ROOT, capture_output=True, check=True).stdout
-            for name in listed.decode().split("\0"):
-                if name and (ROOT / name).is_file():
-                    (folder / name).parent.mkdir(parents=True, exist_ok=True)
-                    shutil.copy2(ROOT / name, folder / name)
+            folder = copy_tracked(tmp_path_factory.mktemp("built"))
         wanted = [target for target in targets if target not in made]
         if wanted:
             done = run_make("-s", *wanted, folder=folder, timeout=900)

@@ -3,7 +3,6 @@
 import importlib.util
 import os
 import re
-import shutil
 import subprocess
 import sys
 import xml.etree.ElementTree as ElementTree
@@ -12,7 +11,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from conftest import ROOT, run_make
+from conftest import ROOT, copy_tracked, run_make
 
 CHECK = ROOT / "checks" / "guard_ring.py"
 FAULTS = ROOT / "tests" / "faults"
@@ -528,12 +527,7 @@ def project(tmp_path_factory):
     def made(patch):
         if patch in copies:
             return copies[patch]
-        folder = tmp_path_factory.mktemp(patch or "unpatched")
-        listed = subprocess.run(["git", "ls-files", "-z"], cwd=ROOT, capture_output=True, check=True).stdout
-        for name in listed.decode().split("\0"):
-            if name and (ROOT / name).is_file():
-                (folder / name).parent.mkdir(parents=True, exist_ok=True)
-                shutil.copy2(ROOT / name, folder / name)
+        folder = copy_tracked(tmp_path_factory.mktemp(patch or "unpatched"))
         if patch:
             applied = subprocess.run(["git", "apply", str(FAULTS / f"{patch}.patch")], cwd=folder,
                                      capture_output=True, text=True)
