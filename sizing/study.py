@@ -69,7 +69,8 @@ def attempts(path):
 
 
 def jobs():
-    return max(1, int(os.environ.get("HOWLGEN_JOBS", os.cpu_count() or 1)))
+    """ngspice runs at a time: HOWLGEN_JOBS, or the cores that this process may run on (taskset narrows them)."""
+    return max(1, int(os.environ.get("HOWLGEN_JOBS", len(os.sched_getaffinity(0)))))
 
 
 def probe_gain(folder, copy):

@@ -315,3 +315,23 @@ def test_ideal_reference_feeds_the_generator_from_scaled_currents():
     assert re.search(r"(?m)^ig_vbnc_l vdd_l vbnc_l 5\.0+e-06$", deck)
     assert re.search(r"(?m)^ig_vbpc_l vbpc_l 0 5\.0+e-06$", deck)
     assert not re.search(r"(?m)^xb_", deck)
+
+
+# ngspice runs at a time
+
+def test_jobs_are_the_cores_this_process_may_run_on(monkeypatch):
+    monkeypatch.delenv("HOWLGEN_JOBS", raising=False)
+    monkeypatch.setattr(study.os, "sched_getaffinity", lambda pid: {0, 3})
+    assert study.jobs() == 2
+
+
+@pytest.mark.parametrize("text, expected", [("3", 3), ("0", 1)])
+def test_jobs_given_by_the_environment(monkeypatch, text, expected):
+    monkeypatch.setenv("HOWLGEN_JOBS", text)
+    assert study.jobs() == expected
+
+
+def test_garbled_jobs_fail(monkeypatch):
+    monkeypatch.setenv("HOWLGEN_JOBS", "two")
+    with pytest.raises(ValueError):
+        study.jobs()

@@ -14,20 +14,29 @@ signoff/pending, which CI prints.
 
 ```sh
 make          # every layout and testbench deck of both kits into build/ (Magic and xschem in batch)
-make test     # pytest, signoff run on both kits' configurations, make lvs-klayout, make guard-ring, the cell sizes
-              # and signoff/pending
+make test     # pytest with make lvs-klayout beside it, signoff run on both kits' configurations, make guard-ring,
+              # the cell sizes and signoff/pending
 make lvs-klayout  # the SG13G2 kit's KLayout LVS deck on every SG13G2 cell
 make guard-ring   # our guard-ring check on every pair and mirror cell of both kits
 ```
 
 Before anything that runs Python (`make test`, `make sizing`, `make attempts` and `make bias-study`), make installs
-the packages of requirements.txt (pytest, the KLayout module, numpy and spicelib) into .venv with the machine's
+the packages of requirements.txt (pytest, pytest-xdist, the KLayout module, numpy and spicelib) into .venv with the machine's
 python3, and installs them again whenever requirements.txt is newer than that install. `make venv` does only this
 step, and a PYTHON given on the command line (`make test PYTHON=python3`) is used as it is, without .venv. `.ci/run`
 installs any missing Debian package (make, tcl, python3-venv) and then calls `make test`, so a fresh clone is set up
 the same way as a fresh machine. It fails when pytest, either signoff run, the KLayout LVS or the guard-ring check
 fails. pytest also runs the committed core of each kit at its law at the five corners, so a change that breaks one of
 its rows fails CI.
+
+`make test` runs pytest across the cores with pytest-xdist (`PYTEST_WORKERS=2` sets the number of workers, auto by
+default). Each worker builds what its tests need in its own copy of the project under pytest's temporary folder, and
+the tests that share one costly sizing run of a kit go to one worker. The KLayout LVS runs beside pytest, with its
+output kept in build/test/lvs_klayout.out and printed whole when pytest ends. The two signoff runs then follow one
+after the other. They can't run side by side, since signoff plants each fault in a copy of the project with its
+build/ folder, and that copy would take in the other run's build/signoff/NAME/ while it is being written.
+
+CI_TIMES
 
 ## Sign-off
 
