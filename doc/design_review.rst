@@ -9,7 +9,10 @@ covers. The review of the bias block's plan adds R16 and R30 to R32, which the S
 testbench cover. The review of the layout plan and of the landed cores adds R37, R38, R41 and R42, and the same
 repair issue added two defects without a number there (S3, the set-up on a fresh machine, and S4, the two long
 report writers). The SG13G2 kit file's work adds R33 and five defects found on the way (S5 to S9), the mirror array's work three more
-(S10 to S12), and the SG13G2 bias block's work adds the row for R12 and three more (S13 to S15).
+(S10 to S12), and the SG13G2 bias block's work adds the row for R12 and three more (S13 to S15). A review of the
+landed work, made by running the README's commands on a fresh clone, by a random draw of ring faults through the
+guard-ring check, by reading the notes of three issues and by timing CI, adds R43 and R44 and five repairs (S16 to
+S20).
 Each finding is listed with its failing case, its severity, the fix or the reason for none, and what covers it. Where
 the covering test or run does not exist yet, the row names its key in signoff/pending, so the gap is printed by every
 CI run until it is closed.
@@ -546,6 +549,89 @@ testbenches and their one-loop faults. S2 waits for the crossing study and stays
      - the cascode gates section of doc/bias_sg13g2.md and the window table of the SG13G2 sizing report's section
        on the bias block (make bias-study and make sizing BIAS=real on f8b2d3c); tests/test_bias_study.py checks
        the range's formula against numbers worked by hand and against a gate sweep at tt within 15 mV
+   * - R43
+     - The guard-ring check merged each ring layer so that shapes touching at a single point joined, so a ring
+       whose corner was cut out read as closed, while Magic's extraction joins nothing at a point. A random draw of
+       40 ring faults over the built pair and mirror cells of both kits caught 34 of the 39 real ones, and the five
+       that passed were corners cut out: a square one ring width on a side removed from the tap, implant, contacts
+       and metals (one corner passed on sg13g2/pair_cc_n and sky130/pair_cc_load, all four on sky130/pair_cc_small,
+       sky130/pair_cc_load and sg13g2/mirror_bias), or from the tap alone.
+     - high
+     - Each ring layer is merged with pieces that touch only at a point kept apart, and each such point is named in
+       the message (``tap open at the point (-1.865, -0.795) um``). The search for where a ring opens bridges those
+       points first, since no closing step can join them.
+     - tests/test_guard_ring.py cuts the corner from built cells of both kits in a flat copy: one corner of every
+       layer, all four corners, the tap's corner alone, and a notch one grid step short of the ring width, which
+       passes; 18 of the 20 new cases fail on the old check, and the other two are the passing notches; the
+       ``== guard ring`` stage of make test on all 16 built cells
+   * - R44
+     - On SG13G2 the check took a gate's type from the n-well alone, so a PMOS whose pSD was removed passed as a
+       PMOS, and an NMOS painted with pSD passed as an NMOS.
+     - medium
+     - A gate's type comes from its implant and its well together on both kits. A gate whose implant and well
+       disagree fails with their count and the place of the lowest such gate, and a gate only partly under its
+       implant fails too.
+     - tests/test_guard_ring.py: both kits, gates with the other implant in small cells and in the built pair_cc_n
+       and pair_cc_p, the first disagreeing gate in both orders, an implant ending on a gate's edge (passes) and one
+       grid step inside it (fails); 15 of the 18 new cases fail on the old check
+   * - S16
+     - Since the set-up repair (S3) the Makefile's first target was ``venv``, so ``make`` on a fresh clone made
+       .venv and stopped, and a second ``make`` had nothing to do. ``make test`` still built, since it depends on
+       all, which is why CI stayed green. Found by running the README's commands on a fresh clone.
+     - medium
+     - all is the default goal.
+     - tests/test_makefile.py runs ``make -n`` in a copy without build/ or .venv and expects the Magic run of each
+       of the 22 cells and the xschem run of every bench, with no venv step; it fails on the old Makefile
+   * - S17
+     - The guard-ring check wanted one hole that holds every gate, so a sound sky130/mirror_ratio8 whose inner tap
+       strips were drawn on to the ring failed with "10 of 15 gates lie outside", and so did the mirrors of both
+       kits drawn that way. No test held the case of a gate that straddles the n-well's edge, which the check
+       already failed.
+     - medium
+     - A tap polygon with several holes is one ring when its outer edge closes round every gate, each hole holds
+       whole the diffusion of the devices whose gates it holds, and each metal and cut level closes round every
+       gate as well. A passing ring of several holes says how many.
+     - tests/test_guard_ring.py: small cells of both kits whose strip joins the ring between devices pass, and fail
+       with a gap in the tap or the top metal, a wrong tap type or a cut gap just past the limit; the built mirrors
+       of both kits with their strips drawn on to the ring pass, and fail with a 1 um gap or 2 um without contacts;
+       a gate across the well's edge fails and a gate on it passes, on each kit; 26 of the 30 new cases fail on the
+       old check, the four well-edge cases passing on both
+   * - S18
+     - The netlist reader did not compare a subcircuit instance's node count with its ports, so a line that dropped
+       or added a node was read with its nets shifted onto the wrong ports.
+     - medium
+     - The kit files give each device's ports, taken from the kit's model files, and the reader counts every
+       instance of the cell and of the subcircuits below it against the ports of its kit device or subcircuit. The
+       message names the instance, the subcircuit and both counts.
+     - tests/test_netlist.py: a node too few and one too many on a transistor, a resistor and a capacitor of both
+       kits (m and ng conventions), on our own subcircuit, through an .include and one level below the cell;
+       tests/test_kit.py compares each kit file's ports with the kit's model files; 33 of the new and changed cases
+       fail on the old reader
+   * - S19
+     - CI used one core for most of its run. On a fresh clone on 8 cores .ci/run took 20 minutes, of which pytest
+       ran its 943 cases one after another in 10 minutes, and the two signoff runs and the KLayout LVS followed each
+       other.
+     - medium
+     - pytest runs across the cores with pytest-xdist, each worker building what its tests need in its own copy of
+       the project, and the tests that share a costly sizing fixture go to one worker (--dist loadgroup). The
+       KLayout LVS runs beside pytest. The two signoff runs stay in turn, since each plants its faults in a copy of
+       the project with its build/ folder, which takes in the other run's build/signoff/NAME/ while that run writes
+       it (seen in /var/tmp/signoff-*/ during a run).
+     - tests/test_makefile.py runs make test with stand-ins that fail unless pytest and the LVS run together and
+       each signoff run runs alone, and expects every stage printed whole in a fixed order and the failure of any
+       stage to fail make test; .ci/run on a fresh clone at 8bbc117 took 10.9 min on 8 cores (pytest 3.1 min) and
+       26.2 min on 2 (pytest 11.7 min)
+   * - S20
+     - sizing/bias.py, at 1,317 lines the largest file of the project, read the block and its loop file, wrote the
+       decks, ran them, judged the results and wrote the report.
+     - low
+     - The study is the package sizing/bias, a module a concern: inputs (the block, its loop file and the
+       tolerance table), decks, runs (the ngspice runs and reading their output back), figures (the hand formulas
+       and the quantities taken from the runs), judgement, report, and the constants that several of them use.
+       The code was moved, not rewritten, and ``python -m sizing.bias`` and make bias-study run as before.
+     - make bias-study on the old code (0bdc2ef) and on the split (f38f097) gave both kits' reports identical but
+       for their commit line; the 303 cases of tests/test_bias_study.py, test_sizing_inputs.py,
+       test_sizing_report.py and test_sizing_core.py passed on both without a change
 
 Sizing of the SKY130 core
 -------------------------

@@ -36,7 +36,14 @@ output kept in build/test/lvs_klayout.out and printed whole when pytest ends. Th
 after the other. They can't run side by side, since signoff plants each fault in a copy of the project with its
 build/ folder, and that copy would take in the other run's build/signoff/NAME/ while it is being written.
 
-CI_TIMES
+On a fresh clone of commit 8bbc117 with an empty HOME, `.ci/run` took the following times. CI's own run of 0bdc2ef,
+before pytest ran across the cores, took 1194 s on 8 cores. Most of what remains is the SG13G2 signoff run, whose
+faults check alone took 234 s on 8 cores and 405 s on 2.
+
+| .ci/run at 8bbc117 | 8 cores | 2 cores (taskset -c 0,1) |
+|---|---|---|
+| pytest, 1083 cases | 3.1 min | 11.7 min |
+| whole run | 10.9 min | 26.2 min |
 
 ## Sign-off
 
