@@ -520,21 +520,21 @@ CONTROLS = [(kit, name) for kit in KITS for name in ("pair_cc_n", "pair_cc_p", "
 
 
 @pytest.fixture(scope="module")
-def project(tmp_path_factory):
-    """A copy of the project's tracked files with PATCH applied (none for None) and its fault cells built."""
+def project(tmp_path_factory, built):
+    """A copy of the project's tracked files with PATCH applied and its fault cells built, or for None the worker's
+    unpatched copy with every control cell built."""
     copies = {}
 
     def made(patch):
+        if patch is None:
+            return built(*[f"build/{kit}/{name}.gds" for kit, name in CONTROLS])
         if patch in copies:
             return copies[patch]
-        folder = copy_tracked(tmp_path_factory.mktemp(patch or "unpatched"))
-        if patch:
-            applied = subprocess.run(["git", "apply", str(FAULTS / f"{patch}.patch")], cwd=folder,
-                                     capture_output=True, text=True)
-            assert applied.returncode == 0, applied.stderr
-            targets = [f"build/{kit}/{name}.gds" for fault, kit, name in CASES if fault == patch]
-        else:
-            targets = [f"build/{kit}/{name}.gds" for kit, name in CONTROLS]
+        folder = copy_tracked(tmp_path_factory.mktemp(patch))
+        applied = subprocess.run(["git", "apply", str(FAULTS / f"{patch}.patch")], cwd=folder,
+                                 capture_output=True, text=True)
+        assert applied.returncode == 0, applied.stderr
+        targets = [f"build/{kit}/{name}.gds" for fault, kit, name in CASES if fault == patch]
         done = make(*targets, folder=folder, timeout=600)
         assert done.returncode == 0, done.stdout + done.stderr
         copies[patch] = folder
@@ -604,7 +604,7 @@ def flat_copy(source, target, removed=None, added=None, mirrored=False):
     return target
 
 
-def built(project, kit, name):
+def control_cell(project, kit, name):
     return project(None) / "build" / kit / f"{name}.gds"
 
 
@@ -651,7 +651,7 @@ def corner(outer, width, name, side=None):
 
 def cornered(project, tmp_path, kit, name, names, layers, side=None):
     """The verdict on the built cell with the squares at corners NAMES cut from LAYERS, and the inner corners."""
-    source = built(project, kit, name)
+    source = control_cell(project, kit, name)
     outer, width = ring_geometry(source, kit)
     squares, inners = zip(*(corner(outer, width, corner_name, side) for corner_name in names))
     target = flat_copy(source, tmp_path / kit / f"{name}.gds",
@@ -690,7 +690,7 @@ def test_ring_without_the_taps_corner_fails_at_that_corner(project, tmp_path, ki
 # a square one grid step narrower than the ring leaves its two sides joined along that step
 @pytest.mark.parametrize("kit", KITS)
 def test_ring_with_a_corner_notch_short_of_its_width_passes(project, tmp_path, kit):
-    source = built(project, kit, "pair_cc_n")
+    source = control_cell(project, kit, "pair_cc_n")
     _, width = ring_geometry(source, kit)
     verdict, _ = cornered(project, tmp_path, kit, "pair_cc_n", ["top left"], ring_layers(kit), width - cells.GRID)
     assert verdict.closed, verdict.line()
@@ -725,7 +725,7 @@ JOINED = [("sky130", "mirror_ratio8"), ("sg13g2", "mirror_ratio8"), ("sky130", "
 
 @pytest.mark.parametrize("kit, name", JOINED)
 def test_ring_that_the_tap_strips_join_passes(project, tmp_path, kit, name):
-    source = built(project, kit, name)
+    source = control_cell(project, kit, name)
     strips = strips_joined(source, tmp_path / "joined" / kit / f"{name}.gds", kit)
     assert strips >= 2
     verdict = guard_ring.judge(tmp_path / "joined" / kit / f"{name}.gds")
@@ -736,7 +736,7 @@ def test_ring_that_the_tap_strips_join_passes(project, tmp_path, kit, name):
 def joined_and_cut(project, tmp_path, kit, layers, length):
     """The verdict on mirror_ratio8 with its strips joined to the ring and LENGTH nm cut from LAYERS on the ring's
     right side, centred on the middle row, and that cut's box."""
-    source = built(project, kit, "mirror_ratio8")
+    source = control_cell(project, kit, "mirror_ratio8")
     outer, width = ring_geometry(source, kit)
     joined = tmp_path / "joined" / kit / "mirror_ratio8.gds"
     strips_joined(source, joined, kit)
@@ -771,7 +771,7 @@ OTHER_IMPLANT = [(kit, "pair_cc_p", "n", "in") for kit in KITS] + [(kit, "pair_c
 
 @pytest.mark.parametrize("kit, name, implant, well", OTHER_IMPLANT)
 def test_built_gates_with_the_other_implant_fail(project, tmp_path, kit, name, implant, well):
-    source = built(project, kit, name)
+    source = control_cell(project, kit, name)
     table = guard_ring.KITS[kit]
     gates = shapes(source, table.poly) & shapes(source, table.diffusion)
     implants = [layer for layer in (table.p_implant, table.n_implant) if layer]
