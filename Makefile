@@ -16,8 +16,12 @@ sg13g2_PAIRS := pair_cc_n pair_cc_p pair_cc_load pair_cc_sink pair_cc_small
 sky130_MIRRORS := mirror_ratio8 mirror_bias mirror_pmos
 sg13g2_MIRRORS := mirror_ratio8 mirror_bias mirror_pmos
 
+sky130_MIMS := mim_cc mim_ratio
+sg13g2_MIMS := mim_cc mim_ratio
+
 PAIRS := $(foreach kit,$(KITS),$(foreach cell,$($(kit)_PAIRS),build/$(kit)/$(cell).gds))
 MIRRORS := $(foreach kit,$(KITS),$(foreach cell,$($(kit)_MIRRORS),build/$(kit)/$(cell).gds))
+MIMS := $(foreach kit,$(KITS),$(foreach cell,$($(kit)_MIMS),build/$(kit)/$(cell).gds))
 # the mirrors' devices as plain rows, drawn for their area only
 ROWS := $(MIRRORS:.gds=_rows.gds)
 LAYOUT_SOURCES := $(wildcard layout/*.tcl layout/lib/*.tcl layout/prim/*.tcl layout/kit/*.tcl)
@@ -57,9 +61,9 @@ $(VENV_DONE): requirements.txt
 
 all: $(KITS)
 
-sky130: $(filter build/sky130/%,$(PAIRS) $(MIRRORS) $(ROWS) $(BENCHES))
+sky130: $(filter build/sky130/%,$(PAIRS) $(MIRRORS) $(ROWS) $(MIMS) $(BENCHES))
 
-sg13g2: $(filter build/sg13g2/%,$(PAIRS) $(MIRRORS) $(ROWS) $(BENCHES))
+sg13g2: $(filter build/sg13g2/%,$(PAIRS) $(MIRRORS) $(ROWS) $(MIMS) $(BENCHES))
 
 # test cells, each drawn from its schematic by its primitive's script under layout/tests
 define DRAW
@@ -79,6 +83,9 @@ $(MIRRORS): build/%.gds: netlist/%.spice layout/tests/mirror_array.tcl $(LAYOUT_
 
 $(ROWS): build/%_rows.gds: netlist/%.spice layout/tests/mirror_rows.tcl $(LAYOUT_SOURCES)
 	$(call DRAW,layout/tests/mirror_rows.tcl)
+
+$(MIMS): build/%.gds: netlist/%.spice layout/tests/mim_array.tcl $(LAYOUT_SOURCES)
+	$(call DRAW,layout/tests/mim_array.tcl)
 
 # the kit's KLayout LVS deck on every SG13G2 cell, beside signoff's own LVS; SG13G2_NETLIST names another folder
 # of CELL.spice to judge the same layouts against

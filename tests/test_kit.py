@@ -145,7 +145,7 @@ def test_sg13g2_names_its_tech_unit_and_grid(tcl):
     ("sg13_lv_nmos", "class mos type n ports {d g s b}"),
     ("sg13_lv_pmos", "class mos type p ports {d g s b}"),
     ("rppd", "class res ports {1 2 bn}"),
-    ("cap_cmim", "class cap ports {plus minus}"),
+    ("cap_cmim", "class cap ports {plus minus} w {2.0 30.0} l {2.0 30.0}"),
 ])
 def test_sg13g2_devices(tcl, model, device):
     assert tcl(f"kit::device {model}", kit="sg13g2") == (True, device)

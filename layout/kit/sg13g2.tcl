@@ -4,6 +4,8 @@
 # Each rule is the value in the Magic DRC section of the kit's tech file, with the rule's name in the kit's KLayout
 # deck beside it. Magic draws a via1 as the deck's 0.19 um cut with the 5 nm of M2.c round it, so its width is 0.2 um
 # and each via1 enclosure is the deck's less 5 nm. There is no local interconnect, so a contact lands on Metal1.
+# The MIM sits on Metal5 under TopMetal1. Magic draws a mimcc as the Vmim cuts with MIM.d round them, and a via5 as a
+# TopVia1 with TV1.c round it. A bottom plate is wider than 10 um, so M5.f sets the space beside it.
 kit::define sg13g2 {
     tech ihp-sg13g2
     unit 1e6
@@ -13,7 +15,7 @@ kit::define sg13g2 {
         sg13_lv_nmos {class mos type n ports {d g s b}}
         sg13_lv_pmos {class mos type p ports {d g s b}}
         rppd {class res ports {1 2 bn}}
-        cap_cmim {class cap ports {plus minus}}
+        cap_cmim {class cap ports {plus minus} w {2.0 30.0} l {2.0 30.0}}
     }
     layers {
         diff.n ndiff
@@ -30,6 +32,11 @@ kit::define sg13g2 {
         m1 metal1
         m2 metal2
         via1 via1
+        mim mimcap
+        mim.cont mimcc
+        mim.bottom metal5
+        mim.top metal6
+        mim.via via5
     }
     stacks {
         contact {
@@ -70,5 +77,22 @@ kit::define sg13g2 {
         well.tap.n.enc {0.24 NW.e}
         well.diff.n.space {0.31 NW.d}
         well.tap.p.space {0.24 NW.f}
+        mim.width {1.14 MIM.a}
+        mim.space {0.6 MIM.b}
+        mim.bottom.enc {0.6 MIM.c}
+        mim.plate.space {0.6 M5.f}
+        mim.bottom.space {1.2 MIM.c+M5.f}
+        mim.top.space {0.6 MIM.e}
+        mim.cont.enc {0 MIM.d}
+        mim.cont.width {1.14 TV1.a+MIM.d}
+        mim.cont.via.space {1.12 MIM.c+MIM.d+M5.b}
+        mim.via.width {0.62 TV1.a+TV1.c}
+        mim.via.bottom.enc {0 TV1.c}
+        mim.via.top.enc {0.32 TV1.d}
+        mim.via.space {0.6 MIM.e}
+        mim.bottom.width {0.2 M5.a}
+        mim.bottom.metal.space {0.6 M5.f}
+        mim.top.width {1.64 TM1.a}
+        mim.top.metal.space {1.64 TM1.b}
     }
 }

@@ -1,5 +1,8 @@
 # SKY130 layers and rules for the generators, in um, Magic tech sky130A.
 # The kit's models take W and L in um, so a SPICE size unit is 1 um. W is a finger's width and m the finger count.
+# The MIM sits on metal3 under metal4. Magic draws via3 and mimcc as the cut with 0.06 um round it, so their widths
+# and spacings are the deck's with that border. Magic's capm.11 takes a via3 for unrelated metal3, so a via from
+# metal3 to metal4 keeps 1.34 um from the MIM, as a lane does.
 kit::define sky130 {
     tech sky130A
     unit 1.0
@@ -9,7 +12,7 @@ kit::define sky130 {
         sky130_fd_pr__nfet_01v8 {class mos type n ports {d g s b}}
         sky130_fd_pr__pfet_01v8 {class mos type p ports {d g s b}}
         sky130_fd_pr__res_high_po {class res ports {r0 r1 b}}
-        sky130_fd_pr__cap_mim_m3_1 {class cap ports {c0 c1}}
+        sky130_fd_pr__cap_mim_m3_1 {class cap ports {c0 c1} w {2.0 30.0} l {2.0 30.0}}
     }
     layers {
         diff.n ndiff
@@ -28,6 +31,11 @@ kit::define sky130 {
         m1 metal1
         m2 metal2
         via1 via1
+        mim mimcap
+        mim.cont mimcc
+        mim.bottom metal3
+        mim.top metal4
+        mim.via via3
     }
     stacks {
         contact {
@@ -71,5 +79,22 @@ kit::define sky130 {
         well.tap.n.enc 0.18
         well.diff.n.space 0.34
         well.tap.p.space 0.13
+        mim.width 1.0
+        mim.space 0.84
+        mim.bottom.enc 0.14
+        mim.plate.space 1.2
+        mim.bottom.space 1.34
+        mim.top.space 0
+        mim.cont.enc 0.08
+        mim.cont.width 0.32
+        mim.cont.via.space 0.08
+        mim.via.width 0.32
+        mim.via.bottom.enc 0.03
+        mim.via.top.enc 0.005
+        mim.via.space 1.34
+        mim.bottom.width 0.3
+        mim.bottom.metal.space 0.4
+        mim.top.width 0.3
+        mim.top.metal.space 0.4
     }
 }
