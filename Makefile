@@ -37,7 +37,7 @@ LVS_DECK := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/sg13g2.lvs
 SG13G2_NETLIST ?= netlist/sg13g2
 SG13G2_LVS_RUNS ?= build/sg13g2/lvs_klayout
 LVS_KLAYOUT = $(PYTHON) tools/lvs_klayout.py --deck $(LVS_DECK) --klayout $(KLAYOUT) --layouts build/sg13g2 \
-	--netlists $(SG13G2_NETLIST) --runs $(SG13G2_LVS_RUNS) $(sg13g2_PAIRS) $(sg13g2_MIRRORS)
+	--netlists $(SG13G2_NETLIST) --runs $(SG13G2_LVS_RUNS) $(sg13g2_PAIRS) $(sg13g2_MIRRORS) $(sg13g2_MIMS)
 GUARD_RING = $(PYTHON) checks/guard_ring.py $(PAIRS) $(MIRRORS)
 
 .PHONY: all test clean sizing attempts venv lvs-klayout guard-ring $(KITS)
@@ -89,7 +89,8 @@ $(MIMS): build/%.gds: netlist/%.spice layout/tests/mim_array.tcl $(LAYOUT_SOURCE
 
 # the kit's KLayout LVS deck on every SG13G2 cell, beside signoff's own LVS; SG13G2_NETLIST names another folder
 # of CELL.spice to judge the same layouts against
-lvs-klayout: $(filter build/sg13g2/%,$(PAIRS) $(MIRRORS)) $(foreach cell,$(sg13g2_PAIRS) $(sg13g2_MIRRORS),$(SG13G2_NETLIST)/$(cell).spice) $(SETUP)
+lvs-klayout: $(filter build/sg13g2/%,$(PAIRS) $(MIRRORS) $(MIMS)) \
+		$(foreach cell,$(sg13g2_PAIRS) $(sg13g2_MIRRORS) $(sg13g2_MIMS),$(SG13G2_NETLIST)/$(cell).spice) $(SETUP)
 	$(LVS_KLAYOUT)
 
 # closed tap ring of the right type, with its contacts and metal, round every pair and mirror cell of both kits

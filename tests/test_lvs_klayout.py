@@ -32,11 +32,15 @@ def test_kit_transistors_become_m_lines():
     assert "Mxh2 d2 g vdd vdd sg13_hv_pmos w=1u l=0.4u" in lines
 
 
-def test_own_subcircuit_and_passives_stay_x():
+def test_mim_capacitor_becomes_a_c_line_with_its_top_plate_first():
+    lines = card_lines(lvs.m_form(CASES / "devices.spice"))
+    assert "Cxcc z d2 cap_cmim w=40.8u l=40.8u" in lines
+
+
+def test_own_subcircuit_and_resistor_stay_x():
     lines = card_lines(lvs.m_form(CASES / "devices.spice"))
     assert "xgates vdd vss g d1 cascode_gates" in lines
     assert "xrz d1 z vss rppd w=1u l=5.5u" in lines
-    assert "xcc z d2 cap_cmim w=40.8u l=40.8u" in lines
 
 
 def test_comments_and_subcircuit_lines_kept():
@@ -89,6 +93,7 @@ def test_missing_include_fails_naming_the_file():
 @pytest.mark.parametrize("name, line, words", [
     ("include_two.spice", 2, ".include must name one file"),
     ("three_nodes.spice", 3, "xa: a sg13_lv_nmos needs 4 nodes (d g s b), not 3"),
+    ("cap_three_nodes.spice", 3, "xc: a cap_cmim needs 2 nodes (plus minus), not 3"),
     ("no_model.spice", 3, "instance xa has no model"),
     ("lone_continuation.spice", 2, "continuation line with nothing to continue"),
     ("open_brace.spice", 3, "unbalanced braces"),
@@ -295,7 +300,7 @@ make = run_make
 
 
 def test_make_with_no_sg13g2_cells_fails(tmp_path):
-    done = make("lvs-klayout", "sg13g2_PAIRS=", "sg13g2_MIRRORS=", f"SG13G2_LVS_RUNS={tmp_path}")
+    done = make("lvs-klayout", "sg13g2_PAIRS=", "sg13g2_MIRRORS=", "sg13g2_MIMS=", f"SG13G2_LVS_RUNS={tmp_path}")
     assert done.returncode != 0
     assert "nothing is judged" in done.stderr
 
@@ -306,7 +311,7 @@ def lvs_on_smallest(built, tmp_path, netlist_text):
     netlists = tmp_path / "netlists"
     netlists.mkdir()
     (netlists / f"{SMALLEST}.spice").write_text(netlist_text)
-    return make("lvs-klayout", f"sg13g2_PAIRS={SMALLEST}", "sg13g2_MIRRORS=", f"SG13G2_NETLIST={netlists}",
+    return make("lvs-klayout", f"sg13g2_PAIRS={SMALLEST}", "sg13g2_MIRRORS=", "sg13g2_MIMS=", f"SG13G2_NETLIST={netlists}",
                 f"SG13G2_LVS_RUNS={tmp_path / 'runs'}", folder=built(f"build/sg13g2/{SMALLEST}.gds"), timeout=900)
 
 
@@ -330,3 +335,18 @@ def test_smallest_cell_fails_with_one_width_changed(built, tmp_path):
     done = lvs_on_smallest(built, tmp_path, changed)
     assert done.returncode != 0
     assert f"lvs-klayout: {SMALLEST}: netlists don't match, see " in done.stdout
+
+
+# the deck reads the MIM test cell's capacitors: one unit more on the smaller one is a mismatch
+
+def test_mim_cell_fails_with_one_unit_more(built, tmp_path):
+    text = (ROOT / "netlist" / "sg13g2" / "mim_ratio.spice").read_text()
+    changed = re.sub(r"(?im)^(xca .*)$", lambda found: f"{found[1]}\n{found[1].replace('xca', 'xca2', 1)}", text)
+    assert len(re.findall(r"(?im)^xca2? top_a bottom_a ", changed)) == 2
+    netlists = tmp_path / "netlists"
+    netlists.mkdir()
+    (netlists / "mim_ratio.spice").write_text(changed)
+    done = make("lvs-klayout", "sg13g2_PAIRS=", "sg13g2_MIRRORS=", "sg13g2_MIMS=mim_ratio", f"SG13G2_NETLIST={netlists}",
+                f"SG13G2_LVS_RUNS={tmp_path / 'runs'}", folder=built("build/sg13g2/mim_ratio.gds"), timeout=900)
+    assert done.returncode != 0
+    assert "lvs-klayout: mim_ratio: netlists don't match, see " in done.stdout

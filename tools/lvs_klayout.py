@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 """The SG13G2 kit's own KLayout LVS deck on each named cell, against the cell's netlist.
 
-The deck reads kit transistors only as M lines and takes an X line for an empty black box, so each netlist is first
-written out as an M-form copy in the cell's run folder, with its includes inlined. KLayout exits 0 when the
+The deck reads kit transistors only as M lines and MIM capacitors only as C lines, and takes an X line for an empty
+black box, so each netlist is first written out as an M-form copy in the cell's run folder, with its includes
+inlined. KLayout exits 0 when the
 netlists differ, so a cell passes only on the deck's match line in a log of its own run with exit status 0.
 """
 
@@ -15,6 +16,9 @@ import time
 from pathlib import Path
 
 KIT_MOS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
+# the letter that the deck reads each kit device by, and the nodes it takes
+KIT_CAP = {"cap_cmim"}
+LETTERS = {**{model: ("M", 4, "d g s b") for model in KIT_MOS}, **{model: ("C", 2, "plus minus") for model in KIT_CAP}}
 MATCH = "INFO : Congratulations! Netlists match."
 MISMATCH = "Netlists don't match"
 TIMEOUT_SECONDS = 900
@@ -77,21 +81,22 @@ def cards(path):
 
 
 def instance(path, number, words):
-    """The model of an X card that places a kit transistor, else None."""
+    """The letter that the deck reads an X card by, where it places a kit transistor or MIM capacitor, else None."""
     positional = [word for word in words[1:] if "=" not in word and word.lower() != "params:"]
     if not positional:
         raise NetlistError(f"{path}:{number}: instance {words[0]} has no model")
     model = positional[-1].lower()
-    if model not in KIT_MOS:
+    if model not in LETTERS:
         return None
+    letter, count, names = LETTERS[model]
     nodes = positional[:-1]
-    if len(nodes) != 4:
-        raise NetlistError(f"{path}:{number}: {words[0]}: a {model} needs 4 nodes (d g s b), not {len(nodes)}")
-    return model
+    if len(nodes) != count:
+        raise NetlistError(f"{path}:{number}: {words[0]}: a {model} needs {count} nodes ({names}), not {len(nodes)}")
+    return letter
 
 
 def m_form(path, stack=()):
-    """PATH's text with every kit-transistor X line as an M line and each .include inlined."""
+    """PATH's text with every kit-transistor X line as an M line, every MIM's as a C line, and each .include inlined."""
     path = Path(path).resolve()
     if not path.is_file():
         raise NetlistError(f"netlist {path} does not exist")
@@ -115,8 +120,10 @@ def m_form(path, stack=()):
             lines[first] = f"* {words[0]} {words[1]} ({included}) inlined\n" + m_form(included, stack).rstrip("\n")
             for index in group[1:]:
                 lines[index] = "*"
-        elif head.startswith("x") and instance(path, number, words):
-            lines[first] = "M" + lines[first].lstrip()
+        elif head.startswith("x"):
+            letter = instance(path, number, words)
+            if letter:
+                lines[first] = letter + lines[first].lstrip()
     return "\n".join(lines) + "\n"
 
 
