@@ -147,6 +147,40 @@ point, on one corner or on all four, while a square one grid step narrower passe
 to the ring must pass, and fail again with a 1 um gap in the ring or 2 um of it without contacts. Built pairs whose
 gates carry the other type's implant must fail.
 
+## MIM capacitance check
+
+signoff does not simulate a MIM capacitor's value, so checks/mim_cap.py gives it by hand for the cells whose
+capacitors are drawn as arrays of equal units. `python checks/mim_cap.py KIT NETLIST CELL` reads subcircuit CELL of a
+flat schematic or extracted netlist and groups the kit's MIM instances by their two nodes, top plate first, into one
+capacitor each. Every unit of a capacitor must have the same W and L, given in the kit's SPICE size unit (um on
+SKY130, metres on SG13G2, the `unit` of layout/kit/KIT.tcl), and must lie within wmin, wmax, lmin and lmax of the
+kit's Magic device generator. An instance with m= fails, since we repeat instances. The check prints a table of top,
+bottom, unit count N, drawn and effective W and L, and the value N (Ca We Le + Cp 2 (We + Le)), and exits 1 with one
+line on any failure.
+
+Ca, Cp and the growth of W and L are read from the model files that the sizing's tt corner loads (Kit.models), after
+the model's formula there has been found to have this form. Nothing is copied into the project.
+
+| kit | device | Ca | Cp | We, Le | read from |
+|---|---|---|---|---|---|
+| SKY130 | sky130_fd_pr__cap_mim_m3_1 | sw_cap_mim_ca, 2 fF/um² | none | W, L + sw_cap_mim_dw (0.15 um) | combined/continuous/parameters_cap_nom.spice and models_capacitors.spice |
+| SG13G2 | cap_cmim | CJ = cap_carea of section cap_typ, 1.5 fF/um² | CJSW of cmim_core, 0.04 fF/um | W, L | cornerCAP.lib and capacitors_mod.lib |
+
+Note that the SKY130 tt section of combined/sky130.lib.spice takes the kit's continuous models, whose MIM has no
+perimeter term. The older library under libs.tech/ngspice (camimc 2 fF/um², cpmimc 0.19 fF/um, m3_dw -0.025 um)
+gives 206.58 fF for a 10 x 10 um unit where the loaded model gives 206.05 fF, and it is not what our simulations run.
+The SG13G2 model also carries TC1 and TC2 about TNOM = 27 °C, which is the tt temperature, so its factor is 1.
+
+The same module measures a capacitor for comparison. `measure` writes a deck with the kit's tt models that drives the
+top port with 1 V AC at 1 MHz, holds the bottom port and every other port at 0 V, and returns |I(bottom)| / 2πf, the
+capacitance between the plates without what either plate has to the other ports or the substrate. Wiring capacitance
+between the plates in an extracted netlist does count. `to_substrate` sums the C lines of an extracted netlist
+between one net and the substrate nets that it is given, and fails when the net or a substrate net is not in the cell.
+
+tests/test_mim_cap.py runs the check on the netlists of tests/cases/mim_cap and on trees of the kit files in which one
+file is missing or damaged. On one 10 x 10 um unit of each kit the AC measurement agrees with the hand value within
+0.5 %, and on four units reads four times it.
+
 ## Sizing
 
 `make sizing` sizes the op-amp core of both kits. It recomputes the hand analysis of section 2 of the reference
