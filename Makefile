@@ -136,7 +136,7 @@ test: all $(SETUP)
 	echo "== guard ring"; \
 	$(GUARD_RING) || status=1; \
 	echo "== cell sizes"; \
-	$(PYTHON) tools/cell_size.py $(PAIRS) $(MIRRORS) $(ROWS) || status=1; \
+	$(PYTHON) tools/cell_size.py $(PAIRS) $(MIRRORS) $(ROWS) $(MIMS) || status=1; \
 	echo "== signoff/pending"; \
 	cat signoff/pending; \
 	exit $$status

@@ -104,13 +104,18 @@ def test_the_units_are_drawn_at_the_schematic_size(tcl, kit, cell):
     assert outcome.text == f"{w:.3f}:{l:.3f}"
 
 
-@pytest.mark.parametrize("kit, cell", CELLS)
-def test_the_shape_is_about_square(tcl, kit, cell):
+@pytest.mark.parametrize("kit, cell, inner", [(kit, cell, {"mim_cc": "2 2", "mim_ratio": "3 3"}[cell])
+                                               for kit, cell in CELLS])
+def test_the_shape_is_the_fewest_slots_about_square(tcl, kit, cell, inner):
     outcome = tcl(drawn(kit, cell) +
                   "lassign [dict get $core box] x0 y0 x1 y1\n"
-                  "expr {($x1 - $x0) / ($y1 - $y0)}", kit=kit)
+                  "set slots [dict get $core slots]\n"
+                  "list [expr {[llength $slots] - 2}] [expr {[string length [lindex $slots 0]] - 2}] "
+                  "[expr {($x1 - $x0) / ($y1 - $y0)}]", kit=kit)
     assert outcome.ok, outcome.text
-    assert 0.7 < float(outcome.text) < 1.4
+    rows, columns, aspect = outcome.text.split()
+    assert f"{rows} {columns}" == inner
+    assert 1 / 1.5 < float(aspect) < 1.5
 
 
 # refusals

@@ -387,3 +387,24 @@ def test_plate_to_substrate_of_nets_the_cell_lacks_fails(net, substrates, messag
 def test_plate_to_substrate_of_a_garbled_netlist_fails(cell, message):
     with pytest.raises(MimError, match=message):
         mim_cap.to_substrate(CASES / "substrate_faults.spice", cell, "top", ["untied_substrate"])
+
+
+# the hand value against an AC run on the netlist that signoff extracts from each built test cell at tt
+
+EXTRACTED = [(kit, cell) for kit in KITS for cell in ("mim_cc", "mim_ratio")]
+
+
+@pytest.mark.parametrize("kit, cell", EXTRACTED)
+def test_hand_value_agrees_with_the_extracted_test_cell(built, tmp_path, kit, cell):
+    folder = built(f"build/{kit}/{cell}.gds")
+    done = subprocess.run(["signoff", "extract", f"signoff/opamp_{kit}.toml", cell], cwd=folder,
+                          capture_output=True, text=True, timeout=600)
+    assert done.returncode == 0, done.stdout + done.stderr
+    extracted = folder / "build" / "extracted" / f"{cell}.spice"
+    values = mim_cap.read_values(kit)
+    found = mim_cap.capacitors(kit, ROOT / "netlist" / kit / f"{cell}.spice", cell)
+    assert len(found) == {"mim_cc": 1, "mim_ratio": 2}[cell]
+    for item in found:
+        hand = item.value(values)
+        measured = mim_cap.measure(kit, extracted, cell, item.top, item.bottom, tmp_path / item.top)
+        assert abs(measured / hand - 1) < 0.02, f"{item.top}: {measured * 1e15:.2f} fF, hand {hand * 1e15:.2f} fF"

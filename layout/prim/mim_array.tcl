@@ -340,8 +340,8 @@ proc mim_array::Channel {} {
     return [kit::ceil [expr {2 * [mim_array::Clear] + 2 * [mim_array::Lane] + $space}]]
 }
 
-# rows and columns of the inner slots for an array about as wide as it is high with its ring; among shapes as
-# square, the one with fewer dummies
+# rows and columns of the inner slots: the fewest slots of the shapes whose array, ring included, is at most 1.5 times
+# as wide as it is high or as high as it is wide, and of those the squarest
 proc mim_array::Shape {counts w l} {
     set total [tcl::mathop::+ {*}$counts]
     set pitch_x [expr {$w + [mim_array::Channel]}]
@@ -357,14 +357,22 @@ proc mim_array::Shape {counts w l} {
             continue
         }
         set skew [expr {abs(log(($columns + 2) * $pitch_x / (($rows + 2) * $pitch_y)))}]
-        set key [list $skew [expr {$rows * $columns}]]
-        if {$best eq "" || [lindex $key 0] < [lindex $best 0] - 1e-9 ||
-            (abs([lindex $key 0] - [lindex $best 0]) <= 1e-9 && [lindex $key 1] < [lindex $best 1])} {
+        set key [list [expr {$skew > log(1.5) + 1e-9}] [expr {$rows * $columns}] $skew]
+        if {$best eq "" || [mim_array::Before $key [lrange $best 0 2]]} {
             set best [list {*}$key $rows $columns]
         }
     }
     if {$best eq ""} {
         error "no array of unit slots holds units $counts"
     }
-    return [lrange $best 2 3]
+    return [lrange $best 3 4]
+}
+
+# KEY before OTHER: each a list of a skew flag, a slot count and a skew, compared in that order
+proc mim_array::Before {key other} {
+    foreach a $key b $other {
+        if {$a < $b - 1e-9} { return 1 }
+        if {$a > $b + 1e-9} { return 0 }
+    }
+    return 0
 }

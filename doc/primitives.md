@@ -114,6 +114,52 @@ the plain rows end shortest.
 | SG13G2 | mirror_bias | 4749.381 | 4502.728 |
 | SG13G2 | mirror_pmos | 815.990 | 898.782 |
 
+## mim_array
+
+A MIM array holds one or more capacitors made of equal units of one W and L, each capacitor in the count of units
+that its netlist gives it (four for the core's Cc, one and four for mim_ratio). The units are placed on a grid of
+slots by the same rule as the mirror array's (pattern::mirror_slots), so that every capacitor's centroid lies exactly
+on the grid's centre, and a ring of dummy units surrounds the grid. Both plates of a dummy sit on the dummy net
+(vss), so every active unit sees the same neighbours on all four sides. Of the shapes that are at most 1.5 times as
+wide as high, or as high as wide, ring included, the generator takes the one with the fewest slots, and of those the
+squarest. The test cells come out as below, with A the first capacitor and D a dummy.
+
+```
+mim_cc    mim_ratio
+DDDD      DDDDD
+DAAD      DDBDD
+DAAD      DBABD
+DDDD      DDBDD
+          DDDDD
+```
+
+Between each two columns runs a channel with two lanes, the left one for the column on its left and the right one
+for the column on its right. A lane carries one capacitor's bottom strap on the MIM's lower metal (met3 on SKY130,
+Metal5 on SG13G2) and its top strap on the metal above (met4, TopMetal1), one over the other. Each unit reaches its
+lane with a tab of its bottom plate over its lower half and a tab of its top contact along its upper edge, so a
+column can hold the units of two capacitors at most, and the generator refuses a grid that puts three nets in one
+column. The top straps run up to one bus a net above the array, which lies on the lower metal, and the bottom straps
+run down to one bus a net below it on the upper metal, so that no strap crosses another on its own layer. Each bus is
+labelled at its left end. The dummies of the top and bottom rows tie their top contact to their bottom plate through
+a via just outside the MIM, inside a strap of the dummy net along that edge (the lower metal at the top, the upper
+metal at the bottom), and the side columns' dummies reach the outer lanes, which join both straps.
+
+The top contact of a unit is a strip along its edge, an eighth of L high and at least as high as the upper metal's
+least width, instead of the whole plate. Magic's SKY130 extraction counts met4 over met3 at 84 aF/um2 even where the
+MIM lies between them, because its MIM plane comes after the metals in the extraction order, although the MIM's top
+plate there is on met4's own net. A unit contacted over its whole area read 21 fF more between its plates in
+`signoff extract`, 4.6 % of Cc. With the strip the extra is about 1 %, and the hand calculation below agrees with the
+extracted netlist within 2 %.
+
+The spacings come from the kit file. On SKY130 a lane keeps 1.34 um from every MIM, since Magic's capm.11 applies to
+any met3 that does not surround the MIM, a via3 included, so the via that ties a dummy keeps that distance too, and
+the rows lie 1.48 um apart (capm.2b's 1.2 um between bottom plates with their 0.14 um enclosure). On SG13G2 a
+bottom plate is wider than 10 um, so M5.f sets 0.6 um beside it, and TopMetal1's 1.64 um width and space (TM1.a,
+TM1.b) make the channel 7.32 um wide against 3.84 um on SKY130. The kit file also gives each MIM device's W and L
+limits, 2 to 30 um on both kits, which are those of the kit's own Magic device generator (tests/test_mim_array.py
+reads them back from the kit), and the generator refuses a unit outside them, under the MIM's least width or off the
+grid.
+
 ## guard_ring
 
 A tap ring around a given box: p-tap for an NMOS pair, n-tap in an n-well for a PMOS pair. Each side is contacted
