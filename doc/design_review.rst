@@ -12,7 +12,7 @@ report writers). The SG13G2 kit file's work adds R33 and five defects found on t
 (S10 to S12), and the SG13G2 bias block's work adds the row for R12 and three more (S13 to S15). A review of the
 landed work, made by running the README's commands on a fresh clone, by a random draw of ring faults through the
 guard-ring check, by reading the notes of three issues and by timing CI, adds R43 and R44 and five repairs (S16 to
-S20).
+S20). The MIM array's work adds three (S21 to S23).
 Each finding is listed with its failing case, its severity, the fix or the reason for none, and what covers it. Where
 the covering test or run does not exist yet, the row names its key in signoff/pending, so the gap is printed by every
 CI run until it is closed.
@@ -632,6 +632,37 @@ testbenches and their one-loop faults. S2 waits for the crossing study and stays
      - make bias-study on the old code (0bdc2ef) and on the split (f38f097) gave both kits' reports identical but
        for their commit line; the 303 cases of tests/test_bias_study.py, test_sizing_inputs.py,
        test_sizing_report.py and test_sizing_core.py passed on both without a change
+   * - S21
+     - Magic's SKY130 extraction counts met4 over met3 at 84 aF/um2 even where the MIM lies between them, since its
+       MIM plane comes after the metals in the extraction order, although the MIM's top plate there is on met4's
+       own net. The first mim_cc, each unit contacted over its whole plate as the kit's own device generator draws
+       it, read 84.1 fF between z and out in signoff's extraction, 4.6 % of Cc, which the 2 % comparison of the
+       hand value with the extracted netlist cannot take.
+     - medium
+     - A unit's top contact is a strip along its edge, an eighth of L high and at least the upper metal's least
+       width. The extraction then adds about 1 % on SKY130 (SG13G2's adds 0.6 % either way). The kit, signoff and
+       the extracted netlist that later runs use are left as they are.
+     - tests/test_mim_cap.py compares the hand value of each capacitor of mim_cc and mim_ratio on both kits with an
+       AC run on the netlist that ``signoff extract`` writes, within 2 %
+   * - S22
+     - The KLayout LVS deck takes an X line for an empty black box, and make lvs-klayout wrote only transistors as
+       M lines, so a cap_cmim was never compared by the kit's deck (listed as pending since the SG13G2 kit file).
+     - medium
+     - The M-form copy writes every cap_cmim as a C line, top plate first, with its node count checked, and make
+       lvs-klayout judges the SG13G2 MIM test cells. rppd stays an X line and its pending row stays.
+     - tests/test_lvs_klayout.py: the C line, a cap_cmim with three nodes refused, and mim_ratio with one unit more
+       on its smaller capacitor failing the deck; make lvs-klayout matched all ten SG13G2 cells
+   * - S23
+     - The SKY130 MIM figures first taken for a hand calculation (camimc 2 fF/um2, cpmimc 0.19 fF/um, W less
+       0.025 um, from libs.tech/ngspice) are not the model that our tt corner loads, which is the continuous model
+       of libs.tech/combined (2 fF/um2 on W and L each grown by 0.15 um, with no perimeter term). A 10 x 10 um
+       unit reads 206.58 fF by the first and 206.045 fF in ngspice. The Cc units were chosen by the first, which
+       puts the four-unit total 0.07 % under the old Cc by the second instead of 0.02 % over.
+     - low
+     - checks/mim_cap.py reads the files that the sizing's tt corner includes, after checking that they are
+       included and that the model's formula is the one it computes.
+     - tests/test_mim_cap.py: the hand value against an AC run of the kit's own device at 10 x 10 um, and four
+       units at four times it, within 0.5 % on each kit
 
 Sizing of the SKY130 core
 -------------------------

@@ -90,8 +90,8 @@ def listed(folder, variable):
 def test_make_alone_builds_every_cell_and_bench(copy):
     steps = planned(copy)
     assert VENV_STEP not in steps
-    cells = [path for name in ("PAIRS", "MIRRORS", "ROWS") for path in listed(copy, name)]
-    assert len(cells) == 2 * (5 + 3 + 3)
+    cells = [path for name in ("PAIRS", "MIRRORS", "ROWS", "MIMS") for path in listed(copy, name)]
+    assert len(cells) == 2 * (5 + 3 + 3 + 2)
     for cell in cells:
         kit, name = cell.removesuffix(".gds").split("/")[1:]
         assert re.search(rf"(?m)^HOWLGEN_KIT={kit} HOWLGEN_CELL={name} .* magic -dnull ", steps), cell
@@ -159,7 +159,7 @@ def stages(tmp_path):
                        if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
         environment.update(PATH=f"{tools}:{environment['PATH']}", MARKS=str(marks))
         return subprocess.run(["make", "--no-print-directory", "test", f"PYTHON={tools / 'python'}", "PAIRS=",
-                               "MIRRORS=", "ROWS=", "BENCHES="], cwd=folder, env=environment, capture_output=True,
+                               "MIRRORS=", "ROWS=", "MIMS=", "BENCHES="], cwd=folder, env=environment, capture_output=True,
                               text=True, timeout=120)
 
     return run

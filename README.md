@@ -57,14 +57,15 @@ signed off yet.
 
 signoff's LVS (Magic extraction and netgen) is the sign-off on both kits. The specification also asks for KLayout LVS
 on SG13G2, so `make lvs-klayout` runs the kit's own deck ($PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs/sg13g2.lvs,
-read from the kit and never copied) on every cell of `sg13g2_PAIRS` against netlist/sg13g2/CELL.spice, the schematic
+read from the kit and never copied) on every cell of `sg13g2_PAIRS`, `sg13g2_MIRRORS` and `sg13g2_MIMS` against
+netlist/sg13g2/CELL.spice, the schematic
 that signoff compares. `make test` runs the same command as its own stage.
 
-The deck reads kit transistors only as M lines and takes an X line for an empty black box, while ngspice needs the X
-lines. tools/lvs_klayout.py therefore writes an M-form copy of the netlist into the cell's run folder, in which every
-X line of sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos or sg13_hv_pmos becomes an M line (`xa d g s b sg13_lv_nmos w=80u
-l=2u ng=10` is written as `Mxa d g s b ...`). X lines of our own subcircuits and of rppd and cap_cmim stay as they
-are, each .include is inlined from its path relative to the including file, and inline comments are left out, since
+The deck reads kit transistors only as M lines and MIM capacitors only as C lines, and takes an X line for an empty
+black box, while ngspice needs the X lines. tools/lvs_klayout.py therefore writes an M-form copy of the netlist into
+the cell's run folder, in which every X line of sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos or sg13_hv_pmos becomes an M
+line (`xa d g s b sg13_lv_nmos w=80u l=2u ng=10` is written as `Mxa d g s b ...`) and every cap_cmim a C line, top
+plate first (`Cxcc1 z out cap_cmim ...`). X lines of our own subcircuits and of rppd stay as they are, each .include is inlined from its path relative to the including file, and inline comments are left out, since
 the deck reads neither `$` comments nor a comment line inside a card. The deck compares total W and L after it has
 merged the fingers, so ng is not checked. A dummy whose drain, source and bulk are one net is dropped by the deck and
 must not be in the schematic, while any other dummy must be listed.
@@ -179,7 +180,9 @@ between one net and the substrate nets that it is given, and fails when the net 
 
 tests/test_mim_cap.py runs the check on the netlists of tests/cases/mim_cap and on trees of the kit files in which one
 file is missing or damaged. On one 10 x 10 um unit of each kit the AC measurement agrees with the hand value within
-0.5 %, and on four units reads four times it.
+0.5 %, and on four units reads four times it. It then builds the test cells mim_cc and mim_ratio of both kits, runs
+`signoff extract` on each, and requires the AC measurement on the extracted netlist to agree with the hand value of
+every capacitor within 2 %. doc/primitives.md gives the figures.
 
 ## Sizing
 
