@@ -1,5 +1,6 @@
 # Runs the plain-Tcl layout library in tclsh, without Magic
 
+import importlib.util
 import os
 import shutil
 import subprocess
@@ -112,3 +113,23 @@ def built(tmp_path_factory):
         return folder
 
     return make
+
+
+def load_module(name, path):
+    """The Python file PATH loaded as module NAME, for the checks and tools that are scripts and not packages."""
+    spec = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(spec)
+    sys.modules[name] = module
+    spec.loader.exec_module(module)
+    return module
+
+
+def recorder(*primitives):
+    """Tcl that stands in for Magic's box, paint, label and port, recording every painted box in magic::painted, and
+    then loads the generator files PRIMITIVES of layout/prim."""
+    return ("namespace eval magic { variable box {}; variable painted {} }\n"
+            "proc magic::box args { set magic::box [lmap value $args { string map {um {}} $value }] }\n"
+            "proc magic::paint {layer} { lappend magic::painted [list $layer {*}$magic::box] }\n"
+            "proc magic::label args {}\n"
+            "proc magic::port args {}\n"
+            f"foreach name {{{' '.join(primitives)}}} {{ source [file join $root layout prim $name.tcl] }}\n")

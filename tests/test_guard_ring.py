@@ -1,6 +1,5 @@
 """checks/guard_ring.py on the small cells of tests/cases/guard_ring, on built cells, and on its two faults."""
 
-import importlib.util
 import os
 import re
 import subprocess
@@ -11,7 +10,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from conftest import ROOT, copy_tracked, run_make
+from conftest import ROOT, copy_tracked, load_module, run_make
 
 CHECK = ROOT / "checks" / "guard_ring.py"
 FAULTS = ROOT / "tests" / "faults"
@@ -21,16 +20,8 @@ MAGIC_RC = {"sky130": PDK_ROOT / "sky130A/libs.tech/magic/sky130A.magicrc",
             "sg13g2": PDK_ROOT / "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"}
 
 
-def load(name, path):
-    spec = importlib.util.spec_from_file_location(name, path)
-    module = importlib.util.module_from_spec(spec)
-    sys.modules[name] = module
-    spec.loader.exec_module(module)
-    return module
-
-
-guard_ring = load("guard_ring", CHECK)
-cells = load("guard_ring_cells", ROOT / "tests" / "cases" / "guard_ring" / "cells.py")
+guard_ring = load_module("guard_ring", CHECK)
+cells = load_module("guard_ring_cells", ROOT / "tests" / "cases" / "guard_ring" / "cells.py")
 
 # the tap's layer and the top metal's, as the check names them
 TAP = {"sky130": "tap", "sg13g2": "Activ"}

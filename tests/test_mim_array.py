@@ -6,18 +6,11 @@ from pathlib import Path
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, recorder
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 
-RECORDER = """
-namespace eval magic { variable box {}; variable painted {} }
-proc magic::box args { set magic::box [lmap value $args { string map {um {}} $value }] }
-proc magic::paint {layer} { lappend magic::painted [list $layer {*}$magic::box] }
-proc magic::label args {}
-proc magic::port args {}
-foreach name {route mim_array} { source [file join $root layout prim $name.tcl] }
-"""
+RECORDER = recorder("route", "mim_array")
 CELLS = [(kit, cell) for kit in ("sky130", "sg13g2") for cell in ("mim_cc", "mim_ratio")]
 MODEL = {"sky130": "sky130_fd_pr__cap_mim_m3_1", "sg13g2": "cap_cmim"}
 

@@ -1,6 +1,5 @@
 # checks/mim_cap.py: kit values, unit sizes and limits, the AC measurement and the plate-to-substrate reader
 
-import importlib.util
 import math
 import os
 import re
@@ -11,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, load_module
 
 CHECK = ROOT / "checks" / "mim_cap.py"
 CASES = ROOT / "tests" / "cases" / "mim_cap"
@@ -19,15 +18,7 @@ KITS = ("sky130", "sg13g2")
 REAL_PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 
 
-def load(name, path):
-    spec = importlib.util.spec_from_file_location(name, path)
-    module = importlib.util.module_from_spec(spec)
-    sys.modules[name] = module
-    spec.loader.exec_module(module)
-    return module
-
-
-mim_cap = load("mim_cap", CHECK)
+mim_cap = load_module("mim_cap", CHECK)
 MimError = mim_cap.MimError
 
 # the files that the checker reads for each kit, and through Kit.models the ones that the tt corner needs

@@ -5,7 +5,7 @@ from fractions import Fraction
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, recorder
 
 # count sets with their rows and columns: one odd device, two, three, none, and the core mirrors of both kits
 SHAPES = [
@@ -90,14 +90,7 @@ def test_shapes_that_cannot_hold_the_units_fail(tcl, counts, rows, columns, mess
 
 # the array drawn with every painted box recorded
 
-RECORDER = """
-namespace eval magic { variable box {}; variable painted {} }
-proc magic::box args { set magic::box [lmap value $args { string map {um {}} $value }] }
-proc magic::paint {layer} { lappend magic::painted [list $layer {*}$magic::box] }
-proc magic::label args {}
-proc magic::port args {}
-foreach name {route mos_row mirror_array guard_ring} { source [file join $root layout prim $name.tcl] }
-"""
+RECORDER = recorder("route", "mos_row", "mirror_array", "guard_ring")
 
 
 def drawn(kit, cell):

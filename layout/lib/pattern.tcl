@@ -267,3 +267,21 @@ proc pattern::mirror_slots {counts rows columns} {
     }
     return $result
 }
+
+# each device's centroid less CENTRE, by the name of the device that LETTERS gives each letter; CENTROIDS holds
+# every letter's points as {x y}
+proc pattern::offsets {centroids letters centre} {
+    set offsets [dict create]
+    dict for {letter points} $centroids {
+        set sx 0.0
+        set sy 0.0
+        foreach point $points {
+            set sx [expr {$sx + [lindex $point 0]}]
+            set sy [expr {$sy + [lindex $point 1]}]
+        }
+        set n [llength $points]
+        dict set offsets [dict get $letters $letter name] \
+            [list [expr {$sx / $n - [lindex $centre 0]}] [expr {$sy / $n - [lindex $centre 1]}]]
+    }
+    return $offsets
+}

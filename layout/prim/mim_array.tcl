@@ -266,18 +266,7 @@ proc mim_array {capacitors unit dummy {rows 0} {columns 0}} {
 
     # each capacitor's centroid against the array's centre
     set centre [list [expr {$width / 2.0}] [expr {$y0 + (($R - 1) * $pitch_y + $l) / 2.0}]]
-    set offsets [dict create]
-    dict for {letter points} $centroids {
-        set sx 0.0
-        set sy 0.0
-        foreach point $points {
-            set sx [expr {$sx + [lindex $point 0]}]
-            set sy [expr {$sy + [lindex $point 1]}]
-        }
-        set n [llength $points]
-        dict set offsets [dict get $letters $letter name] \
-            [list [expr {$sx / $n - [lindex $centre 0]}] [expr {$sy / $n - [lindex $centre 1]}]]
-    }
+    set offsets [pattern::offsets $centroids $letters $centre]
     return [dict create box [list 0 0 $width $height] labels $labels slots $grid centre $centre offsets $offsets]
 }
 

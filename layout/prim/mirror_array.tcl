@@ -234,18 +234,7 @@ proc mirror_array {devices {rows 0} {columns 0}} {
     set centre [list [expr {([dict get [lindex [dict get $geometry fingers] 1] xc] + \
         [dict get [lindex [dict get $geometry fingers] end-1] xc]) / 2.0}] \
         [expr {(($rows - 1) * $row_pitch + $w) / 2.0}]]
-    set offsets [dict create]
-    dict for {letter points} $centroids {
-        set sx 0.0
-        set sy 0.0
-        foreach point $points {
-            set sx [expr {$sx + [lindex $point 0]}]
-            set sy [expr {$sy + [lindex $point 1]}]
-        }
-        set n [llength $points]
-        dict set offsets [dict get $letters $letter name] \
-            [list [expr {$sx / $n - [lindex $centre 0]}] [expr {$sy / $n - [lindex $centre 1]}]]
-    }
+    set offsets [pattern::offsets $centroids $letters $centre]
 
     return [dict create box $box labels $labels slots $slots centre $centre offsets $offsets row_pitch $row_pitch]
 }
