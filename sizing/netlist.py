@@ -8,6 +8,8 @@ from .kits import SizingError
 
 PORTS = ("inp", "inn", "out", "vdd", "vss", "nbias")
 ROLES = ("xm1", "xm2", "xm3", "xm4", "xm5", "xm6", "xm7", "xmb", "xrz", "xcc")
+# passives that may be drawn as equal units in parallel, ROLE1 .. ROLEn, in place of one instance ROLE
+UNIT_ROLES = ("xrz", "xcc")
 # cascodes of the second stage, between M6 and out and between out and M7
 CASCODES = ("xm6c", "xm7c")
 GATES_CELL = "cascode_gates"
@@ -31,6 +33,8 @@ class Core:
     instances: dict
     gates: tuple = ()
     generator: object = None
+    # {role: its instance names} of each role in UNIT_ROLES, in the order of their numbers
+    units: dict = field(default_factory=dict)
 
     def transistors(self, kit):
         return {name: item for name, item in self.instances.items() if item.model in (kit.nmos, kit.pmos)}
@@ -51,7 +55,8 @@ def read(path, kit, gates=(), cell="opamp_core"):
     """
     gates = tuple(gates)
     core = _subcircuit(path, kit, cell, list(PORTS) + list(gates))
-    missing = [role for role in ROLES if role not in core.instances]
+    core.units = {role: units(path, cell, core.instances, role) for role in UNIT_ROLES}
+    missing = [role for role in ROLES if role not in core.instances and not core.units.get(role)]
     if missing:
         raise SizingError(f"{path}: {cell} has no instance {', '.join(missing)}")
     if gates:
@@ -65,6 +70,35 @@ def read(path, kit, gates=(), cell="opamp_core"):
     elif any(role in core.instances for role in CASCODES):
         raise SizingError(f"{path}: {cell} has cascodes but no gate ports")
     return core
+
+
+def units(path, cell, instances, role):
+    """The instances that make up ROLE: [ROLE] alone, or its units ROLE1 .. ROLEn in the order of their numbers,
+    each with the nodes, model and sizes of ROLE1; an empty list where CELL has neither."""
+    numbered = {}
+    for name in instances:
+        found = re.fullmatch(rf"{re.escape(role)}(\d+)", name)
+        if found:
+            numbered[name] = int(found[1])
+    if not numbered:
+        return [role] if role in instances else []
+    if role in instances:
+        listed = ", ".join(sorted(numbered, key=numbered.get))
+        raise SizingError(f"{path}: {cell} has {role} beside its units {listed}; draw {role} one way")
+    names = [f"{role}{count}" for count in range(1, len(numbered) + 1)]
+    stray = sorted((name for name in numbered if name not in names), key=numbered.get)
+    if stray:
+        gap = next(name for name in names if name not in numbered)
+        raise SizingError(f"{path}: the units of {role} in {cell} are not numbered from 1 without a gap: "
+                          f"{stray[0]} is there but not {gap}")
+    first = instances[names[0]]
+    for name in names[1:]:
+        item = instances[name]
+        for what, mine, theirs in (("nodes", item.nodes, first.nodes), ("model", item.model, first.model),
+                                   ("sizes", item.params, first.params)):
+            if mine != theirs:
+                raise SizingError(f"{path}: unit {name} of {role} has other {what} than {names[0]}")
+    return names
 
 
 def cell(path, kit, name, ports):

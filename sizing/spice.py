@@ -123,12 +123,25 @@ def bench(kit, core, corner, vdd, fraction, setup):
     for name, item in core.transistors(kit).items():
         for key in OP_PARAMS + (kit.vdsat,):
             lines.append(f"print {kit.param(f'xl.{name}', item.model, key)}")
-    lines.append(f"print {kit.cap_value.format(path='xl.xcc')}")
-    lines += [f"print {template.format(path='xl.xrz')}" for template in kit.res_value]
+    lines += [f"print {vector}" for vector in passive_vectors(kit, core)]
     lines += ["print i(vdd_l)", *probe_runs("l", ["v(out_c)"]),
               f"tran 0.05n {STOP_US}u 0 0.1n", "write tran.raw v(out_s) v(inp_s)",
               "echo sizing-run-complete", ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def cap_vectors(kit, core, copy="l"):
+    """The ngspice vector of each unit of Cc in bench copy COPY."""
+    return [kit.cap_value.format(path=f"x{copy}.{name}") for name in core.units["xcc"]]
+
+
+def res_vectors(kit, core, copy="l"):
+    """The ngspice vectors of each unit of Rz in bench copy COPY, one list a unit, whose parts are in series."""
+    return [[template.format(path=f"x{copy}.{name}") for template in kit.res_value] for name in core.units["xrz"]]
+
+
+def passive_vectors(kit, core, copy="l"):
+    return cap_vectors(kit, core, copy) + [vector for unit in res_vectors(kit, core, copy) for vector in unit]
 
 
 def inductor_break(copy):

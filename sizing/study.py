@@ -87,6 +87,20 @@ def inductor_gain(folder, copy):
     return broken["axis"], -broken[f"v(out_{copy})"] / broken[f"v(inn_{copy})"]
 
 
+def passives(kit, core, values):
+    """(Cc, Rz) from the VALUES that the bench printed: Cc as the sum of its units, and Rz as its units in
+    parallel, each unit the sum of its parts. A unit that is not positive raises SizingError naming it."""
+    capacitors = dict(zip(core.units["xcc"], (values[vector.lower()] for vector in spice.cap_vectors(kit, core))))
+    resistors = dict(zip(core.units["xrz"], (sum(values[vector.lower()] for vector in parts)
+                                             for parts in spice.res_vectors(kit, core))))
+    for name, value in {**capacitors, **resistors}.items():
+        if value <= 0:
+            raise SizingError(f"ngspice gave {name} of {core.name} a value of {value:g}, which is not positive")
+    cc = sum(capacitors.values())
+    rz = 1 / sum(1 / value for value in resistors.values()) if len(resistors) > 1 else sum(resistors.values())
+    return cc, rz
+
+
 def evaluate(kit, core, corner, vdd, fraction, setup, folder, window=True, inductor=False):
     """Every figure of one case: the core at CORNER and VDD with the bias current at FRACTION of tt, and with
     INDUCTOR the loop broken by an inductor as a second simulation."""
@@ -96,9 +110,7 @@ def evaluate(kit, core, corner, vdd, fraction, setup, folder, window=True, induc
     transistors = core.transistors(kit)
     names = [kit.param(f"xl.{name}", item.model, key).lower()
              for name, item in transistors.items() for key in spice.OP_PARAMS + (kit.vdsat,)]
-    cap = kit.cap_value.format(path="xl.xcc").lower()
-    resistors = [template.format(path="xl.xrz").lower() for template in kit.res_value]
-    values = spice.printed(log, names + [cap, *resistors, "i(vdd_l)"])
+    values = spice.printed(log, names + spice.passive_vectors(kit, core) + ["i(vdd_l)"])
     op = {}
     for name, item in transistors.items():
         op[name] = {key: values[kit.param(f"xl.{name}", item.model, key).lower()] for key in spice.OP_PARAMS}
@@ -107,8 +119,9 @@ def evaluate(kit, core, corner, vdd, fraction, setup, folder, window=True, induc
     if setup.bias is None:
         # the reference and the gate currents flow from the bench's supply; the rest of the bias block is added
         idd += (setup.bias_ua - setup.iref_ua - sum(map(abs, setup.gates.values()))) * 1e-6 * fraction
-    figures = {"corner": corner.name, "vdd": vdd, "fraction": fraction, "op": op, "cc": values[cap],
-               "rz": sum(values[name] for name in resistors), "idd_ua": idd * 1e6, "power_mw": idd * vdd * 1e3}
+    cc, rz = passives(kit, core, values)
+    figures = {"corner": corner.name, "vdd": vdd, "fraction": fraction, "op": op, "cc": cc, "rz": rz,
+               "idd_ua": idd * 1e6, "power_mw": idd * vdd * 1e3}
     figures["reference_ua"] = abs(op["xmb"]["id"]) * 1e6
     figures["sat_margin_mv"] = min(abs(item["vds"]) - abs(item["vdsat"]) for item in op.values()) * 1e3
     figures["sat_device"] = min(op, key=lambda name: abs(op[name]["vds"]) - abs(op[name]["vdsat"]))

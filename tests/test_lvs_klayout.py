@@ -36,7 +36,8 @@ def test_own_subcircuit_and_passives_stay_x():
     lines = card_lines(lvs.m_form(CASES / "devices.spice"))
     assert "xgates vdd vss g d1 cascode_gates" in lines
     assert "xrz d1 z vss rppd w=1u l=5.5u" in lines
-    assert "xcc z d2 cap_cmim w=40.8u l=40.8u" in lines
+    for count in range(1, 5):
+        assert f"xcc{count} z d2 cap_cmim w=20.375u l=20.375u" in lines
 
 
 def test_comments_and_subcircuit_lines_kept():

@@ -71,8 +71,121 @@ def test_core_with_a_bad_transistor_fails_naming_it(name, words):
 
 def test_repository_core_has_every_role():
     core = netlist.read(ROOT / "netlist" / "sky130" / "opamp_core.spice", SKY130)
-    roles = ["xm1", "xm2", "xm3", "xm4", "xm5", "xm6", "xm7", "xmb", "xrz", "xcc"]
+    roles = ["xm1", "xm2", "xm3", "xm4", "xm5", "xm6", "xm7", "xmb", "xrz", "xcc1", "xcc2", "xcc3", "xcc4"]
     assert sorted(core.instances) == sorted(roles)
+    assert core.units == {"xrz": ["xrz"], "xcc": ["xcc1", "xcc2", "xcc3", "xcc4"]}
+
+
+# passives drawn as equal units
+
+UNITS = CASES / "core_cc_units.spice"
+CC_UNIT = "z out sky130_fd_pr__cap_mim_m3_1 w=14.92 l=14.92"
+
+
+def unit_core(folder, *edits):
+    """The core of four Cc units copied into FOLDER, each edit an (old, new) pair."""
+    text = UNITS.read_text()
+    for old, new in edits:
+        assert old in text
+        text = text.replace(old, new)
+    path = folder / "opamp_core.spice"
+    path.write_text(text)
+    return path
+
+
+def printed_passives(core, capacitances, resistances):
+    """Values as the bench prints them, one a unit of Cc and one a unit of Rz, with each resistor's value split
+    evenly over the kit's parts."""
+    values = {vector.lower(): value for vector, value in zip(spice.cap_vectors(SKY130, core), capacitances)}
+    for parts, value in zip(spice.res_vectors(SKY130, core), resistances):
+        values.update({vector.lower(): value / len(parts) for vector in parts})
+    return values
+
+
+def test_core_with_cc_units_reads_them_in_order():
+    core = netlist.read(UNITS, SKY130)
+    assert core.units == {"xrz": ["xrz"], "xcc": ["xcc1", "xcc2", "xcc3", "xcc4"]}
+    assert "xcc" not in core.instances
+
+
+def test_cc_is_the_sum_of_its_units():
+    core = netlist.read(UNITS, SKY130)
+    cc, rz = study.passives(SKY130, core, printed_passives(core, [1e-15, 2e-15, 3e-15, 4e-15], [4e3]))
+    assert (cc, rz) == (pytest.approx(10e-15, rel=1e-12), pytest.approx(4e3, rel=1e-12))
+
+
+def test_cc_units_in_either_order_read_the_same(tmp_path):
+    forward = netlist.read(UNITS, SKY130)
+    lines = UNITS.read_text().splitlines()
+    units = [line for line in lines if line.startswith("xcc")]
+    rest = [line for line in lines if not line.startswith("xcc")]
+    reversed_path = tmp_path / "opamp_core.spice"
+    reversed_path.write_text("\n".join(rest[:-1] + units[::-1] + rest[-1:]) + "\n")
+    backward = netlist.read(reversed_path, SKY130)
+    assert list(backward.instances)[-4:] == ["xcc4", "xcc3", "xcc2", "xcc1"]
+    assert backward.units == forward.units
+    values = [1e-15, 2e-15, 3e-15, 4e-15]
+    assert (study.passives(SKY130, backward, printed_passives(backward, values, [4e3]))
+            == study.passives(SKY130, forward, printed_passives(forward, values, [4e3])))
+
+
+def test_rz_units_read_in_parallel(tmp_path):
+    line = "xrz d2 z vss sky130_fd_pr__res_high_po w=1.41 l=8.5"
+    unit = "d2 z vss sky130_fd_pr__res_high_po w=1.41 l=17"
+    core = netlist.read(unit_core(tmp_path, (line, f"xrz2 {unit}\nxrz1 {unit}")), SKY130)
+    assert core.units["xrz"] == ["xrz1", "xrz2"]
+    for resistances in ([2e3, 6e3], [6e3, 2e3]):
+        cc, rz = study.passives(SKY130, core, printed_passives(core, [1e-15] * 4, resistances))
+        assert rz == pytest.approx(1.5e3, rel=1e-12)
+
+
+GAP = "the units of {role} in opamp_core are not numbered from 1 without a gap: "
+OTHER_SIZE = CC_UNIT.replace("w=14.92", "w=14.925")
+
+
+@pytest.mark.parametrize("edit, words", [
+    ((f"xcc3 {CC_UNIT}\n", ""), GAP.format(role="xcc") + "xcc4 is there but not xcc3"),
+    ((f"xcc1 {CC_UNIT}", f"xcc0 {CC_UNIT}"), GAP.format(role="xcc") + "xcc0 is there but not xcc1"),
+    ((f"xcc3 {CC_UNIT}", f"xcc3 {OTHER_SIZE}"), "unit xcc3 of xcc has other sizes than xcc1"),
+    ((f"xcc2 {CC_UNIT}", f"xcc2 {CC_UNIT.replace('z out', 'out z')}"), "unit xcc2 of xcc has other nodes than xcc1"),
+    ((f"xcc4 {CC_UNIT}", f"xcc4 {CC_UNIT.replace('z out', 'z d2')}"), "unit xcc4 of xcc has other nodes than xcc1"),
+    ((f"xcc4 {CC_UNIT}", f"xcc4 {CC_UNIT}\nxcc {CC_UNIT}"),
+     "opamp_core has xcc beside its units xcc1, xcc2, xcc3, xcc4; draw xcc one way"),
+    (("xrz d2 z", "xrz1 d2 z vss sky130_fd_pr__res_high_po w=1.41 l=17\nxrz3 d2 z"),
+     GAP.format(role="xrz") + "xrz3 is there but not xrz2"),
+])
+def test_unit_off_the_rule_fails_naming_it(tmp_path, edit, words):
+    path = unit_core(tmp_path, edit)
+    with pytest.raises(SizingError) as error:
+        netlist.read(path, SKY130)
+    assert str(error.value) == f"{path}: {words}"
+
+
+def test_core_without_cc_fails_naming_it(tmp_path):
+    path = unit_core(tmp_path, *((f"xcc{count} {CC_UNIT}\n", "") for count in range(1, 5)))
+    with pytest.raises(SizingError) as error:
+        netlist.read(path, SKY130)
+    assert str(error.value) == f"{path}: opamp_core has no instance xcc"
+
+
+@pytest.mark.parametrize("value, fails", [(0.0, True), (-1e-15, True), (1e-18, False)])
+def test_unit_that_is_not_positive_fails_naming_it(value, fails):
+    core = netlist.read(UNITS, SKY130)
+    values = printed_passives(core, [1e-15, 1e-15, value, 1e-15], [4e3])
+    if not fails:
+        assert study.passives(SKY130, core, values)[0] == pytest.approx(3e-15 + value, rel=1e-12)
+        return
+    with pytest.raises(SizingError, match=re.escape(f"ngspice gave xcc3 of opamp_core a value of {value:g}")):
+        study.passives(SKY130, core, values)
+
+
+def test_bench_prints_every_unit_and_the_study_reads_them():
+    core = netlist.read(UNITS, SKY130)
+    setup = study.settings(ROOT / "sizing" / "law_sky130.toml", SKY130.corners())
+    deck = spice.bench(SKY130, core, SKY130.corners()[0], SKY130.vdd, 1.0, setup)
+    printed = re.findall(r"(?m)^print (@c\.\S+)$", deck)
+    assert printed == [f"@c.xl.xcc{count}.c1[capacitance]" for count in range(1, 5)]
+    assert "@r.xl.xrz.rbody[resistance]" in deck
 
 
 # cascode gates
@@ -96,6 +209,7 @@ def test_repository_sg13g2_core_reads_with_its_gate_generator():
     assert {"xm6c", "xm7c"} <= set(core.instances)
     assert core.generator.name == "cascode_gates"
     assert sorted(core.generator.instances) == ["xmn", "xmp", "xrn"]
+    assert core.units == {"xrz": ["xrz"], "xcc": ["xcc1", "xcc2", "xcc3", "xcc4"]}
 
 
 def test_gated_core_reads_with_its_gate_generator():

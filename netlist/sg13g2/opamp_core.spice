@@ -21,5 +21,9 @@ xm7c out vbnc s7 vss sg13_lv_nmos w=80u l=0.5u ng=10
 
 * compensation
 xrz d2 z vss rppd w=1u l=5.5u
-xcc z out cap_cmim w=40.8u l=40.8u
+* Cc as four MIM units, plus on z: 2503.9 fF at tt by 1.5 fF/um2 and 0.04 fF/um of edge, 0.016 % over one 40.8 x 40.8 um
+xcc1 z out cap_cmim w=20.375u l=20.375u
+xcc2 z out cap_cmim w=20.375u l=20.375u
+xcc3 z out cap_cmim w=20.375u l=20.375u
+xcc4 z out cap_cmim w=20.375u l=20.375u
 .ends

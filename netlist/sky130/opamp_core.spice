@@ -16,5 +16,9 @@ xm7 out nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 m=29 mult=29
 * second stage and compensation
 xm6 out d2 vdd vdd sky130_fd_pr__pfet_01v8 w=10.5 l=0.5 m=30 mult=30
 xrz d2 z vss sky130_fd_pr__res_high_po w=1.41 l=8.5
-xcc z out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* Cc as four MIM units, c0 on z: 1816.8 fF at tt by 2 fF/um2 on (W + 0.15)(L + 0.15), 0.066 % under one 30 x 30 um
+xcc1 z out sky130_fd_pr__cap_mim_m3_1 w=14.92 l=14.92
+xcc2 z out sky130_fd_pr__cap_mim_m3_1 w=14.92 l=14.92
+xcc3 z out sky130_fd_pr__cap_mim_m3_1 w=14.92 l=14.92
+xcc4 z out sky130_fd_pr__cap_mim_m3_1 w=14.92 l=14.92
 .ends

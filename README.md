@@ -160,6 +160,12 @@ and sizing/tolerance_KIT.csv, the largest step of the law at which every row hol
 `make attempts` runs the recorded sizing attempts of the SG13G2 core (sizing/attempts/) again into
 doc/gain_sg13g2.md. `make sizing BIAS=ideal` leaves the runs on the bias block out.
 
+Cc of both cores is drawn as four equal MIM units in parallel (xcc1 to xcc4, top plate on z), so that the layout can
+place them as an array and the Cc-halved fault can remove two of them. The sizing reads a passive role, xcc or xrz,
+either as one instance or as units ROLE1 to ROLEn, which must be numbered from 1 without a gap and share their nodes,
+model and sizes. A role written both ways fails, as does a unit that breaks the rule, with the unit named. The bench
+prints the value of every unit, and the study takes Cc as their sum and Rz as the units in parallel.
+
 The loop gain is measured as the loop bench will measure it, with Tian's double-injection probe in the closed
 follower (one AC run with the probe's voltage injected and one with its current), and the loop broken by a large
 inductor at the inverting gate runs beside it at tt as a second simulation. The tracking window is swept in 1 mV
