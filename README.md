@@ -180,6 +180,7 @@ Runs of the code took the following times.
 | make sizing for SG13G2, make attempts and make bias-study, one after another, before the SG13G2 bias block existed | 8 | 4.5 min |
 | make sizing BIAS=real for SG13G2 alone, on commit f8b2d3c | 8 | 4.6 min |
 | make bias-study, both kits, on commit f8b2d3c (SG13G2's start-up transients take about 110 s a corner) | 8 | 2.3 min |
+| make sizing, both kits with their bias blocks, on commit 17437ce (Cc as four units) | 4 | 12.2 min |
 
 ## Bias block and testbenches
 
