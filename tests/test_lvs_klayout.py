@@ -34,7 +34,8 @@ def test_kit_transistors_become_m_lines():
 
 def test_mim_capacitor_becomes_a_c_line_with_its_top_plate_first():
     lines = card_lines(lvs.m_form(CASES / "devices.spice"))
-    assert "Cxcc z d2 cap_cmim w=40.8u l=40.8u" in lines
+    for count in range(1, 5):
+        assert f"Cxcc{count} z d2 cap_cmim w=20.375u l=20.375u" in lines
 
 
 def test_own_subcircuit_and_resistor_stay_x():

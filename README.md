@@ -197,6 +197,12 @@ and sizing/tolerance_KIT.csv, the largest step of the law at which every row hol
 `make attempts` runs the recorded sizing attempts of the SG13G2 core (sizing/attempts/) again into
 doc/gain_sg13g2.md. `make sizing BIAS=ideal` leaves the runs on the bias block out.
 
+Cc of both cores is drawn as four equal MIM units in parallel (xcc1 to xcc4, top plate on z), so that the layout can
+place them as an array and the Cc-halved fault can remove two of them. The sizing reads a passive role, xcc or xrz,
+either as one instance or as units ROLE1 to ROLEn, which must be numbered from 1 without a gap and share their nodes,
+model and sizes. A role written both ways fails, as does a unit that breaks the rule, with the unit named. The bench
+prints the value of every unit, and the study takes Cc as their sum and Rz as the units in parallel.
+
 The loop gain is measured as the loop bench will measure it, with Tian's double-injection probe in the closed
 follower (one AC run with the probe's voltage injected and one with its current), and the loop broken by a large
 inductor at the inverting gate runs beside it at tt as a second simulation. The tracking window is swept in 1 mV
@@ -211,6 +217,7 @@ Runs of the code took the following times.
 | make sizing for SG13G2, make attempts and make bias-study, one after another, before the SG13G2 bias block existed | 8 | 4.5 min |
 | make sizing BIAS=real for SG13G2 alone, on commit f8b2d3c | 8 | 4.6 min |
 | make bias-study, both kits, on commit f8b2d3c (SG13G2's start-up transients take about 110 s a corner) | 8 | 2.3 min |
+| make sizing, both kits with their bias blocks, on commit 17437ce (Cc as four units) | 4 | 12.2 min |
 
 ## Bias block and testbenches
 
