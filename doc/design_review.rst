@@ -12,7 +12,7 @@ report writers). The SG13G2 kit file's work adds R33 and five defects found on t
 (S10 to S12), and the SG13G2 bias block's work adds the row for R12 and three more (S13 to S15). A review of the
 landed work, made by running the README's commands on a fresh clone, by a random draw of ring faults through the
 guard-ring check, by reading the notes of three issues and by timing CI, adds R43 and R44 and five repairs (S16 to
-S20). The MIM array's work adds three (S21 to S23).
+S20). The MIM array's work adds four (S21 to S24).
 Each finding is listed with its failing case, its severity, the fix or the reason for none, and what covers it. Where
 the covering test or run does not exist yet, the row names its key in signoff/pending, so the gap is printed by every
 CI run until it is closed.
@@ -663,6 +663,17 @@ testbenches and their one-loop faults. S2 waits for the crossing study and stays
        included and that the model's formula is the one it computes.
      - tests/test_mim_cap.py: the hand value against an AC run of the kit's own device at 10 x 10 um, and four
        units at four times it, within 0.5 % on each kit
+   * - S24
+     - Four units have twice the edge of one 30 x 30 um device, and the SKY130 continuous model grows W and L by
+       0.245 um at ss and 0.055 um at ff against 0.15 um at tt, so the units move Cc by +0.56 % at ss and -0.70 %
+       at ff against the one device. On the sizing bench the phase margin at ff_cold fell from 65.95 to 65.64 deg
+       (9.9 to 9.4 % over the limit), the worst SR- from 16.52 to 16.48 V/us (10.1 to 9.8 %) and the worst
+       unity-gain frequency's margin from 20.2 to 19.9 %. No SG13G2 figure moved by 0.5 %.
+     - low
+     - No size was changed. Every row holds at the five corners, and a larger unit would buy phase margin at
+       ff_cold with SR- at ss, since the two pull Cc in opposite senses. The two margins under the 10 % that we aim
+       for are written here, and the crossing study and the core's runs after extraction will show where they go.
+     - doc/sizing_sky130.md and doc/sizing_sg13g2.md from make sizing on 17437ce, against the reports of 817adce
 
 Sizing of the SKY130 core
 -------------------------
