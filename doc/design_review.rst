@@ -673,7 +673,8 @@ testbenches and their one-loop faults. S2 waits for the crossing study and stays
      - No size was changed. Every row holds at the five corners, and a larger unit would buy phase margin at
        ff_cold with SR- at ss, since the two pull Cc in opposite senses. The two margins under the 10 % that we aim
        for are written here, and the crossing study and the core's runs after extraction will show where they go.
-     - doc/sizing_sky130.md and doc/sizing_sg13g2.md from make sizing on 17437ce, against the reports of 817adce
+     - doc/sizing_sky130.md and doc/sizing_sg13g2.md from make sizing on 17437ce, against the reports made on 735eedf
+       (SKY130) and f8b2d3c (SG13G2)
 
 Sizing of the SKY130 core
 -------------------------
