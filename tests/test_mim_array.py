@@ -223,3 +223,27 @@ def test_mim_cc_holds_the_cores_cc_units(kit):
     cell = units(ROOT / "netlist" / kit / "mim_cc.spice", "mim_cc", "xcc")
     assert len(core) >= 4
     assert cell == core
+
+
+@pytest.mark.parametrize("kit, cell", CELLS)
+def test_every_plate_bus_lies_on_the_track_grid_of_its_metal(tcl, kit, cell):
+    outcome = tcl(drawn(kit, cell) +
+                  "set found {}\n"
+                  "dict for {net label} [dict get $core labels] {\n"
+                  "    lassign $label key box\n"
+                  "    set space [kit::rule [expr {$key eq {mim.top} ? {mim.top.metal.space} : {mim.bottom.metal.space}}]]\n"
+                  "    set pitch [expr {[lindex $box 3] - [lindex $box 1] + $space}]\n"
+                  "    lappend found $net:$key:[lindex $box 1]:$pitch\n"
+                  "}\n"
+                  "join $found ,", kit=kit)
+    assert outcome.ok, outcome.text
+    ports = capacitors(kit, cell)
+    buses = {}
+    for item in outcome.text.split(","):
+        net, key, y0, pitch = item.split(":")
+        buses[net] = (key, float(y0), float(pitch))
+    for top, bottom in ports:
+        assert buses[top][0] == "mim.bottom" and buses[bottom][0] == "mim.top"
+        for net in (top, bottom):
+            _, y0, pitch = buses[net]
+            assert abs(y0 / pitch - round(y0 / pitch)) < 1e-6, net

@@ -111,7 +111,10 @@ proc mim_array {capacitors unit dummy {rows 0} {columns 0}} {
     # above the array: the dummies' strap on the lower metal, then the top buses
     set strap_top [kit::ceil [expr {max($gap + $via_w + $via_b, $e_b + [kit::rule mim.bottom.width])}]]
     set top_strap [list $rows_top [expr {$rows_top + $strap_top}]]
-    set y [kit::ceil [expr {max($rows_top + $strap_top + $bottom_space, $rows_top + [kit::rule mim.bottom.space])}]]
+    # the buses on a track grid of their own pitch from the cell's origin, as the bottom buses below
+    set pitch [expr {$bus_bottom + $bottom_space}]
+    set y [expr {max($rows_top + $strap_top + $bottom_space, $rows_top + [kit::rule mim.bottom.space])}]
+    set y [kit::snap [expr {ceil($y / $pitch - 1e-9) * $pitch}]]
     foreach net $tops {
         dict set buses $net [list mim.bottom $y [expr {$y + $bus_bottom}]]
         set y [expr {$y + $bus_bottom + $bottom_space}]

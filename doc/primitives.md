@@ -139,8 +139,8 @@ Metal5 on SG13G2) and its top strap on the metal above (met4, TopMetal1), one ov
 lane with a tab of its bottom plate over its lower half and a tab of its top contact along its upper edge, so a
 column can hold the units of two capacitors at most, and the generator refuses a grid that puts three nets in one
 column. The top straps run up to one bus a net above the array, which lies on the lower metal, and the bottom straps
-run down to one bus a net below it on the upper metal, so that no strap crosses another on its own layer. Each bus is
-labelled at its left end. The dummies of the top and bottom rows tie their top contact to their bottom plate through
+run down to one bus a net below it on the upper metal, so that no strap crosses another on its own layer. The buses
+lie on a track grid of their own pitch from the cell's origin, and each is labelled at its left end. The dummies of the top and bottom rows tie their top contact to their bottom plate through
 a via just outside the MIM, inside a strap of the dummy net along that edge (the lower metal at the top, the upper
 metal at the bottom), and the side columns' dummies reach the outer lanes, which join both straps.
 
