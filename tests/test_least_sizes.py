@@ -13,7 +13,7 @@ from conftest import ROOT
 STUB = """
 namespace eval magic {}
 foreach command {box paint label port} { proc magic::$command args {} }
-foreach name {route mos_row pair_cc mirror_array guard_ring} { source [file join $root layout prim $name.tcl] }
+foreach name {route mos_row pair_cc mirror_array guard_ring mim_array} { source [file join $root layout prim $name.tcl] }
 """
 
 # least finger width and length of a pair on each kit, in um (the test cells pair_cc_small draw them)
@@ -98,8 +98,8 @@ def without(tmp_path, key):
     return path
 
 
-# the PMOS pair in its n-tap ring, with its dummies tied and a port, and a PMOS mirror read every rule and layer
-# of the n-tap case
+# the PMOS pair in its n-tap ring, with its dummies tied and a port, a PMOS mirror and a MIM array read every rule
+# and layer of the n-tap case
 PMOS_CELL = ("".join(f"set {name} [dict create name x{name} model sg13_lv_pmos type p w 2 l 0.5 fingers 2 "
                      f"d d{name} g g{name} s vdd b vdd]\n" for name in ("a", "b")) +
              "set core [pair_cc $a $b]\nset ring [guard_ring p [dict get $core box]]\n"
@@ -107,7 +107,8 @@ PMOS_CELL = ("".join(f"set {name} [dict create name x{name} model sg13_lv_pmos t
              "route::label vdd m1 [dict get $ring metal left]\n"
              "set c [dict create name xc model sg13_lv_pmos type p w 2 l 0.5 fingers 1 d ga g ga s vdd b vdd]\n"
              "set d [dict create name xd model sg13_lv_pmos type p w 2 l 0.5 fingers 8 d dd g ga s vdd b vdd]\n"
-             "mirror_array [list $c $d]")
+             "mirror_array [list $c $d]\n"
+             "mim_array [list [dict create name xm top t bottom b units 4]] [dict create model cap_cmim w 10 l 10] vss")
 
 
 def draw_without(tcl, tmp_path, key):

@@ -124,8 +124,6 @@ proc mim_array {capacitors unit dummy {rows 0} {columns 0}} {
     route::frame 0 0
 
     # lanes: each channel's left lane serves the column on its left, its right lane the column on its right
-    set lanes [dict create]
-    set nets_of [dict create]
     set slot_lane [dict create]
     for {set c 0} {$c < $C} {incr c} {
         set column_nets {}
