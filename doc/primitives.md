@@ -160,6 +160,26 @@ limits, 2 to 30 um on both kits, which are those of the kit's own Magic device g
 reads them back from the kit), and the generator refuses a unit outside them, under the MIM's least width or off the
 grid.
 
+The test cells give the figures below, from `signoff extract` in the clone of the CI run on a fresh clone at commit
+5b7768a, with the AC measurement of checks/mim_cap.py at tt on the extracted netlist beside the hand value (README,
+MIM capacitance check). The extracted netlist gives the substrate of a cell with no tap as the node
+untied_substrate, and "to vss" is what a plate has to the dummies and their straps. The bottom plate, on the lower
+metal, has the larger share to the substrate, which is why Cc's bottom plate goes to out. The top plate of
+mim_ratio's single unit has 4 to 5 % of its value to vss, from the dummies around it.
+
+| kit | cell | capacitor (top, bottom) | units | hand (fF) | extracted, AC (fF) | difference | top to substrate (fF) | bottom to substrate (fF) | top to vss (fF) | bottom to vss (fF) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| SKY130 | mim_cc | z, out | 4 | 1816.8 | 1837.0 | +1.11 % | 10.5 | 20.1 | 6.7 | 14.9 |
+| SKY130 | mim_ratio | top_a, bottom_a | 1 | 206.0 | 208.8 | +1.34 % | 2.1 | 5.4 | 8.8 | 4.3 |
+| SKY130 | mim_ratio | top_b, bottom_b | 4 | 824.2 | 835.9 | +1.42 % | 8.7 | 10.1 | 3.5 | 16.2 |
+| SG13G2 | mim_cc | z, out | 4 | 2503.9 | 2514.5 | +0.43 % | 20.5 | 24.2 | 6.9 | 22.9 |
+| SG13G2 | mim_ratio | top_a, bottom_a | 1 | 151.6 | 153.0 | +0.93 % | 4.0 | 6.6 | 7.1 | 2.9 |
+| SG13G2 | mim_ratio | top_b, bottom_b | 4 | 606.4 | 613.1 | +1.10 % | 13.1 | 8.9 | 5.0 | 22.3 |
+
+The ring and the channels cost area. mim_cc takes 5210 um2 on SKY130 and 10691 um2 on SG13G2 (sizes under Test
+cells), 5.8 and 6.4 times the 900 um2 and 1665 um2 of the single capacitors that the four units replace, since twelve
+of its sixteen units are dummies.
+
 ## guard_ring
 
 A tap ring around a given box: p-tap for an NMOS pair, n-tap in an n-well for a PMOS pair. Each side is contacted
@@ -220,6 +240,8 @@ name (`kit sg13g2 has no rule 'poly.endcap'`), and a kit with no kit file fails 
 | mirror_ratio8 | nfet_01v8, a diode of one 4/1 um unit and an output of eight, sources on vss | sg13_lv_nmos, a diode of one 2/1 um unit and an output of eight, sources on vss | p-tap |
 | mirror_bias | the core's bias mirror, 1 : 6 : 29 nfet_01v8 units of 10/2 um (the diode, M5 and M7) | the core's bias mirror, 2 : 10 : 72 sg13_lv_nmos units of 8/4 um | p-tap |
 | mirror_pmos | pfet_01v8 at 1 : 2 : 4 units of 4/2 um (the bias block's PMOS unit), a diode and two outputs, sources on vdd | sg13_lv_pmos at 1 : 2 : 4 units of 8/4 um, a diode and two outputs, sources on vdd | n-tap in n-well |
+| mim_cc | the core's Cc, four sky130_fd_pr__cap_mim_m3_1 units of 14.92 x 14.92 um, top plate on z | the core's Cc, four cap_cmim units of 20.375 x 20.375 um, top plate on z | none, and twelve dummy units on vss round the units |
+| mim_ratio | two capacitors of 10 x 10 um units in the ratio 1 : 4, interleaved | the same of cap_cmim | none, and twenty dummy units on vss |
 
 SKY130 sizes are a finger's, SG13G2 sizes the device's total. pair_cc_n, pair_cc_p and pair_cc_small give the
 common source a port of its own. pair_cc_load, pair_cc_sink and the mirrors put it on the bulk rail, which is the
@@ -258,3 +280,15 @@ every pair and mirror cell, and the pair cells printed the figures above again.
 | SG13G2 | mirror_ratio8 | 12.030 | 10.890 | 131.007 | 31.02 |
 | SG13G2 | mirror_bias | 71.430 | 66.490 | 4749.381 | 789.22 |
 | SG13G2 | mirror_pmos | 27.840 | 29.310 | 815.990 | 101.87 |
+
+The MIM cells are from the CI run on a fresh clone at commit 5b7768a, in which both passed drc, lvs and pex on each
+kit and matched in the kit's KLayout LVS deck on SG13G2. signoff's lvs shows each capacitor as one device at its
+full value once the units are merged, top plate first, and drops the dummies, whose plates are both on vss (on
+SKY130's mim_cc netgen compares one cap_mim_m3_1 of 890.43 um2, four units of 14.92 x 14.92 um, from z to out).
+
+| kit | cell | width (um) | height (um) | area (um2) | wiring (fF) |
+|---|---|---|---|---|---|
+| SKY130 | mim_cc | 74.640 | 69.800 | 5209.872 | 141.96 |
+| SKY130 | mim_ratio | 68.800 | 62.780 | 4319.264 | 156.99 |
+| SG13G2 | mim_cc | 109.140 | 97.960 | 10691.354 | 164.03 |
+| SG13G2 | mim_ratio | 84.960 | 73.320 | 6229.267 | 152.60 |
