@@ -281,8 +281,9 @@ every pair and mirror cell, and the pair cells printed the figures above again.
 | SG13G2 | mirror_bias | 71.430 | 66.490 | 4749.381 | 789.22 |
 | SG13G2 | mirror_pmos | 27.840 | 29.310 | 815.990 | 101.87 |
 
-The MIM cells are from the CI run on a fresh clone at commit 5b7768a, in which both passed drc, lvs and pex on each
-kit and matched in the kit's KLayout LVS deck on SG13G2. signoff's lvs shows each capacitor as one device at its
+The MIM cells are from the signoff runs of the CI run on a fresh clone at commit 5b7768a, in which both passed drc,
+lvs and pex on each kit and matched in the kit's KLayout LVS deck on SG13G2. That run's pytest stage failed on the
+kit-file lookup tests, which commit c26c865 mends without a change to any layout. signoff's lvs shows each capacitor as one device at its
 full value once the units are merged, top plate first, and drops the dummies, whose plates are both on vss (on
 SKY130's mim_cc netgen compares one cap_mim_m3_1 of 890.43 um2, four units of 14.92 x 14.92 um, from z to out).
 
