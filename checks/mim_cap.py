@@ -20,7 +20,7 @@ sys.path.insert(0, str(ROOT))
 
 from sizing import kits, spice  # noqa: E402
 from sizing.kits import SizingError  # noqa: E402
-from sizing.netlist import number  # noqa: E402
+from sizing.netlist import logical_lines as spice_lines, number  # noqa: E402
 
 FREQUENCY = 1e6
 MULTIPLIERS = ("m", "mult", "mf")
@@ -94,29 +94,17 @@ def read_text(path, what):
 
 # SPICE text
 
-def logical_lines(text):
-    """(line number, line) of TEXT with comments dropped and continuations joined."""
-    lines = []
-    for count, raw in enumerate(text.splitlines(), 1):
-        line = raw.split(";")[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise MimError(f"line {count}: continuation with nothing to continue")
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:].strip())
-        else:
-            lines.append((count, line))
-    return lines
+def logical_lines(text, where):
+    """(line number, line) of TEXT with comments dropped and continuations joined, as the sizing reads a netlist."""
+    try:
+        return spice_lines(text, where)
+    except SizingError as error:
+        raise MimError(str(error)) from None
 
 
 def subcircuit(path, name, what="netlist"):
     """(ports, [(line number, line)]) of subcircuit NAME in the SPICE file PATH."""
-    text = read_text(path, what)
-    try:
-        lines = logical_lines(text)
-    except MimError as error:
-        raise MimError(f"{path}: {error}") from None
+    lines = logical_lines(read_text(path, what), path)
     ports, body, inside = None, [], False
     for count, line in lines:
         words = line.split()
@@ -139,7 +127,7 @@ def subcircuit(path, name, what="netlist"):
 
 
 def subcircuit_names(path):
-    return {line.split()[1].lower() for _, line in logical_lines(Path(path).read_text())
+    return {line.split()[1].lower() for _, line in logical_lines(Path(path).read_text(), path)
             if line.lower().startswith(".subckt ") and len(line.split()) > 1}
 
 
@@ -230,7 +218,7 @@ def sky130_values(kit, corner):
                 params[key] = evaluate(text, params, f"the tt section of kit {kit.name}")
 
     path, _ = included(models, SKY130_PARAMETERS, kit.name)
-    lines = logical_lines(read_text(path, "model file"))
+    lines = logical_lines(read_text(path, "model file"), path)
     area = evaluate(param_line(lines, "sw_cap_mim_ca", path), params, f"{path}: sw_cap_mim_ca")
     grow = evaluate(param_line(lines, "sw_cap_mim_dw", path), params, f"{path}: sw_cap_mim_dw") * 1e6
 
@@ -257,7 +245,7 @@ def sg13g2_values(kit, corner):
     library, section = included(models, "cornerCAP.lib", kit.name)
     if len(section) != 1:
         raise MimError(f"the tt corner of kit {kit.name} loads {library} without one section")
-    lines = logical_lines(read_text(library, "model file"))
+    lines = logical_lines(read_text(library, "model file"), library)
     start = [index for index, (_, line) in enumerate(lines) if line.lower().split() == [".lib", section[0].lower()]]
     end = [index for index, (_, line) in enumerate(lines) if line.lower().split() == [".endl", section[0].lower()]]
     if len(start) != 1 or len(end) != 1 or end[0] < start[0]:
@@ -269,7 +257,7 @@ def sg13g2_values(kit, corner):
         raise MimError(f"{where} does not include {SG13G2_MODELS}")
 
     path = library.parent / SG13G2_MODELS
-    lines = logical_lines(read_text(path, "model file"))
+    lines = logical_lines(read_text(path, "model file"), path)
     card_line = re.compile(r"\.model\s+cmim_core\s+c\s*\((.*)\)", re.I)
     cards = [match[1] for _, line in lines if (match := card_line.fullmatch(line))]
     if len(cards) != 1:

@@ -101,6 +101,23 @@ def units(path, cell, instances, role):
     return names
 
 
+def logical_lines(text, where):
+    """(line number, line) of the SPICE TEXT with comments dropped and continuations joined; WHERE names the text in
+    a message."""
+    lines = []
+    for count, raw in enumerate(text.splitlines(), 1):
+        line = raw.split(";")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise SizingError(f"{where}:{count}: continuation with nothing to continue")
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:].strip())
+        else:
+            lines.append((count, line))
+    return lines
+
+
 def cell(path, kit, name, ports):
     """Subcircuit NAME of PATH, whose ports must be PORTS and whose devices must be the kit's."""
     return _subcircuit(path, kit, name, list(ports))
@@ -110,17 +127,7 @@ def _subcircuit(path, kit, cell, ports):
     path = Path(path)
     if not path.is_file():
         raise SizingError(f"netlist {path} does not exist")
-    lines = []
-    for count, raw in enumerate(path.read_text().splitlines(), 1):
-        line = raw.split(";")[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise SizingError(f"{path}:{count}: continuation with nothing to continue")
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
-        else:
-            lines.append((count, line))
+    lines = logical_lines(path.read_text(), path)
 
     core, inside = None, False
     for count, line in lines:

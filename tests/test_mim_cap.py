@@ -244,6 +244,12 @@ def test_missing_netlist_fails(tmp_path):
         mim_cap.capacitors("sky130", tmp_path / "absent.spice", "one")
 
 
+def test_continuation_with_nothing_to_continue_fails_naming_path_and_line():
+    path = CASES / "lone_continuation.spice"
+    with pytest.raises(MimError, match=re.escape(f"{path}:2: continuation with nothing to continue")):
+        mim_cap.capacitors("sky130", path, "lone")
+
+
 def test_extracted_unit_is_read_with_its_parameters_in_any_order():
     assert hand("sky130", CASES / "extracted_sky130.spice", "probe") == {("top", "bot"): unit_value("sky130")}
     assert hand("sg13g2", CASES / "extracted_sg13g2.spice", "probe") == {("top", "bot"): unit_value("sg13g2")}

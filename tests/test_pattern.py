@@ -171,3 +171,30 @@ def test_regions_reject_neighbours_with_no_common_net(tcl, terminals):
     outcome = tcl(f"pattern::regions DABD {{{terminals}}} vss")
     assert not outcome.ok
     assert "no common net" in outcome.text
+
+
+# the shapes that hold a set of units, and the order of two keys
+
+def test_each_shape_is_the_fewest_columns_for_its_rows(tcl):
+    outcome = tcl("pattern::shapes {1 4}")
+    assert outcome.ok, outcome.text
+    shapes = [tuple(map(int, item.split())) for item in outcome.text.strip("{}").split("} {")]
+    assert (3, 3) in shapes and (1, 5) in shapes
+    for rows, columns in shapes:
+        assert tcl(f"pattern::mirror_slots {{1 4}} {rows} {columns}").ok
+        assert not tcl(f"pattern::mirror_slots {{1 4}} {rows} {columns - 1}").ok
+
+
+def test_shapes_of_no_units_fail(tcl):
+    outcome = tcl("pattern::shapes {0}")
+    assert not outcome.ok
+    assert "no array of unit slots holds units 0" in outcome.text
+
+
+@pytest.mark.parametrize("key, other, before", [
+    ("{0 9 0.1}", "{0 9 0.2}", 1), ("{0 9 0.2}", "{0 9 0.1}", 0),
+    ("{1 5 0.1}", "{0 9 0.5}", 0), ("{0 9 0.5}", "{1 5 0.1}", 1),
+    ("{0 9 0.1}", "{0 9 0.1000000001}", 0),
+])
+def test_before_compares_in_order_within_a_tolerance(tcl, key, other, before):
+    assert tcl(f"pattern::before {key} {other}") == (True, str(before))

@@ -285,3 +285,31 @@ proc pattern::offsets {centroids letters centre} {
     }
     return $offsets
 }
+
+# the shapes that can hold COUNTS: for each count of rows, the fewest columns that pattern::mirror_slots fills, as
+# {rows columns}
+proc pattern::shapes {counts} {
+    set total [tcl::mathop::+ {*}$counts]
+    set found {}
+    for {set rows 1} {$rows <= $total} {incr rows} {
+        for {set columns [expr {($total + $rows - 1) / $rows}]} {$columns <= $total + 6} {incr columns} {
+            if {![catch {pattern::mirror_slots $counts $rows $columns}]} {
+                lappend found [list $rows $columns]
+                break
+            }
+        }
+    }
+    if {$found eq {}} {
+        error "no array of unit slots holds units $counts"
+    }
+    return $found
+}
+
+# KEY before OTHER, two lists of numbers compared in order, equal within 1e-9
+proc pattern::before {key other} {
+    foreach a $key b $other {
+        if {$a < $b - 1e-9} { return 1 }
+        if {$a > $b + 1e-9} { return 0 }
+    }
+    return 0
+}

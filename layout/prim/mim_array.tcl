@@ -333,36 +333,16 @@ proc mim_array::Channel {} {
 # rows and columns of the inner slots: the fewest slots of the shapes whose array, ring included, is at most 1.5 times
 # as wide as it is high or as high as it is wide, and of those the squarest
 proc mim_array::Shape {counts w l} {
-    set total [tcl::mathop::+ {*}$counts]
     set pitch_x [expr {$w + [mim_array::Channel]}]
     set pitch_y [expr {$l + 2 * [kit::rule mim.bottom.enc] + [kit::rule mim.plate.space]}]
     set best {}
-    for {set rows 1} {$rows <= $total} {incr rows} {
-        for {set columns [expr {($total + $rows - 1) / $rows}]} {$columns <= $total + 6} {incr columns} {
-            if {![catch {pattern::mirror_slots $counts $rows $columns}]} {
-                break
-            }
-        }
-        if {$columns > $total + 6} {
-            continue
-        }
+    foreach shape [pattern::shapes $counts] {
+        lassign $shape rows columns
         set skew [expr {abs(log(($columns + 2) * $pitch_x / (($rows + 2) * $pitch_y)))}]
         set key [list [expr {$skew > log(1.5) + 1e-9}] [expr {$rows * $columns}] $skew]
-        if {$best eq "" || [mim_array::Before $key [lrange $best 0 2]]} {
+        if {$best eq "" || [pattern::before $key [lrange $best 0 2]]} {
             set best [list {*}$key $rows $columns]
         }
     }
-    if {$best eq ""} {
-        error "no array of unit slots holds units $counts"
-    }
     return [lrange $best 3 4]
-}
-
-# KEY before OTHER: each a list of a skew flag, a slot count and a skew, compared in that order
-proc mim_array::Before {key other} {
-    foreach a $key b $other {
-        if {$a < $b - 1e-9} { return 1 }
-        if {$a > $b + 1e-9} { return 0 }
-    }
-    return 0
 }

@@ -249,26 +249,13 @@ proc mirror_array::Shape {units w l gates} {
     set unit_width [expr {$l + 2 * $end + [kit::rule diff.space]}]
     set spacing [expr {[route::via1_wire m2] + [kit::rule m2.space]}]
     set row_height [expr {$w + [kit::rule polycont.diff.space] + [kit::rule cont.width] + $gates * $spacing + [kit::rule poly.space]}]
-    set total [tcl::mathop::+ {*}$units]
     set best {}
-    for {set rows 1} {$rows <= $total} {incr rows} {
-        for {set columns [expr {($total + $rows - 1) / $rows}]} {$columns <= $total + 6} {incr columns} {
-            if {![catch {pattern::mirror_slots $units $rows $columns}]} {
-                break
-            }
-        }
-        if {$columns > $total + 6} {
-            continue
-        }
-        set skew [expr {abs(log(($columns + 2) * $unit_width / ($rows * $row_height)))}]
-        set key [list $skew [expr {$rows * $columns}]]
-        if {$best eq "" || [lindex $key 0] < [lindex $best 0] - 1e-9 ||
-            (abs([lindex $key 0] - [lindex $best 0]) <= 1e-9 && [lindex $key 1] < [lindex $best 1])} {
+    foreach shape [pattern::shapes $units] {
+        lassign $shape rows columns
+        set key [list [expr {abs(log(($columns + 2) * $unit_width / ($rows * $row_height)))}] [expr {$rows * $columns}]]
+        if {$best eq "" || [pattern::before $key [lrange $best 0 1]]} {
             set best [list {*}$key $rows $columns]
         }
-    }
-    if {$best eq ""} {
-        error "no array of unit slots holds units $units"
     }
     return [lrange $best 2 3]
 }
