@@ -20,7 +20,7 @@ sys.path.insert(0, str(ROOT))
 
 from sizing import kits, spice  # noqa: E402
 from sizing.kits import SizingError  # noqa: E402
-from sizing.netlist import logical_lines as spice_lines, number  # noqa: E402
+from sizing.netlist import logical_lines as spice_lines, number, parameters  # noqa: E402
 
 FREQUENCY = 1e6
 MULTIPLIERS = ("m", "mult", "mf")
@@ -374,14 +374,10 @@ def capacitors(name, netlist, cell):
             continue
         if len(positional) != 4:
             raise MimError(f"{where}: {words[0]} needs two nodes, top plate first, not {len(positional) - 2}")
-        params = {}
-        for word in words:
-            if "=" in word:
-                key, _, text = word.partition("=")
-                try:
-                    params[key.lower()] = number(text)
-                except ValueError as error:
-                    raise MimError(f"{where}: {words[0]} {key}: {error}") from None
+        try:
+            params = parameters(words, f"{where}: {words[0]}")
+        except SizingError as error:
+            raise MimError(str(error)) from None
         for key in params:
             if key in MULTIPLIERS:
                 raise MimError(f"{where}: {words[0]} has {key}={params[key]:g}; repeat the instance instead")

@@ -118,6 +118,19 @@ def logical_lines(text, where):
     return lines
 
 
+def parameters(words, where):
+    """{key: value} of the key=value WORDS of an instance line; WHERE opens a message on a value that is no number."""
+    params = {}
+    for word in words:
+        if "=" in word:
+            key, _, value = word.partition("=")
+            try:
+                params[key.lower()] = number(value)
+            except ValueError as error:
+                raise SizingError(f"{where} {key}: {error}") from None
+    return params
+
+
 def cell(path, kit, name, ports):
     """Subcircuit NAME of PATH, whose ports must be PORTS and whose devices must be the kit's."""
     return _subcircuit(path, kit, name, list(ports))
@@ -141,14 +154,7 @@ def _subcircuit(path, kit, cell, ports):
             inside = False
         elif inside and head.startswith("x"):
             nodes = [word.lower() for word in words[1:] if "=" not in word]
-            params = {}
-            for word in words[1:]:
-                if "=" in word:
-                    key, _, value = word.partition("=")
-                    try:
-                        params[key.lower()] = number(value)
-                    except ValueError as error:
-                        raise SizingError(f"{path}:{count}: {key}: {error}") from None
+            params = parameters(words[1:], f"{path}:{count}:")
             if len(nodes) < 2:
                 raise SizingError(f"{path}:{count}: instance {head} has no model")
             core.instances[head] = Instance(head, nodes[:-1], nodes[-1], params)
