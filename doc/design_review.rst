@@ -675,6 +675,12 @@ testbenches and their one-loop faults. S2 waits for the crossing study and stays
        for are written here, and the crossing study and the core's runs after extraction will show where they go.
      - doc/sizing_sky130.md and doc/sizing_sg13g2.md from make sizing on 17437ce, against the reports made on 735eedf
        (SKY130) and f8b2d3c (SG13G2)
+   * - S25
+     - On SKY130, CMRR fails 60 dB at some Vcm inside the saturated range, and two crossings fail power and
+       saturation.
+     - high
+     - The SKY130 sizing report now specifies Vcm = 0.91 V alone, and pending names both crossings.
+     - tests/test_sizing_report.py; ``howlgen:crossings``
 
 Sizing of the SKY130 core
 -------------------------

@@ -19,6 +19,12 @@ SATURATED_AGREEMENT_V = 0.030
 # SG13G2 over the five corners, so the probe may lie that far under it but above it only by numerical noise.
 LOOP_PM_AGREEMENT_DEG = (-1.5, 0.2)
 LOOP_UGF_AGREEMENT = (-0.03, 0.005)
+# What the report says of the input common mode beyond the chosen Vcm, for a kit that has something to say; {cmrr}
+# is the specification's CMRR limit in dB
+VCM_NOTES = {
+    "sky130": "Every row is met at this Vcm. CMRR falls on both sides of it and fails {cmrr:g} dB at some corners in "
+              "the upper part of the saturated range, so no other input common mode is specified.",
+}
 
 
 def _number(value, digits=1):
@@ -311,7 +317,10 @@ def _corners_section(kit, corners, setup, results, bounds):
                       "CMRR dB", "least vds - vdsat mV", f"supply uA at {kit.vdd:g} V", f"power mW at {kit.vdd:g} V",
                       f"supply uA at {1.1 * kit.vdd:.2f} V", f"power mW at {1.1 * kit.vdd:.2f} V"], rows), ""]
 
-    lines += [f"Vcm is {setup.vcm:g} V and the slew step runs {spice.STEP_V:g} V about it. The saturated range is "
+    vcm = f"Vcm is {setup.vcm:g} V and the slew step runs {spice.STEP_V:g} V about it."
+    if kit.name in VCM_NOTES:
+        vcm += " " + VCM_NOTES[kit.name].format(cmrr=bounds["cmrr_db"][1])
+    lines += [vcm + " The saturated range is "
               "computed from the operating point (the first stage from Vgs1 + Vdsat5 up to VDD - |Vgs3| + Vth1, "
               "narrowed by the output stage's limits, where a cascode's source holds still while the output moves) "
               "and read from the DC sweep as the input where the first transistor reaches vds = vdsat. The two must "

@@ -52,7 +52,7 @@ The loop, CMRR and slew benches, the operating point and the supply current at e
 | ff_cold | 1.100 | 75.8 | 54.8 | 65.6 | 363 | 22.64 | 45.1 | 93.5 | 73 (xm5) | 441 | 0.794 | 441 | 0.874 |
 | ff_hot | 1.217 | 74.1 | 39.7 | 66.5 | 312 | 23.49 | 42.0 | 74.4 | 60 (xm5) | 489 | 0.881 | 489 | 0.969 |
 
-Vcm is 0.91 V and the slew step runs 0.3 V about it. The saturated range is computed from the operating point (the first stage from Vgs1 + Vdsat5 up to VDD - |Vgs3| + Vth1, narrowed by the output stage's limits, where a cascode's source holds still while the output moves) and read from the DC sweep as the input where the first transistor reaches vds = vdsat. The two must agree within 30 mV. The tracking window is where dVout/dVin stays within 0.99 to 1.01 in 1 mV steps, and the step margins are how far each end of the step lies inside it.
+Vcm is 0.91 V and the slew step runs 0.3 V about it. Every row is met at this Vcm. CMRR falls on both sides of it and fails 60 dB at some corners in the upper part of the saturated range, so no other input common mode is specified. The saturated range is computed from the operating point (the first stage from Vgs1 + Vdsat5 up to VDD - |Vgs3| + Vth1, narrowed by the output stage's limits, where a cascode's source holds still while the output moves) and read from the DC sweep as the input where the first transistor reaches vds = vdsat. The two must agree within 30 mV. The tracking window is where dVout/dVin stays within 0.99 to 1.01 in 1 mV steps, and the step margins are how far each end of the step lies inside it.
 
 | corner | Vcm V | saturated range, operating point V | saturated range, sweep V | largest difference mV | Vcm inside | tracking window V | step margins mV |
 |---|---|---|---|---|---|---|---|
