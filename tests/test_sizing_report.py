@@ -279,14 +279,19 @@ def printed(**changes):
                    fraction=1.0, step_margins=(0.1, 0.1), reference_ua=10.0, **changes)
 
 
+def steps(chosen, setup):
+    """The three steps' figures that the report prints, for kit CHOSEN."""
+    return {"reference": hand.reference(chosen.vdd), "ratios": (1.0, 4.0),
+            "corrected": hand.corrected(setup.law, 10e-6, 40e-6, 20e-6, 1e-12, 0.1e-12, chosen.vdd)}
+
+
 @pytest.mark.parametrize("on_block", [False, True])
 def test_report_holds_each_section_once_in_order(on_block):
     setup = study.settings(ROOT / "sizing/law_sky130.toml", CORNERS)
     found = {key: printed() for key, *_ in run.cases(CORNERS, setup, SKY130)}
-    steps = {"reference": hand.reference(SKY130.vdd), "ratios": (1.0, 4.0),
-             "corrected": hand.corrected(setup.law, 10e-6, 40e-6, 20e-6, 1e-12, 0.1e-12, SKY130.vdd)}
     real = (found, {1: 75.0}) if on_block else None
-    text, table = report.write(SKY130, CORNERS, setup, found, {1: 75.0}, steps, "abc1234", BOUNDS, (), real)
+    text, table = report.write(SKY130, CORNERS, setup, found, {1: 75.0}, steps(SKY130, setup), "abc1234", BOUNDS,
+                               (), real)
     headings = [line for line in text.splitlines() if line.startswith("#")]
     assert headings == ["# SKY130 op-amp core sizing", "## Target law", "## Three steps", "## Five corners at 1.8 V",
                         "## Tracking window at 1.62 V", "## Mismatch", "## Tolerance of the law",
@@ -302,9 +307,8 @@ def test_only_the_sky130_report_says_that_no_other_input_common_mode_is_specifie
     corners = chosen.corners()
     setup = study.settings(ROOT / f"sizing/law_{name}.toml", corners)
     found = {key: printed(vdd=chosen.vdd) for key, *_ in run.cases(corners, setup, chosen)}
-    steps = {"reference": hand.reference(chosen.vdd), "ratios": (1.0, 4.0),
-             "corrected": hand.corrected(setup.law, 10e-6, 40e-6, 20e-6, 1e-12, 0.1e-12, chosen.vdd)}
-    text, _ = report.write(chosen, corners, setup, found, {1: 75.0}, steps, "abc1234", chosen.bounds(), (), None)
+    text, _ = report.write(chosen, corners, setup, found, {1: 75.0}, steps(chosen, setup), "abc1234",
+                           chosen.bounds(), (), None)
     said = (f"Vcm is {setup.vcm:g} V and the slew step runs 0.3 V about it. Every row is met at this Vcm. CMRR falls "
             "on both sides of it and fails 60 dB at some corners in the upper part of the saturated range, so no "
             "other input common mode is specified. The saturated range is computed")
